@@ -1,0 +1,30 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/gmc_filter.toml
+
+.PHONY: all build deps typical signoff test clean
+
+all: build
+
+build: deps build/osc_check.vvp
+
+build/osc_check.vvp: rtl/osc_check.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+typical: build
+	$(SIGNOFF) sim $(CONFIG) response --corner tt
+	$(SIGNOFF) sim $(CONFIG) thd_500k --corner tt
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+deps:
+	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,410 @@
+#!/usr/bin/env python3
+"""Command benches of the whole filter: trim vtune, then measure, in one ngspice instance."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import ngspice, osc, response, stability, step, thd, trim  # noqa: E402
+from measure.emit import emit  # noqa: E402
+from measure.ngspice import Ngspice  # noqa: E402
+
+IREF = 10e-6
+CLOCK = 16e6
+
+TESTBENCH = """
+.param vt=0.2 amp=0 fin=100k vac_a=0 iac_a=0 vac_b=0 iac_b=0 acin=1 cm=0 iref_step=0
+.param vt_step=0 t_step=1 en_delay=0 test_on=0
+.option method=gear reltol=1e-4
+
+* supply, reference current and pins through real source impedances
+SUPPLY
+rdd vdd_src vdd 0.5
+iref 0 iref 10u
+istep 0 iref pulse(0 {iref_step} {t_step} 20n 20n 1 2)
+rref iref 0 10meg
+vtu vt_src 0 dc {vt} pulse({vt} {vt+vt_step} {t_step} 20n 20n 1 2)
+rvt vt_src vtune 1k
+ENABLE
+ren en_src en 100
+TEST
+rtest test_src test 100
+
+* differential driver at vcm plus cm, 1 kOhm per side
+ecm drv 0 vcm 0 1
+vcmo drvc drv {cm}
+vsp sp drvc dc 0 ac {acin/2} sin(0 {amp/2} {fin})
+vsn sn drvc dc 0 ac {-acin/2} sin(0 {-amp/2} {fin})
+rsp sp inp 1k
+rsn sn inn 1k
+
+* adc load
+cl1 outp 0 1p
+cl2 outn 0 1p
+"""
+
+FILTER = "xf vdd 0 inp inn outp outn vcm iref vtune en test osc_out gmc_filter\n"
+
+CORE = """
+xf vdd 0 inp inn outp outn vcm iref vtune en test osc_out sap san sbp sbn ap an gmc_core
+vpa_p ap sap dc 0 ac {vac_a}
+vpa_n an san dc 0 ac {vac_a}
+ipa_p 0 ap dc 0 ac {iac_a}
+ipa_n 0 an dc 0 ac {iac_a}
+vpb_p outp sbp dc 0 ac {vac_b}
+vpb_n outn sbn dc 0 ac {vac_b}
+ipb_p 0 outp dc 0 ac {iac_b}
+ipb_n 0 outn dc 0 ac {iac_b}
+"""
+
+
+STEADY = ("vdd vdd_src 0 {vdd}", "ven en_src 0 {vdd}")
+RAMP = ("vdd vdd_src 0 pwl(0 0 10u {vdd})", "ven en_src 0 pwl(0 0 10u {vdd})")
+
+
+TEST = "vtest test_src 0 0"
+
+COSIM = """
+* controller in icarus, bench clock and start through real edges
+vclk clk_a 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+vrst rst_a 0 pwl(0 0 200n 0 201n {vdd})
+vstart start_a 0 pwl(0 0 1u 0 1.001u {vdd} 1.2u {vdd} 1.201u 0)
+vlow low 0 0
+vhigh high 0 {vdd}
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
+abridge [clk_a rst_a start_a osc_out] [clk rst_n start osc] to_logic
+abounds [low low low low low low low low low low low low low low low low
++ high high high high high high high high high high high high high high high high]
++ [lo15 lo14 lo13 lo12 lo11 lo10 lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0
++ hi15 hi14 hi13 hi12 hi11 hi10 hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0] to_logic
+.model controller d_cosim simulation="ivlng" sim_args=["VVP"]
+adut [clk rst_n start osc
++ lo15 lo14 lo13 lo12 lo11 lo10 lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0
++ hi15 hi14 hi13 hi12 hi11 hi10 hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0]
++ [test_d done pass c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] controller
+.model to_rail dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model to_unit dac_bridge out_low=0 out_high=1
+atest [test_d] [test_src] to_rail
+aflags [done pass c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
++ [done_a pass_a b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] to_unit
+cosc osc_out 0 20f
+"""
+
+
+CELL = """
+* one transconductor with its own bias and vs rail, vd stepped by the bench
+.param vsd=0.1 vd_step=0.01
+xbias vdd 0 iref en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
+xvs vdd 0 ib5 en vs vs_reg
+evd vd_b 0 vs 0 1
+vvsd vd_b vd_c pulse({vsd} {vsd+vd_step} {t_step} 20n 20n 1 2)
+rvd vd_c vd 1k
+xmg vd ib4 ib4 vs sg13_lv_pmos w=20u l=1.2u ng=2
+rwp vs wp 1k
+rwn vs wn 1k
+xcell vdd 0 wp wn cp cn cp cn vs vd ib4 ib4 ib0 en gm_cell
+cp cp 0 5p
+cn cn 0 5p
+vparkn ib1 0 0
+vparko ib2 0 0
+vparkt ib3 0 0
+vparks ib6 0 0
+vparku ib7 0 0
+rvcm vcm vs 1k
+rop outp vs 1meg
+ron outn vs 1meg
+"""
+
+
+def deck(body, extra="", supply=STEADY):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = ["* gmc_filter command bench", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'spice' / 'gmc_core.spice'}",
+             f".include {ROOT / 'spice' / 'gmc_filter.spice'}",
+             TESTBENCH.replace("SUPPLY", supply[0]).replace("ENABLE", supply[1]).replace("TEST", TEST if "adut" not in extra else ""),
+             body, extra, ".end"]
+    return "\n".join(lines).splitlines()
+
+
+_simulator = []
+
+
+def simulator():
+    if not _simulator:
+        spice = Ngspice()
+        spice.command("set num_threads=1")
+        # the shared library skips the start-up script that loads the code models
+        models = Path(os.environ.get("NGSPICE_CODEMODELS", "/usr/local/lib/ngspice"))
+        for name in ("analog", "digital", "xtradev", "xtraevt"):
+            spice.command(f"codemodel {models / (name + '.cm')}")
+        _simulator.append(spice)
+    return _simulator[0]
+
+
+class Bench:
+    def __init__(self, body=FILTER, extra="", supply=STEADY, **values):
+        # start values go into the deck, because a reset solves the operating point from
+        # scratch and can land in a latched state; later moves of vtune use alter
+        settings = "\n".join(f".param {name}={value!r}" for name, value in values.items())
+        self.spice = simulator()
+        self.spice.load_circuit(deck(body, extra + "\n" + settings, supply))
+
+    def ac(self, start="30k", stop="5meg", points=25):
+        self.spice.command(f"ac dec {points} {start} {stop}")
+        frequency = self.spice.vector("frequency").real
+        return frequency, self.spice.vector("v(outp)") - self.spice.vector("v(outn)")
+
+    def tune(self, vt):
+        vt = float(vt)
+        self.spice.command(f"alter vtu dc={vt!r}")
+        self.spice.command(f"alter @vtu[pulse] = [ {vt!r} {vt!r} 1 20n 20n 1 2 ]")
+
+    def sine(self, peak, frequency):
+        """Differential sine of the given peak, half on each side."""
+        for source, sign in (("vsp", 1), ("vsn", -1)):
+            self.spice.command(f"alter @{source}[sin] = [ 0 {sign * peak / 2!r} {float(frequency)!r} ]")
+
+    def ac_source(self, source, value):
+        self.spice.command(f"alter @{source}[acmag] = {float(value)!r}")
+
+    def fc(self, vt):
+        self.tune(vt)
+        return response.cutoff_frequency(*self.ac())
+
+    def trim(self, target):
+        return trim.trim(self.fc, 0.0, 0.45, target, steps=9)
+
+    def tran(self, step_time, stop, maximum=None, start=""):
+        maximum = maximum or step_time
+        self.spice.command(f"tran {step_time} {stop} 0 {maximum} {start}".strip())
+        return self.spice.vector("time").real
+
+    def v(self, node):
+        return self.spice.vector(f"v({node})").real
+
+
+def thd_bench(target):
+    bench = Bench()
+    vt = bench.trim(target)
+    fc = bench.fc(vt)
+    fin = fc / 5
+    peak = 0.3
+    bench.tune(vt)
+    bench.sine(peak, fin)
+    time = bench.tran(1 / (fin * 400), 3 / fin)
+    out = bench.v("outp") - bench.v("outn")
+    result = thd.distortion(time, out, fin, periods=1)
+    emit("vtune_v", vt)
+    emit("fc_khz", fc / 1e3)
+    emit("thd_db", result.thd_db)
+    emit("gain_db", 20 * math.log10(result.fundamental / peak))
+
+
+def range_bench():
+    bench = Bench()
+    emit("fc_low_khz", bench.fc(0.02) / 1e3)
+    emit("fc_high_khz", bench.fc(0.40) / 1e3)
+
+
+def response_bench():
+    bench = Bench()
+    vt = bench.trim(500e3)
+    bench.tune(vt)
+    frequency, h = bench.ac()
+    f90, q = response.phase_point(frequency, h)
+    fc = response.cutoff_frequency(frequency, h)
+    emit("vtune_v", vt)
+    emit("fc_khz", fc / 1e3)
+    emit("f90_khz", f90 / 1e3)
+    emit("q", q)
+    emit("dc_gain_db", 20 * math.log10(response.dc_gain(frequency, h)))
+
+
+def noise_bench():
+    bench = Bench()
+    vt = bench.trim(1e6)
+    bench.tune(vt)
+    bench.spice.command("noise v(outp,outn) vsp dec 20 1k 2meg")
+    # the integrated totals land in the newest plot, whose number depends on the analyses before it
+    total = abs(bench.spice.vector("onoise_total"))
+    emit("vtune_v", vt)
+    emit("vn_uvrms", float(np.ravel(total)[0]) * 1e6)
+
+
+def power_bench():
+    bench = Bench()
+    vt = bench.trim(1e6)
+    bench.tune(vt)
+    time = bench.tran(10e-9, 20e-6, 20e-9)
+    current = -bench.spice.vector("i(vdd)").real
+    late = time >= 10e-6
+    supply = float(np.trapezoid(current[late], time[late]) / (time[late][-1] - time[late][0]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    emit("vtune_v", vt)
+    emit("supply_ua", supply * 1e6)
+    emit("supply_uw", (supply + IREF) * vdd * 1e6)
+
+
+def cmfb_bench():
+    bench = Bench(CORE, acin=0)
+    margins = {"a": [], "b": []}
+    for vt in (0.02, 0.40):
+        bench.tune(vt)
+        for node in ("a", "b"):
+            runs = []
+            for vac, iac in ((1, 0), (0, 1)):
+                for side in ("p", "n"):
+                    bench.ac_source(f"vp{node}_{side}", vac)
+                    bench.ac_source(f"ip{node}_{side}", iac)
+                frequency, _ = bench.ac("10k", "1g", 20)
+                runs.append((bench.spice.vector(f"v({'ap' if node == 'a' else 'outp'})"),
+                             bench.spice.vector(f"i(vp{node}_p)")))
+            for side in ("p", "n"):
+                bench.ac_source(f"vp{node}_{side}", 0)
+                bench.ac_source(f"ip{node}_{side}", 0)
+            loop = stability.tian_loop_gain(runs[0][0], runs[0][1], runs[1][0], runs[1][1])
+            margin = stability.phase_margin(frequency, loop)
+            emit(f"pm_{node}_{'low' if vt < 0.1 else 'high'}_deg", margin.phase_margin)
+            emit(f"ugf_{node}_{'low' if vt < 0.1 else 'high'}_mhz", margin.unity_frequency / 1e6)
+            margins[node].append(margin)
+    node_a = stability.worst_margin(margins["a"]).phase_margin
+    emit("pm_in_deg", node_a)
+    emit("pm_fb_deg", node_a)
+    emit("pm_damp_deg", node_a)
+    emit("pm_int_deg", stability.worst_margin(margins["b"]).phase_margin)
+
+
+def vti_step_bench():
+    bench = Bench(vt=0.2, vt_step=0.02, t_step=5e-6)
+    time = bench.tran(10e-9, 25e-6, 20e-9)
+    vsd = bench.v("xf.xcore.vs") - bench.v("xf.xcore.vd_in")
+    emit("overshoot_pct", step.overshoot(time, vsd, 5e-6, minimum_step=2e-3))
+
+
+def vs_step_bench():
+    bench = Bench(vt=0.2, iref_step=0.5e-6, t_step=5e-6)
+    time = bench.tran(10e-9, 25e-6, 20e-9)
+    emit("overshoot_pct", step.overshoot(time, bench.v("vcm"), 5e-6, minimum_step=5e-3))
+
+
+def startup_bench():
+    bench = Bench(supply=RAMP, vt=0.2)
+    time = bench.tran(10e-9, 60e-6, 50e-9, "uic")
+    supply = bench.v("vdd")
+    start = float(time[np.argmax(supply >= 0.9 * supply[-1])])
+    nodes = {"vs": "vcm", "out": "outp", "node_a": "xf.ap", "vd_in": "xf.xcore.vd_in",
+             "vg_in": "xf.xcore.vg_in", "vc_in": "xf.xcore.xgin.vc", "vc_int": "xf.xcore.xgint.vc"}
+    worst = 0.0
+    for name, node in nodes.items():
+        settle = step.settling_time(time, bench.v(node), start, 10e-3)
+        emit(f"{name}_settle_us", settle * 1e6)
+        worst = max(worst, settle)
+    emit("settle_us", worst * 1e6)
+
+
+def osc_bench(target, stop):
+    vvp = ROOT / "build" / "osc_check.vvp"
+    if not vvp.is_file():
+        raise SystemExit(f"{vvp} is missing; run make first")
+    bench = Bench()
+    vt = bench.trim(target)
+    fc = bench.fc(vt)
+
+    # icarus runs once in a process, so the test-mode transient goes to the ngspice binary,
+    # with the same header, seed and netlist as the trim
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    wells = ("xf.ap", "xf.an", "outp", "outn")
+    saved = ["v(done_a)"] + [f"v(b{bit})" for bit in range(16)] + ["v(xf.xcore.vs)"] + [f"v({node})" for node in wells]
+    control = [".control", "set num_threads=1", f"tran 20n {stop} 0 20n",
+               f"wrdata {folder / 'osc.txt'} " + " ".join(saved), ".endc"]
+    lines = deck(FILTER, COSIM.replace("VVP", str(vvp)) + f"\n.param vt={vt!r}")
+    (folder / "osc.sp").write_text("\n".join(lines[:-1] + control + [".end"]) + "\n")
+    run = subprocess.run(["ngspice", "-b", str(folder / "osc.sp")], capture_output=True, text=True)
+    (folder / "osc.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or ngspice.error_lines((run.stdout + run.stderr).splitlines()):
+        raise SystemExit("the test-mode transient failed; see osc.log")
+    data = np.loadtxt(folder / "osc.txt")
+    time, values = data[:, 0], data[:, 1::2]
+    if values[-1, 0] < 0.5:
+        raise SystemExit("the controller never finished: the filter did not oscillate in test mode")
+    count = sum(int(round(values[-1, 1 + bit])) << bit for bit in range(16))
+    oscillation = osc.count_frequency(count, CLOCK)
+    counting = time > stop / 2
+    rail = values[counting, 17]
+    well = max(float(np.max(rail - values[counting, 18 + index])) for index in range(len(wells)))
+    emit("vtune_v", vt)
+    emit("fc_khz", fc / 1e3)
+    emit("count", count)
+    emit("osc_khz", oscillation / 1e3)
+    emit("well_forward_mv", well * 1e3)
+    emit("error_pct", osc.frequency_error(oscillation, fc))
+
+
+def vsd_step_bench():
+    worst = 0.0
+    for label, vsd in (("low", 0.019), ("high", 0.174), ("test", 0.0024)):
+        bench = Bench(CELL, vsd=vsd, vd_step=-0.01, t_step=5e-6)
+        time = bench.tran(5e-9, 15e-6, 10e-9)
+        for side in ("p", "n"):
+            vsd_wave = bench.v("vs") - bench.v(f"xcell.d{side}")
+            value = step.overshoot(time, vsd_wave, 5e-6, minimum_step=2e-3)
+            emit(f"overshoot_{label}_{side}_pct", value)
+            worst = max(worst, value)
+    emit("overshoot_pct", worst)
+
+
+def dc_bench():
+    bench = Bench(vt=0.2, vt_step=1.0, t_step=20e-6)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cells = ("in", "int", "fb", "damp")
+    for label, vt in (("low", 0.02), ("high", 0.40)):
+        bench.tune(vt)
+        bench.spice.command("op")
+        vs = float(bench.v("xf.xcore.vs")[0])
+        emit(f"vs_{label}_v", vs)
+        emit(f"top_headroom_{label}_mv", (vdd - vs - 0.15) * 1e3)
+        for cell in cells:
+            emit(f"vsd_{cell}_{label}_mv", (vs - float(bench.v(f"xf.xcore.vd_{cell}")[0])) * 1e3)
+            emit(f"vg_{cell}_{label}_v", float(bench.v(f"xf.xcore.vg_{cell}")[0]))
+        emit(f"out_cm_error_{label}_mv", (float(bench.v("outp")[0] + bench.v("outn")[0]) / 2 - vs) * 1e3)
+
+    # vtune driven to vdd for 20 us, then back
+    bench.tune(0.2)
+    bench.spice.command("alter @vtu[pulse] = [ 0.2 1.2 5u 100n 100n 20u 1 ]")
+    time = bench.tran(20e-9, 60e-6, 50e-9)
+    vsd = bench.v("xf.xcore.vs") - bench.v("xf.xcore.vd_in")
+    emit("vsd_at_vdd_mv", float(np.max(vsd)) * 1e3)
+    early = (time > 2e-6) & (time < 5e-6)
+    emit("recovery_mv", abs(float(np.mean(vsd[time > 55e-6]) - np.mean(vsd[early]))) * 1e3)
+
+
+BENCHES = {
+    "dc": dc_bench,
+    "vsd_step": vsd_step_bench,
+    "osc_250k": lambda: osc_bench(250e3, 260e-6),
+    "osc_1m": lambda: osc_bench(1e6, 80e-6),
+    "thd_250k": lambda: thd_bench(250e3),
+    "thd_500k": lambda: thd_bench(500e3),
+    "thd_1m": lambda: thd_bench(1e6),
+    "range": range_bench,
+    "response": response_bench,
+    "noise": noise_bench,
+    "power": power_bench,
+    "cmfb": cmfb_bench,
+    "vti_step": vti_step_bench,
+    "vs_step": vs_step_bench,
+    "startup": startup_bench,
+}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: filter_bench.py {{{'|'.join(BENCHES)}}}")
+    BENCHES[sys.argv[1]]()

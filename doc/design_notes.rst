@@ -1,0 +1,61 @@
+Design notes
+============
+
+The notes below record where the first cut departed from the architecture and each failure met on the way, with its cause and fix. Figures come from schematic runs at the typical corner unless a note names another corner.
+
+Departures from the architecture
+--------------------------------
+
+Drain regulation
+   Each cell holds the drains of both triode devices with common-gate PMOS devices (``xm2p``, ``xm2n``) whose shared gate ``vc`` is set by one amplifier. The amplifier holds the drain of a quarter-size replica of the triode device (``xmrep`` with ``xm2rep``) at ``vd``. The triode devices follow by matching. A per-half amplifier would put its input noise on the drain, where it is multiplied by the channel conductance of the triode device (about 2.5 times g at the 1 MHz setting), so the per-half loop was dropped. The common-gate device costs about 10% of g, which the trim absorbs.
+
+Output fold
+   The triode current, the common-gate device and a tracking sink meet at a node ``x`` held near 0.35 V by an NMOS common-gate device (``xmcp``, ``xmcn``) whose drain is the output. Below 1.2 V there is no room for a diode-connected fold mirror under the drain (it would need the drain above 0.55 V at ss and 1.08 V). Each half is therefore inverting for its own well, and the outputs are crossed in the cell so that the cell is non-inverting as a whole. For common mode every half is inverting, so the biquad's common-mode path has its right-half-plane pole at 0.37 g/CA, not at 1.37 g/CA.
+
+Tracking sink and load
+   The sink takes 5.5 replica currents (1.375 times the triode current plus 4 ``iq``), and the PMOS load gives 0.375 times the triode current plus a fixed 4 ``iq``. The fold therefore carries 0.375 of the triode current at every setting, and the output conductance follows g.
+
+Common-mode feedback
+   Each cell's detector (two NMOS pairs on the sense net and ``vs``) steers a current into the line ``vgc`` that drives the gates of both triode devices, through 20 kOhm from ``vg``. The common-mode transconductance is then the gate transconductance of the triode devices, about five times g, so it scales with the tuning. Its noise is common mode.
+
+Gate bias
+   ``vg`` is made in ``tune`` at the bottom of each cell's ladder by a diode-connected PMOS (well at ``vs``) that carries the ladder current plus 3 uA, so the cell has a ``vg`` port.
+
+Tuning ratio
+   VSD = 0.45 vtune (``xr2_*`` over ``xr1``) in place of 0.7 vtune. With 0.7 the drain would sit at 0.46 V at 1.08 V and vtune = 0.40 V, below what the common-gate device and the sink need.
+
+Failures and fixes
+------------------
+
+Wide single-finger devices
+   A PMOS drawn as one 32 um finger carried a quarter of its 16 um neighbour's current in the kit's model. Every device wider than 8 um is now split into fingers of 10 um or less, and matched devices use equal finger widths.
+
+Replica ratio
+   A 2 um replica of an 8 um single-finger sink gave a ratio of 5 instead of 4 from narrow-width effects. Replica and sink now use equal fingers.
+
+Sink sense device in triode
+   With ``x`` tied to vs - 0.3 V, the sense device of the sink loop (``xncr``) sat at 14 mV drain-source, and the output common mode fell to 0.14 V. ``x`` now comes from a 140 kOhm rppd to ground, near 0.35 V at every corner.
+
+Low g ro at the 250 kHz setting
+   A fixed 10 uA load gave g ro near 20 at the 250 kHz setting and Q of 0.57. The load now tracks the triode current (see above), which gives Q of 0.67 at the 250 kHz setting at tt.
+
+Runaway of the first tracking load
+   The first tracking load fed ``iq`` from its own mirror, a positive loop that ran away at vtune = 0.40 V (load 110 uA, sink in triode). ``iq`` now comes from ``ib``, and the loop is gone.
+
+Common-mode latch through ``vg``
+   The detector current returns through ``vg``, which also biases the replica. When the detector saturates it can turn the ``vg`` diode off, and the cell latches with node A near 1.14 V and node B near 0.25 V. The diode now carries 3 uA, more than the detector can pull. The operating point after an ngspice reset can still land in the latch, so the benches move ``vtune`` with ``alter`` from a converged point. The same latch appears when test mode is entered, and the filter does not oscillate (an open item).
+
+Offset of VSD
+   The 3 uA that keeps the ``vg`` diode on is fed by a PMOS and taken by an NMOS mirror; their mismatch flows through the ladder resistor and adds about 20 mV to VSD. Together with the tuning amplifier's offset this gives VSD of 32 mV at vtune = 0.02 V (open item).
+
+Drain loop overshoot
+   The drain loop overshoots 98% after a 10 mV step at vtune = 0.40 V. The Miller capacitor is too small for the load of three common-gate gates. Open.
+
+Supply ramp in the benches
+   A PWL supply source made the operating point fail in ngspice even when flat. The benches use DC sources, and only the start-up bench ramps the supply, from zero with ``uic``.
+
+Shared ngspice library
+   Lines passed to ``ngSpice_Circ`` must not hold newlines, the library loads no code models by itself, and Icarus runs once in a process. The benches split their decks into lines, load the code models, and run the test-mode transient in the ngspice program with the trimmed ``vtune``.
+
+Blocks from the supply and test-mode work
+   The bias outputs needed cascodes (4.4% change over drain voltage at L = 16 um); rhigh in the cascode bias moved too far with temperature and was replaced by rppd. The comparator's first hysteresis was 5 mV with cross-coupled loads at 1.4 times the diode width, now twice the width. The input switch reached 15.8 kOhm at ss_cold with its wells on ``vdd``; its wells and those of ``xswitch`` are on ``vs``, so ``xswitch`` has a ``vs`` port. The d_cosim count doubled while the clock bridge had two thresholds, because Icarus counted 0 to x and x to 1 as two edges; the bridge uses one threshold at vdd/2.

@@ -1,0 +1,81 @@
+.subckt tune vdd vss vtune ib en test vs vd_in vg_in vr_in vd_int vg_int vr_int vd_fb vg_fb vr_fb vd_damp vg_damp vr_damp
+
+* bias
+xpb ib ib vdd vdd sg13_lv_pmos w=16u l=2u ng=2               $ 5 uA unit
+xpoff ib en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtestp testb test vdd vdd sg13_lv_pmos w=1u l=0.13u
+xtestn testb test vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* voltage to current, it = vtune / r1
+xot ot ib vdd vdd sg13_lv_pmos w=6.4u l=2u                   $ 2 uA tail
+xo1 oa vtune ot vdd sg13_lv_pmos w=20u l=2u ng=4             $ pmos pair, input down to 0 V
+xo2 ob r1 ot vdd sg13_lv_pmos w=20u l=2u ng=4
+xo3 oa oa vss vss sg13_lv_nmos w=2u l=2u
+xo4 ob oa vss vss sg13_lv_nmos w=2u l=2u
+xoc ob vss cap_cmim w=10u l=10u                              $ 0.15 pF dominant pole
+xooff ob enb vss vss sg13_lv_nmos w=1u l=0.13u
+xmv it ob r1 vss sg13_lv_nmos w=8u l=1u ng=2                 $ follower into r1
+xr1 r1 vss vss rppd w=1u l=384u                              $ 100 kOhm, 4 uA at vtune = 0.4 V
+xpt it it vdd vdd sg13_lv_pmos w=8u l=2u                     $ tuning current diode
+xpn ni it vdd vdd sg13_lv_pmos w=8u l=2u                     $ into the nmos diode
+xnd ni ni vss vss sg13_lv_nmos w=8u l=4u ng=8
+
+* ladders: vs - r2 - vd - diode - vg - sink, vsd = 0.45 vtune
+* each ladder has a twin whose diode biases the cell's replica, so the cmfb current
+* returned through vg never reaches the replica
+xr2_in vs vdm_in vss rppd w=1u l=173u                         $ 45 kOhm, same width as r1 for ratio
+xr2r_in vs vd_in vss rppd w=1u l=173u
+xg_in vdm_in vg_in vg_in vs sg13_lv_pmos w=20u l=1.2u ng=2    $ m1 replica at 50 mV drain-end overdrive
+xgr_in vd_in vr_in vr_in vs sg13_lv_pmos w=20u l=1.2u ng=2
+xf_in vdm_in ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3             $ 3 uA, more than the cmfb can pull
+xfr_in vd_in ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
+xs_in vg_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8           $ carries it
+xsr_in vr_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8
+xsf_in vg_in nf vss vss sg13_lv_nmos w=12u l=4u ng=3              $ carries the 3 uA
+xsfr_in vr_in nf vss vss sg13_lv_nmos w=12u l=4u ng=3
+
+xr2_int vs vdm_int vss rppd w=1u l=173u
+xr2r_int vs vd_int vss rppd w=1u l=173u
+xg_int vdm_int vg_int vg_int vs sg13_lv_pmos w=20u l=1.2u ng=2
+xgr_int vd_int vr_int vr_int vs sg13_lv_pmos w=20u l=1.2u ng=2
+xf_int vdm_int ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
+xfr_int vd_int ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
+xs_int vg_int ni vss vss sg13_lv_nmos w=8u l=4u ng=8
+xsr_int vr_int ni vss vss sg13_lv_nmos w=8u l=4u ng=8
+xsf_int vg_int nf vss vss sg13_lv_nmos w=12u l=4u ng=3
+xsfr_int vr_int nf vss vss sg13_lv_nmos w=12u l=4u ng=3
+
+xr2_fb vs vdm_fb vss rppd w=1u l=173u
+xr2r_fb vs vd_fb vss rppd w=1u l=173u
+xg_fb vdm_fb vg_fb vg_fb vs sg13_lv_pmos w=20u l=1.2u ng=2
+xgr_fb vd_fb vr_fb vr_fb vs sg13_lv_pmos w=20u l=1.2u ng=2
+xf_fb vdm_fb ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
+xfr_fb vd_fb ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
+xs_fb vg_fb ni vss vss sg13_lv_nmos w=8u l=4u ng=8
+xsr_fb vr_fb ni vss vss sg13_lv_nmos w=8u l=4u ng=8
+xsf_fb vg_fb nf vss vss sg13_lv_nmos w=12u l=4u ng=3
+xsfr_fb vr_fb nf vss vss sg13_lv_nmos w=12u l=4u ng=3
+
+* damping ladder, an eighth of it in test mode
+xr2_damp vs vdm_damp vss rppd w=1u l=173u
+xr2r_damp vs vd_damp vss rppd w=1u l=173u
+xg_damp vdm_damp vg_damp vg_damp vs sg13_lv_pmos w=20u l=1.2u ng=2
+xgr_damp vd_damp vr_damp vr_damp vs sg13_lv_pmos w=20u l=1.2u ng=2
+xf_damp vdm_damp ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
+xfr_damp vd_damp ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
+xs_damp vg_damp ni vss vss sg13_lv_nmos w=1u l=4u            $ one eighth, always on
+xsr_damp vr_damp ni vss vss sg13_lv_nmos w=1u l=4u
+xsw_damp vg_damp ni sd vss sg13_lv_nmos w=7u l=4u ng=7         $ the other seven eighths
+xswr_damp vr_damp ni sdr vss sg13_lv_nmos w=7u l=4u ng=7
+xcut sd testb vss vss sg13_lv_nmos w=4u l=0.13u              $ opens in test mode
+xcutr sdr testb vss vss sg13_lv_nmos w=4u l=0.13u
+xsf_damp vg_damp nf vss vss sg13_lv_nmos w=12u l=4u ng=3
+xsfr_damp vr_damp nf vss vss sg13_lv_nmos w=12u l=4u ng=3
+
+* 1 uA sink unit
+xpf nf ib vdd vdd sg13_lv_pmos w=8u l=10u                   $ unit width, a fifth by length
+xnf nf nf vss vss sg13_lv_nmos w=4u l=4u
+
+.ends tune

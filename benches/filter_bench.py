@@ -310,7 +310,20 @@ def startup_bench():
     emit("settle_us", worst * 1e6)
 
 
-def osc_bench(target, stop):
+def osc_run(folder, lines, saved, stop, name):
+    """One test-mode transient in the ngspice program; returns time and the saved vectors."""
+    control = [".save " + " ".join(saved), ".control", "set num_threads=1", f"tran 20n {stop} 0 40n",
+               f"wrdata {folder / (name + '.txt')} " + " ".join(saved), ".endc"]
+    (folder / f"{name}.sp").write_text("\n".join(lines[:-1] + control + [".end"]) + "\n")
+    run = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or ngspice.error_lines((run.stdout + run.stderr).splitlines()):
+        raise SystemExit(f"the test-mode transient failed; see {name}.log")
+    data = np.loadtxt(folder / f"{name}.txt")
+    return data[:, 0], data[:, 1::2]
+
+
+def osc_bench(target, stop, probe):
     vvp = ROOT / "build" / "osc_check.vvp"
     if not vvp.is_file():
         raise SystemExit(f"{vvp} is missing; run make first")
@@ -318,23 +331,30 @@ def osc_bench(target, stop):
     vt = bench.trim(target)
     fc = bench.fc(vt)
 
-    # icarus runs once in a process, so the test-mode transient goes to the ngspice binary,
+    # icarus runs once in a process, so the test-mode transient goes to the ngspice program,
     # with the same header, seed and netlist as the trim
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     wells = ("xf.ap", "xf.an", "outp", "outn")
     saved = ["v(done_a)"] + [f"v(b{bit})" for bit in range(16)] + ["v(xf.xcore.vs)"] + [f"v({node})" for node in wells]
-    control = [".control", "set num_threads=1", f"tran 20n {stop} 0 20n",
-               f"wrdata {folder / 'osc.txt'} " + " ".join(saved), ".endc"]
+    # a 50 mV differential input before test mode gives the oscillation its start, which
+    # a symmetric netlist would otherwise never get
     lines = deck(FILTER, COSIM.replace("VVP", str(vvp)) + f"\n.param vt={vt!r}")
-    (folder / "osc.sp").write_text("\n".join(lines[:-1] + control + [".end"]) + "\n")
-    run = subprocess.run(["ngspice", "-b", str(folder / "osc.sp")], capture_output=True, text=True)
-    (folder / "osc.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or ngspice.error_lines((run.stdout + run.stderr).splitlines()):
-        raise SystemExit("the test-mode transient failed; see osc.log")
-    data = np.loadtxt(folder / "osc.txt")
-    time, values = data[:, 0], data[:, 1::2]
+    offsets = {"vsp ": "0.025", "vsn ": "-0.025"}
+    lines = [line.replace("drvc dc 0 ac", f"drvc dc {offsets[line[:4]]} ac") if line[:4] in offsets else line
+             for line in lines]
+
+    # a short run first, so a filter that does not oscillate costs little
+    time, values = osc_run(folder, lines, saved, probe, "osc_probe")
+    late = time > probe * 0.75
+    swing = float(np.ptp(values[late, 20] - values[late, 21]))
+    emit("probe_swing_mv", swing * 1e3)
+    if swing < 0.02:
+        raise SystemExit(f"no oscillation: node b swings {swing * 1e3:.3g} mV differential "
+                         f"{probe * 1e6:.0f} us after test mode starts")
+
+    time, values = osc_run(folder, lines, saved, stop, "osc")
     if values[-1, 0] < 0.5:
-        raise SystemExit("the controller never finished: the filter did not oscillate in test mode")
+        raise SystemExit("the controller never finished: the oscillation did not reach the comparator")
     count = sum(int(round(values[-1, 1 + bit])) << bit for bit in range(16))
     oscillation = osc.count_frequency(count, CLOCK)
     counting = time > stop / 2
@@ -389,8 +409,8 @@ def dc_bench():
 BENCHES = {
     "dc": dc_bench,
     "vsd_step": vsd_step_bench,
-    "osc_250k": lambda: osc_bench(250e3, 260e-6),
-    "osc_1m": lambda: osc_bench(1e6, 80e-6),
+    "osc_250k": lambda: osc_bench(250e3, 260e-6, 40e-6),
+    "osc_1m": lambda: osc_bench(1e6, 80e-6, 15e-6),
     "thd_250k": lambda: thd_bench(250e3),
     "thd_500k": lambda: thd_bench(500e3),
     "thd_1m": lambda: thd_bench(1e6),

@@ -54,14 +54,14 @@ xal2 om om vdd vdd sg13_lv_pmos w=4u l=2u
 xat ta nb vss vss sg13_lv_nmos w=0.8u l=4u                   $ 1 uA tail
 xas2 vc o1 vdd vdd sg13_lv_pmos w=8u l=1u                    $ second stage reaches 0.1 V
 xal3 vc nb vss vss sg13_lv_nmos w=1.6u l=4u                  $ 2 uA
-xcc o1 vcz cap_cmim w=8u l=8u                                $ miller, about 0.1 pF
-xrz vcz vc vss rppd w=0.5u l=10u                             $ zero nulling
+xcc o1 vcz cap_cmim w=16u l=16u                                $ miller, 0.4 pF for three gates of load
+xrz vcz vc vss rppd w=0.5u l=38u                             $ 20 kOhm, near 1/gm of the second stage
 
 * cmfb, detector pairs on the sense net
-xk1 s1 senp tk1 vss sg13_lv_nmos w=4u l=1u
-xk2 s2 vs tk1 vss sg13_lv_nmos w=4u l=1u
-xk3 s1 senn tk2 vss sg13_lv_nmos w=4u l=1u
-xk4 s2 vs tk2 vss sg13_lv_nmos w=4u l=1u
+xk1 s1 senp tk1 vss sg13_lv_nmos w=2u l=1u                     $ moderate inversion, gain near 0.7 into vgc
+xk2 s2 vs tk1 vss sg13_lv_nmos w=2u l=1u
+xk3 s1 senn tk2 vss sg13_lv_nmos w=2u l=1u
+xk4 s2 vs tk2 vss sg13_lv_nmos w=2u l=1u
 xkt1 tk1 nb vss vss sg13_lv_nmos w=2u l=4u                   $ 2.5 uA, +-100 mV of authority on vgc
 xkt2 tk2 nb vss vss sg13_lv_nmos w=2u l=4u
 xkp1 s1 s1 vdd vdd sg13_lv_pmos w=4u l=1u
@@ -70,6 +70,6 @@ xkm1 vgc s1 vdd vdd sg13_lv_pmos w=4u l=1u                   $ sense side into t
 xkm2 kn s2 vdd vdd sg13_lv_pmos w=4u l=1u
 xkn1 kn kn vss vss sg13_lv_nmos w=4u l=1u
 xkn2 vgc kn vss vss sg13_lv_nmos w=4u l=1u                   $ reference side out of it
-xrc vg vgc vss rppd w=0.5u l=19u                             $ 20 kOhm, cmfb gain near one
+xrc vg vgc vss rppd w=0.5u l=9.5u                            $ 10 kOhm, gate-line pole near 16 MHz
 
 .ends gm_cell

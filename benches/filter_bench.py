@@ -157,7 +157,7 @@ class Bench:
         self.spice = simulator()
         self.spice.load_circuit(deck(body, extra + "\n" + settings, supply))
 
-    def ac(self, start="30k", stop="5meg", points=25):
+    def ac(self, start="10k", stop="5meg", points=25):
         self.spice.command(f"ac dec {points} {start} {stop}")
         frequency = self.spice.vector("frequency").real
         return frequency, self.spice.vector("v(outp)") - self.spice.vector("v(outn)")
@@ -180,7 +180,8 @@ class Bench:
         return response.cutoff_frequency(*self.ac())
 
     def trim(self, target):
-        return trim.trim(self.fc, 0.0, 0.45, target, steps=9)
+        # the low end of the vtune range, where range_low is judged; below it fc can fall out of the sweep
+        return trim.trim(self.fc, 0.02, 0.45, target, steps=9)
 
     def tran(self, step_time, stop, maximum=None, start=""):
         maximum = maximum or step_time
@@ -206,6 +207,25 @@ def thd_bench(target):
     emit("fc_khz", fc / 1e3)
     emit("thd_db", result.thd_db)
     emit("gain_db", 20 * math.log10(result.fundamental / peak))
+
+
+def thd_cm_bench():
+    bench = Bench()
+    vt = bench.trim(1e6)
+    fc = bench.fc(vt)
+    fin = fc / 5
+    peak = 0.3
+    worst = -math.inf
+    for label, offset in (("high", 0.05), ("low", -0.05)):
+        bench.tune(vt)
+        bench.spice.command(f"alter vcmo dc={offset!r}")
+        bench.sine(peak, fin)
+        time = bench.tran(1 / (fin * 400), 3 / fin)
+        result = thd.distortion(time, bench.v("outp") - bench.v("outn"), fin, periods=1)
+        emit(f"thd_cm_{label}_db", result.thd_db)
+        worst = max(worst, result.thd_db)
+    emit("vtune_v", vt)
+    emit("thd_db", worst)
 
 
 def range_bench():
@@ -290,9 +310,14 @@ def vti_step_bench():
 
 
 def vs_step_bench():
-    bench = Bench(vt=0.2, iref_step=0.5e-6, t_step=5e-6)
-    time = bench.tran(10e-9, 25e-6, 20e-9)
-    emit("overshoot_pct", step.overshoot(time, bench.v("vcm"), 5e-6, minimum_step=5e-3))
+    worst = 0.0
+    for label, vt in (("low", 0.02), ("high", 0.40)):
+        bench = Bench(vt=vt, iref_step=0.5e-6, t_step=5e-6)
+        time = bench.tran(10e-9, 25e-6, 20e-9)
+        value = step.overshoot(time, bench.v("vcm"), 5e-6, minimum_step=5e-3)
+        emit(f"overshoot_{label}_pct", value)
+        worst = max(worst, value)
+    emit("overshoot_pct", worst)
 
 
 def startup_bench():
@@ -396,6 +421,12 @@ def dc_bench():
             emit(f"vg_{cell}_{label}_v", float(bench.v(f"xf.xcore.vg_{cell}")[0]))
         emit(f"out_cm_error_{label}_mv", (float(bench.v("outp")[0] + bench.v("outn")[0]) / 2 - vs) * 1e3)
 
+    # body factor of the triode device near the 1 MHz setting
+    bench.tune(0.21)
+    bench.spice.command("op")
+    device = "@n.xf.xcore.xgin.xm1p.nsg13_lv_pmos"
+    emit("m1_gmb_over_gm", float(bench.spice.vector(f"{device}[gmb]")[0] / bench.spice.vector(f"{device}[gm]")[0]))
+
     # vtune driven to vdd for 20 us, then back
     bench.tune(0.2)
     bench.spice.command("alter @vtu[pulse] = [ 0.2 1.2 5u 100n 100n 20u 1 ]")
@@ -407,6 +438,7 @@ def dc_bench():
 
 
 BENCHES = {
+    "thd_cm": thd_cm_bench,
     "dc": dc_bench,
     "vsd_step": vsd_step_bench,
     "osc_250k": lambda: osc_bench(250e3, 260e-6, 40e-6),

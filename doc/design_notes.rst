@@ -43,7 +43,13 @@ Runaway of the first tracking load
    The first tracking load fed ``iq`` from its own mirror, a positive loop that ran away at vtune = 0.40 V (load 110 uA, sink in triode). ``iq`` now comes from ``ib``, and the loop is gone.
 
 Common-mode latch through ``vg``
-   The detector current returns through ``vg``, which also biases the replica. When the detector saturates it can turn the ``vg`` diode off, and the cell latches with node A near 1.14 V and node B near 0.25 V. The diode now carries 3 uA, more than the detector can pull. The operating point after an ngspice reset can still land in the latch, so the benches move ``vtune`` with ``alter`` from a converged point. The same latch appears when test mode is entered, and the filter does not oscillate (an open item).
+   The detector current returned through ``vg``, which also biased the replica. A saturated detector then lifted the replica gate as well, the tracking sink fell with the triode current, and the cell latched with node A near 1.14 V and node B near 0.25 V. Each ladder in ``tune`` now has a twin whose diode biases the replica alone (``vgr``), and the main diode carries 3 uA. The operating point that ngspice finds from scratch can still land in a latched state, so the benches set their start values in the deck and move ``vtune`` with ``alter`` from a converged point.
+
+Common-mode loops
+   Tian's method at the sense nets gives phase margins near zero at tt and at the fast corners, and at the slow corners the loop gain at DC has the wrong sign. The gate line ``vgc`` has its pole near 7 MHz (10 kOhm into about 2.3 pF, gate to well included), which is where the loops cross over at vtune = 0.40 V, and the common-mode path through node B (int, then fb) adds its own lag there. A lower detector gain (strong-inversion pairs) raised the margin but let the path through node B win at DC at vtune = 0.40 V. In test mode the damping cell's common-mode loss drops to an eighth, the node B loop turns positive at DC, and the filter wanders in common mode instead of oscillating. A common-mode loop that is fast against g/C at every setting, or common-mode cancellation in each cell, is the next step.
+
+Distortion at the fast corners
+   THD is -52 dB to -56 dB at tt and the ss corners but -37 dB to -43 dB at ff_cold and ff_hot, from third and fifth harmonics. At ff_hot and the 500 kHz setting the following were run: the gate-bias diode at half and at twice its width (-38.6 dB and -41.4 dB against -40.2 dB), twice the load width (-43.4 dB), the ff_hot models at 27 C (-47.1 dB) and at 1.2 V (-38.5 dB). None of them is the cause alone. The drain of the triode device, held only by the common-gate device, moves by 6 mV peak at ff_hot, which modulates VSD and is the next suspect.
 
 Offset of VSD
    The 3 uA that keeps the ``vg`` diode on is fed by a PMOS and taken by an NMOS mirror; their mismatch flows through the ladder resistor and adds about 20 mV to VSD. Together with the tuning amplifier's offset this gives VSD of 32 mV at vtune = 0.02 V (open item).

@@ -54,7 +54,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Drain-loop offset of 1.2 mV against 2.5 mV of test-mode VSD.
      - One drain-loop amplifier per cell with 80 um2 NMOS inputs, whose offset is common to both halves.
      - osc_250k_mismatch
-     - not reached, since test mode does not oscillate (open)
+     - one of six samples at ff_cold oscillates, 4.98% from fc; the others stop or can't trim (open)
    * - DR-8
      - medium
      - fc fell with vtune, and vtune = vcm gave VSD = 0.
@@ -66,7 +66,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - CI time of 139 CPU minutes.
      - Short benches; test mode first runs a short probe and stops when nothing oscillates.
      - timed ``signoff run``
-     - 23 minutes and 107 CPU minutes on 8 cores
+     - ``.ci/run`` took 22 minutes and 108 CPU minutes on 8 cores, about an hour on 2 cores (misses the 30-minute aim)
    * - Fold starved at 250 kHz
      - high
      - A fixed 80% return leaves the fold 0.10 V times g at the 250 kHz setting.

@@ -60,10 +60,10 @@ Figures come from the schematic (no block is drawn yet), simulated by the benche
 | Tuning loop overshoot | at most 10% | 2.0% (ff_cold) | met |
 | vs loop overshoot | at most 10% | 19.7% (ff_cold, vtune = 0.02 V) | open |
 | Start-up settling | at most 20 us | 1.7 us (ss_cold) | met |
-| Test-mode oscillation, 250 kHz and 1 MHz | within 10% of fc | no figure: test mode does not oscillate | open |
+| Test-mode oscillation, 250 kHz and 1 MHz | within 10% of fc | no figure at the corners: test mode does not oscillate; one ff_cold mismatch sample oscillates 4.98% from fc | open |
 | Model fc, logic bench, reset test, flow | see `signoff/pending` | not built | open |
 
-The project adds three rows of its own: THD at the 1 MHz setting with the input common mode 50 mV off `vcm` (-36.6 dB at ff_hot, open), the recovery of VSD after `vtune` is driven to `vdd` (met at every corner) and the peak forward bias of the wells in test mode (no figure yet).
+The project adds three rows of its own: THD at the 1 MHz setting with the input common mode 50 mV off `vcm` (-36.6 dB at ff_hot, open), the recovery of VSD after `vtune` is driven to `vdd` (met at every corner) and the peak forward bias of the wells in test mode (90 mV in the one sample that oscillates, no figure at the corners).
 
 ## Set-up and use
 
@@ -74,7 +74,7 @@ make typical     # build the controller, then the response and THD at 500 kHz at
 make test        # the tests of the measurement code
 ```
 
-`make signoff` runs every check at every corner. `.ci/run` builds, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`. CI_TIME
+`make signoff` runs every check at every corner. `.ci/run` builds, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` in a fresh clone took 22 minutes on 8 cores (108 CPU minutes, most of it in `signoff run`), so on a 2-core machine it takes about an hour and misses the 30-minute aim.
 
 ## Layout of the project
 

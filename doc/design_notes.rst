@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The notes below record where the first cut departed from the architecture and each failure met on the way, with its cause and fix. Figures come from schematic runs at the typical corner unless a note names another corner.
+The notes below record where the first cut departed from the architecture and each failure met on the way, with its cause and fix. Figures come from schematic simulations at the typical corner unless a note names another corner: ngspice runs of a block or of the whole filter made while designing, at the design state the note describes, or the whole sign-off run of the first cut where a note says so.
 
 Departures from the architecture
 --------------------------------
@@ -16,10 +16,10 @@ Tracking sink and load
    The sink takes 5.5 replica currents (1.375 times the triode current plus 4 ``iq``), and the PMOS load gives 0.375 times the triode current plus a fixed 4 ``iq``. The fold therefore carries 0.375 of the triode current at every setting, and the output conductance follows g.
 
 Common-mode feedback
-   Each cell's detector (two NMOS pairs on the sense net and ``vs``) steers a current into the line ``vgc`` that drives the gates of both triode devices, through 20 kOhm from ``vg``. The common-mode transconductance is then the gate transconductance of the triode devices, about five times g, so it scales with the tuning. Its noise is common mode.
+   Each cell's detector (two NMOS pairs on the sense net and ``vs``) steers a current into the line ``vgc`` that drives the gates of both triode devices, through 10 kOhm from ``vg``. The gain from the sense net to ``vgc`` is about 2.3 in an AC run at vtune = 0.40 V. The common-mode transconductance is then the gate transconductance of the triode devices, about five times g, so it scales with the tuning. Its noise is common mode.
 
 Gate bias
-   ``vg`` is made in ``tune`` at the bottom of each cell's ladder by a diode-connected PMOS (well at ``vs``) that carries the ladder current plus 3 uA, so the cell has a ``vg`` port.
+   ``vg`` is made in ``tune`` at the bottom of each cell's ladder by a diode-connected PMOS (well at ``vs``) that carries the ladder current plus 3 uA. A twin ladder makes ``vgr`` for the replica and ``vd`` for the drain loop, so the cell has ``vg`` and ``vgr`` ports.
 
 Tuning ratio
    VSD = 0.45 vtune (``xr2_*`` over ``xr1``) in place of 0.7 vtune. With 0.7 the drain would sit at 0.46 V at 1.08 V and vtune = 0.40 V, below what the common-gate device and the sink need.
@@ -37,7 +37,7 @@ Sink sense device in triode
    With ``x`` tied to vs - 0.3 V, the sense device of the sink loop (``xncr``) sat at 14 mV drain-source, and the output common mode fell to 0.14 V. ``x`` now comes from a 140 kOhm rppd to ground, near 0.35 V at every corner.
 
 Low g ro at the 250 kHz setting
-   A fixed 10 uA load gave g ro near 20 at the 250 kHz setting and Q of 0.57. The load now tracks the triode current (see above), which gives Q of 0.67 at the 250 kHz setting at tt.
+   A fixed 10 uA load gave g ro near 20 at the 250 kHz setting and Q of 0.57. The load now tracks the triode current (see above), which gave Q of 0.67 at the 250 kHz setting at tt in a plain ngspice AC run of the filter at that state.
 
 Runaway of the first tracking load
    The first tracking load fed ``iq`` from its own mirror, a positive loop that ran away at vtune = 0.40 V (load 110 uA, sink in triode). ``iq`` now comes from ``ib``, and the loop is gone.
@@ -52,10 +52,10 @@ Distortion at the fast corners
    THD is -52 dB to -56 dB at tt and the ss corners but -37 dB to -43 dB at ff_cold and ff_hot, from third and fifth harmonics. At ff_hot and the 500 kHz setting the following were run: the gate-bias diode at half and at twice its width (-38.6 dB and -41.4 dB against -40.2 dB), twice the load width (-43.4 dB), the ff_hot models at 27 C (-47.1 dB) and at 1.2 V (-38.5 dB). None of them is the cause alone. The drain of the triode device, held only by the common-gate device, moves by 6 mV peak at ff_hot, which modulates VSD and is the next suspect.
 
 Offset of VSD
-   The 3 uA that keeps the ``vg`` diode on is fed by a PMOS and taken by an NMOS mirror; their mismatch flows through the ladder resistor and adds about 20 mV to VSD. Together with the tuning amplifier's offset this gives VSD of 32 mV at vtune = 0.02 V (open item).
+   The 3 uA that keeps the ``vg`` diode on is fed by a PMOS and taken by an NMOS mirror; their mismatch flows through the ladder resistor and adds to VSD. Together with the tuning amplifier's offset, VSD at vtune = 0.02 V is 8 mV (ss_cold) to 33 mV (ff_hot) in the dc bench of the sign-off run (open item).
 
 Drain loop overshoot
-   The drain loop overshoots 98% after a 10 mV step at vtune = 0.40 V. The Miller capacitor is too small for the load of three common-gate gates. Open.
+   The drain loop overshot 98% after a 10 mV step at vtune = 0.40 V with a 0.1 pF Miller capacitor. It is now 0.4 pF with 20 kOhm of zero nulling, and the sign-off run gives 16% to 28% overshoot, and 148% at ss_cold. Open.
 
 Supply ramp in the benches
    A PWL supply source made the operating point fail in ngspice even when flat. The benches use DC sources, and only the start-up bench ramps the supply, from zero with ``uic``.

@@ -16,7 +16,7 @@ xcwp inp vss cparasitic c=60f                                $ n-well to substra
 xcwn inn vss cparasitic c=60f
 
 * drain holders in common gate
-xm2p dp vc xp vs sg13_lv_pmos w=96u l=1u ng=12               $ weak inversion, gm six times gds of m1
+xm2p dp vc xp vs sg13_lv_pmos w=96u l=1u ng=12               $ wide, weak inversion, gm well above gds of m1
 xm2n dn vc xn vs sg13_lv_pmos w=96u l=1u ng=12
 
 * tracking sinks, folds and loads
@@ -58,11 +58,11 @@ xcc o1 vcz cap_cmim w=16u l=16u                                $ miller, 0.4 pF 
 xrz vcz vc vss rppd w=0.5u l=38u                             $ 20 kOhm, near 1/gm of the second stage
 
 * cmfb, detector pairs on the sense net
-xk1 s1 senp tk1 vss sg13_lv_nmos w=2u l=1u                     $ moderate inversion, gain near 0.7 into vgc
+xk1 s1 senp tk1 vss sg13_lv_nmos w=2u l=1u                     $ moderate inversion, gain near 2 into vgc
 xk2 s2 vs tk1 vss sg13_lv_nmos w=2u l=1u
 xk3 s1 senn tk2 vss sg13_lv_nmos w=2u l=1u
 xk4 s2 vs tk2 vss sg13_lv_nmos w=2u l=1u
-xkt1 tk1 nb vss vss sg13_lv_nmos w=2u l=4u                   $ 2.5 uA, +-100 mV of authority on vgc
+xkt1 tk1 nb vss vss sg13_lv_nmos w=2u l=4u                   $ 2.5 uA, +-50 mV of authority on vgc
 xkt2 tk2 nb vss vss sg13_lv_nmos w=2u l=4u
 xkp1 s1 s1 vdd vdd sg13_lv_pmos w=4u l=1u
 xkp2 s2 s2 vdd vdd sg13_lv_pmos w=4u l=1u
@@ -70,6 +70,6 @@ xkm1 vgc s1 vdd vdd sg13_lv_pmos w=4u l=1u                   $ sense side into t
 xkm2 kn s2 vdd vdd sg13_lv_pmos w=4u l=1u
 xkn1 kn kn vss vss sg13_lv_nmos w=4u l=1u
 xkn2 vgc kn vss vss sg13_lv_nmos w=4u l=1u                   $ reference side out of it
-xrc vg vgc vss rppd w=0.5u l=9.5u                            $ 10 kOhm, gate-line pole near 16 MHz
+xrc vg vgc vss rppd w=0.5u l=9.5u                            $ 10 kOhm, gate-line pole near 7 MHz
 
 .ends gm_cell

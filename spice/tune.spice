@@ -27,9 +27,9 @@ xnd ni ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 * returned through vg never reaches the replica
 xr2_in vs vdm_in vss rppd w=1u l=173u                         $ 45 kOhm, same width as r1 for ratio
 xr2r_in vs vd_in vss rppd w=1u l=173u
-xg_in vdm_in vg_in vg_in vs sg13_lv_pmos w=20u l=1.2u ng=2    $ m1 replica at 50 mV drain-end overdrive
+xg_in vdm_in vg_in vg_in vs sg13_lv_pmos w=20u l=1.2u ng=2    $ sets the drain-end overdrive of m1
 xgr_in vd_in vr_in vr_in vs sg13_lv_pmos w=20u l=1.2u ng=2
-xf_in vdm_in ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3             $ 3 uA, more than the cmfb can pull
+xf_in vdm_in ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3             $ 3 uA floor, keeps the diode on under cmfb current
 xfr_in vd_in ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
 xs_in vg_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8           $ carries it
 xsr_in vr_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8

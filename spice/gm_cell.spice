@@ -1,4 +1,4 @@
-.subckt gm_cell vdd vss inp inn outp outn senp senn vs vd vg vgr ib en
+.subckt gm_cell vdd vss inp inn outp outn senp senn vs vd vg vgr ib ifold en cmgain=1
 
 * bias from ib
 xpb ib ib vdd vdd sg13_lv_pmos w=16u l=2u ng=2               $ 5 uA unit, fingers of 8 um everywhere
@@ -10,8 +10,8 @@ xnb nb nb vss vss sg13_lv_nmos w=4u l=4u                     $ long for mirror a
 xnoff nb enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * triode pair, wells are the inputs
-xm1p dp vgc vs inp sg13_lv_pmos w=40u l=1.2u ng=4           $ g = 47 uS near vsd = 0.12 V, tt
-xm1n dn vgc vs inn sg13_lv_pmos w=40u l=1.2u ng=4
+xm1p dp vg vs inp sg13_lv_pmos w=64u l=1.92u ng=8           $ W/L 33 for g = 49 uS near vsd = 0.1 V, 123 um2 for flicker
+xm1n dn vg vs inn sg13_lv_pmos w=64u l=1.92u ng=8
 xcwp inp vss cparasitic c=60f                                $ n-well to substrate
 xcwn inn vss cparasitic c=60f
 
@@ -19,32 +19,56 @@ xcwn inn vss cparasitic c=60f
 xm2p dp vc xp vs sg13_lv_pmos w=96u l=1u ng=12               $ wide, weak inversion, gm well above gds of m1
 xm2n dn vc xn vs sg13_lv_pmos w=96u l=1u ng=12
 
-* tracking sinks, folds and loads
-xmrp xp q vss vss sg13_lv_nmos w=22u l=2.5u ng=11            $ 5.5 replicas, i1 + itop
-xmrn xn q vss vss sg13_lv_nmos w=22u l=2.5u ng=11
-xmcp outn vbc xp vss sg13_lv_nmos w=8u l=1u ng=2             $ fold, 10 uA
-xmcn outp vbc xn vss sg13_lv_nmos w=8u l=1u ng=2
-xmtp outn tp vdd vdd sg13_lv_pmos w=96u l=6u ng=12           $ 0.375 i1, long for g ro, keeps 0.19 V headroom
-xmtn outp tp vdd vdd sg13_lv_pmos w=96u l=6u ng=12
-xmtfp outn ib vdd vdd sg13_lv_pmos w=16u l=6u ng=2           $ 4 iq, balances the sink
-xmtfn outp ib vdd vdd sg13_lv_pmos w=16u l=6u ng=2
+* sinks at the fold node: triode current, fold current, fast common-mode path
+xmsp xp q vss vss sg13_lv_nmos w=68u l=10u ng=17             $ 3.4 replicas, 0.85 i1 beside the fast sink's 0.2; 640 um2 for flicker, slow on purpose
+xmsn xn q vss vss sg13_lv_nmos w=68u l=10u ng=17
+xmkp xp nk vss vss sg13_lv_nmos w=8u l=10u ng=4              $ i_fold = 4 ifold, 0.25 V overdrive for low noise
+xmkn xn nk vss vss sg13_lv_nmos w=8u l=10u ng=4
+xmfp xp f vss vss sg13_lv_nmos w=4u l=1u ng=4                $ four fast diodes, 0.2 i1; 4 um2 a finger trades flicker against a pole near 40 MHz
+xmfn xn f vss vss sg13_lv_nmos w=4u l=1u ng=4
+
+* fold and loads
+xmcp outn vbc xp vss sg13_lv_nmos w=16u l=2u ng=2            $ fold, long for the output resistance
+xmcn outp vbc xn vss sg13_lv_nmos w=16u l=2u ng=2
+xmln outn lf vdd vdd sg13_lv_pmos w=192u l=6u ng=24          $ i_fold, near weak inversion for headroom, long for g ro
+xmlp outp lf vdd vdd sg13_lv_pmos w=192u l=6u ng=24
+
+* fold reference from tune
+xfd ifold ifold vdd vdd sg13_lv_pmos w=48u l=6u ng=6          $ a quarter of a load
+xfx ifold nb vss vss sg13_lv_nmos w=0.8u l=4u                $ as xpf, so the loads return the fixed sink currents
+xkx nk nb vss vss sg13_lv_nmos w=0.8u l=4u                   $ takes the same back out of the fold sinks
+xfc nk ifold vdd vdd sg13_lv_pmos w=48u l=6u ng=6
+xkd nk nk vss vss sg13_lv_nmos w=2u l=10u                    $ a quarter of a fold sink
+xfoff nk enb vss vss sg13_lv_nmos w=1u l=0.13u
+xlf lf ifold vdd rppd w=0.5u l=2u                            $ load gate strap, the loads' gate cap filters tune's noise
+xcf lf vdd cap_cmim w=10u l=10u                              $ 0.15 pF
 
 * fold gate bias, x near 0.35 V
 xpcb vbc ib vdd vdd sg13_lv_pmos w=8u l=2u                   $ 2.5 uA
-xncb vbc vbc xb vss sg13_lv_nmos w=2u l=1u                   $ half a fold finger at a quarter of itop
-xrx xb vss vss rppd w=0.5u l=269u                            $ 140 kOhm, x sits 0.15 V below the sink gate
+xncb vbc vbc xb vss sg13_lv_nmos w=4u l=2u                   $ half a fold finger at about a quarter of its current
+xrx xb vss vss rppd w=0.5u l=307u                            $ 160 kOhm, x near 0.40 V, level with the fast diode
 
-* quarter replica, sets vc and the sink gate
-xmrep dr vgr vs vs sg13_lv_pmos w=10u l=1.2u                 $ one finger of m1, well at vs, gate kept off the cmfb
+* quarter replica with its well on vs, sets vc and the big sinks
+xmrep dr vgr vs vs sg13_lv_pmos w=16u l=1.92u ng=2           $ two fingers of m1
 xm2rep dr vc xr vs sg13_lv_pmos w=24u l=1u ng=3              $ three fingers of m2
-xnd xr q vss vss sg13_lv_nmos w=4u l=2.5u ng=2               $ a quarter of the sink
-xncr q vbc xr vss sg13_lv_nmos w=0.5u l=1u                   $ near the fold density
+xnd xr q vss vss sg13_lv_nmos w=20u l=10u ng=5               $ a quarter of the big sink
+xncr q vbc xr vss sg13_lv_nmos w=0.5u l=1u                   $ holds xr at the fold node level
 xpq q ib vdd vdd sg13_lv_pmos w=4u l=6u                      $ iq near 0.5 uA
 
-* load current follows the replica
-xtp tp tp vdd vdd sg13_lv_pmos w=32u l=6u ng=4               $ a third of the tracking load
-xtd tp q vss vss sg13_lv_nmos w=2u l=2.5u                    $ half the replica, no loop back to q
-xtoff tp en vdd vdd sg13_lv_pmos w=1u l=0.13u
+* common-mode replica with its wells on the inputs
+* It shares vg with the triode pair, so the well coupling into the gate line is
+* replicated too. Its current less that of the quarter replica flows in the fast
+* diode, so the fast sinks carry only the common-mode change, the cmfb current
+* and a small bias.
+xmcrp dc vg vs inp sg13_lv_pmos w=9.5u l=1.92u               $ a finger of m1 on each input, 9.5 um to make up the current lost on the fast diode
+xmcrn dc vg vs inn sg13_lv_pmos w=9.5u l=1.92u
+xm2c dc vc dfast vs sg13_lv_pmos w=24u l=1u ng=3             $ as xm2rep
+xnq dfast q vss vss sg13_lv_nmos w=20u l=10u ng=5            $ as xnd, so the fast diode keeps the replica's extra 19% and its bias
+xpf dfast ib vdd vdd sg13_lv_pmos w=8u l=6u                  $ iq and 0.5 uA, keeps the fast diode quick at the low end
+xdf dfast dfast vss vss sg13_lv_nmos w=1u l=1u               $ fast diode, one finger of xmfp
+xfast f dfast vss rppd w=0.5u l=1u                           $ gate strap
+xdoff dfast enb vss vss sg13_lv_nmos w=1u l=0.13u
+xcvg vg vs cap_cmim w=26u l=26u                              $ 1 pF, quiets the shared gate line
 
 * drain loop amplifier, two stages
 xa1 o1 vd ta vss sg13_lv_nmos w=20u l=4u ng=4                $ large for offset
@@ -54,22 +78,21 @@ xal2 om om vdd vdd sg13_lv_pmos w=4u l=2u
 xat ta nb vss vss sg13_lv_nmos w=0.8u l=4u                   $ 1 uA tail
 xas2 vc o1 vdd vdd sg13_lv_pmos w=8u l=1u                    $ second stage reaches 0.1 V
 xal3 vc nb vss vss sg13_lv_nmos w=1.6u l=4u                  $ 2 uA
-xcc o1 vcz cap_cmim w=16u l=16u                                $ miller, 0.4 pF for three gates of load
+xcc o1 vcz cap_cmim w=16u l=16u                              $ miller, 0.4 pF for three gates of load
 xrz vcz vc vss rppd w=0.5u l=38u                             $ 20 kOhm, near 1/gm of the second stage
 
-* cmfb, detector pairs on the sense net
-xk1 s1 senp tk1 vss sg13_lv_nmos w=2u l=1u                     $ moderate inversion, gain near 2 into vgc
+* cmfb, detector pairs on the sense net, current into the fast diode
+xk1 s1 senp tk1 vss sg13_lv_nmos w=2u l=1u                   $ moderate inversion
 xk2 s2 vs tk1 vss sg13_lv_nmos w=2u l=1u
 xk3 s1 senn tk2 vss sg13_lv_nmos w=2u l=1u
 xk4 s2 vs tk2 vss sg13_lv_nmos w=2u l=1u
-xkt1 tk1 nb vss vss sg13_lv_nmos w=2u l=4u                   $ 2.5 uA, +-50 mV of authority on vgc
+xkt1 tk1 nb vss vss sg13_lv_nmos w=2u l=4u                   $ 2.5 uA, the authority at each output is 4 times the mirrored share
 xkt2 tk2 nb vss vss sg13_lv_nmos w=2u l=4u
 xkp1 s1 s1 vdd vdd sg13_lv_pmos w=4u l=1u
 xkp2 s2 s2 vdd vdd sg13_lv_pmos w=4u l=1u
-xkm1 vgc s1 vdd vdd sg13_lv_pmos w=4u l=1u                   $ sense side into the gate line
-xkm2 kn s2 vdd vdd sg13_lv_pmos w=4u l=1u
-xkn1 kn kn vss vss sg13_lv_nmos w=4u l=1u
-xkn2 vgc kn vss vss sg13_lv_nmos w=4u l=1u                   $ reference side out of it
-xrc vg vgc vss rppd w=0.5u l=9.5u                            $ 10 kOhm, gate-line pole near 7 MHz
+xkm1 dfast s1 vdd vdd sg13_lv_pmos w=2.4u l={1u/cmgain}      $ sense side into the fast diode, the loop gain is set here
+xkm2 kn s2 vdd vdd sg13_lv_pmos w=2.4u l={1u/cmgain}
+xkn1 kn kn vss vss sg13_lv_nmos w=8u l=2u
+xkn2 dfast kn vss vss sg13_lv_nmos w=8u l=2u                 $ reference side out of it, long to load the fast diode less
 
 .ends gm_cell

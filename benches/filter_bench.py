@@ -106,10 +106,11 @@ xvs vdd 0 ib5 en vs vs_reg
 evd vd_b 0 vs 0 1
 vvsd vd_b vd_c pulse({vsd} {vsd+vd_step} {t_step} 20n 20n 1 2)
 rvd vd_c vd 1k
-xmg vd ib4 ib4 vs sg13_lv_pmos w=20u l=1.2u ng=2
+xmg vd ib4 ib4 vs sg13_lv_pmos w=32u l=1.92u ng=4
+ifold ifold 0 {2.45u*vsd/0.1}
 rwp vs wp 1k
 rwn vs wn 1k
-xcell vdd 0 wp wn cp cn cp cn vs vd ib4 ib4 ib0 en gm_cell
+xcell vdd 0 wp wn cp cn cp cn vs vd ib4 ib4 ib0 ifold en gm_cell
 cp cp 0 5p
 cn cn 0 5p
 vparkn ib1 0 0

@@ -16,8 +16,8 @@ xcwp inp vss cparasitic c=60f                                $ n-well to substra
 xcwn inn vss cparasitic c=60f
 
 * drain holders in common gate
-xm2p dp vc xp vs sg13_lv_pmos w=96u l=1u ng=12               $ wide, weak inversion, gm well above gds of m1
-xm2n dn vc xn vs sg13_lv_pmos w=96u l=1u ng=12
+xm2p dp vc xp dp sg13_lv_pmos w=192u l=1u ng=24              $ wide and its well on its source, so vc stays above 0 V at ss_cold and vsd = 0.18 V
+xm2n dn vc xn dn sg13_lv_pmos w=192u l=1u ng=24
 
 * sinks at the fold node: triode current, fold current, fast common-mode path
 xmsp xp q vss vss sg13_lv_nmos w=68u l=10u ng=17             $ 3.4 replicas, 0.85 i1 beside the fast sink's 0.2; 640 um2 for flicker, slow on purpose
@@ -50,7 +50,7 @@ xrx xb vss vss rppd w=0.5u l=307u                            $ 160 kOhm, x near 
 
 * quarter replica with its well on vs, sets vc and the big sinks
 xmrep dr vgr vs vs sg13_lv_pmos w=16u l=1.92u ng=2           $ two fingers of m1
-xm2rep dr vc xr vs sg13_lv_pmos w=24u l=1u ng=3              $ three fingers of m2
+xm2rep dr vc xr dr sg13_lv_pmos w=48u l=1u ng=6              $ six fingers of m2
 xnd xr q vss vss sg13_lv_nmos w=20u l=10u ng=5               $ a quarter of the big sink
 xncr q vbc xr vss sg13_lv_nmos w=0.5u l=1u                   $ holds xr at the fold node level
 xpq q ib vdd vdd sg13_lv_pmos w=4u l=6u                      $ iq near 0.5 uA
@@ -62,7 +62,7 @@ xpq q ib vdd vdd sg13_lv_pmos w=4u l=6u                      $ iq near 0.5 uA
 * and a small bias.
 xmcrp dc vg vs inp sg13_lv_pmos w=9.5u l=1.92u               $ a finger of m1 on each input, 9.5 um to make up the current lost on the fast diode
 xmcrn dc vg vs inn sg13_lv_pmos w=9.5u l=1.92u
-xm2c dc vc dfast vs sg13_lv_pmos w=24u l=1u ng=3             $ as xm2rep
+xm2c dc vc dfast dc sg13_lv_pmos w=48u l=1u ng=6             $ as xm2rep
 xnq dfast q vss vss sg13_lv_nmos w=20u l=10u ng=5            $ as xnd, so the fast diode keeps the replica's extra 19% and its bias
 xpf dfast ib vdd vdd sg13_lv_pmos w=8u l=6u                  $ iq and 0.5 uA, keeps the fast diode quick at the low end
 xdf dfast dfast vss vss sg13_lv_nmos w=1u l=1u               $ fast diode, one finger of xmfp
@@ -77,9 +77,9 @@ xal1 o1 om vdd vdd sg13_lv_pmos w=4u l=2u
 xal2 om om vdd vdd sg13_lv_pmos w=4u l=2u
 xat ta nb vss vss sg13_lv_nmos w=0.8u l=4u                   $ 1 uA tail
 xas2 vc o1 vdd vdd sg13_lv_pmos w=8u l=1u                    $ second stage reaches 0.1 V
-xal3 vc nb vss vss sg13_lv_nmos w=1.6u l=4u                  $ 2 uA
-xcc o1 vcz cap_cmim w=16u l=16u                              $ miller, 0.4 pF for three gates of load
-xrz vcz vc vss rppd w=0.5u l=38u                             $ 20 kOhm, near 1/gm of the second stage
+xal3 vc nb vss vss sg13_lv_nmos w=3.2u l=4u                  $ 4 uA, second pole above the loop's crossover with 2 pF of gates
+xcc o1 vcz cap_cmim w=36u l=36u                              $ miller, 2 pF against 4 pF of drain-holder gates
+xrz vcz vc vss rppd w=0.5u l=19u                             $ 10 kOhm, near 1/gm of the second stage
 
 * cmfb, detector pairs on the sense net, current into the fast diode
 xk1 s1 senp tk1 vss sg13_lv_nmos w=2u l=1u                   $ moderate inversion

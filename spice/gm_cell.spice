@@ -5,8 +5,8 @@ xpb ib ib vdd vdd sg13_lv_pmos w=16u l=2u ng=2               $ 5 uA unit, finger
 xpoff ib en vdd vdd sg13_lv_pmos w=1u l=0.13u                $ off when en is low
 xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpn nb ib vdd vdd sg13_lv_pmos w=16u l=2u ng=2               $ 5 uA into the nmos unit
-xnb nb nb vss vss sg13_lv_nmos w=4u l=4u                     $ long for mirror accuracy
+xpn nb ib vdd vdd sg13_lv_pmos w=8u l=2u                     $ 2.5 uA into the nmos unit
+xnb nb nb vss vss sg13_lv_nmos w=2u l=4u                     $ long for mirror accuracy
 xnoff nb enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * triode pair, wells are the inputs
@@ -77,7 +77,7 @@ xal1 o1 om vdd vdd sg13_lv_pmos w=4u l=2u
 xal2 om om vdd vdd sg13_lv_pmos w=4u l=2u
 xat ta nb vss vss sg13_lv_nmos w=0.8u l=4u                   $ 1 uA tail
 xas2 vc o1 vdd vdd sg13_lv_pmos w=8u l=1u                    $ second stage reaches 0.1 V
-xal3 vc nb vss vss sg13_lv_nmos w=3.2u l=4u                  $ 4 uA, second pole above the loop's crossover with 2 pF of gates
+xal3 vc nb vss vss sg13_lv_nmos w=1.6u l=4u                  $ 2 uA
 xcc o1 vcz cap_cmim w=36u l=36u                              $ miller, 2 pF against 4 pF of drain-holder gates
 xrz vcz vc vss rppd w=0.5u l=19u                             $ 10 kOhm, near 1/gm of the second stage
 

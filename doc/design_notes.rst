@@ -7,19 +7,22 @@ Departures from the architecture
 --------------------------------
 
 Drain regulation
-   Each cell holds the drains of both triode devices with common-gate PMOS devices (``xm2p``, ``xm2n``) whose shared gate ``vc`` is set by one amplifier. The amplifier holds the drain of a quarter-size replica of the triode device (``xmrep`` with ``xm2rep``) at ``vd``. The triode devices follow by matching. A per-half amplifier would put its input noise on the drain, where it is multiplied by the channel conductance of the triode device (about 2.5 times g at the 1 MHz setting), so the per-half loop was dropped. The common-gate device costs about 10% of g, which the trim absorbs.
+   Each cell holds the drains of both triode devices with common-gate PMOS devices (``xm2p``, ``xm2n``) whose shared gate ``vc`` is set by one amplifier. The amplifier holds the drain of a quarter-size replica of the triode device (``xmrep`` with ``xm2rep``) at ``vd``. The triode devices follow by matching. A per-half amplifier would put its input noise on the drain, where it is multiplied by the channel conductance of the triode device (about 2.5 times g at the 1 MHz setting), so the per-half loop was dropped. The drain holders sit in wells of their own tied to their sources, which removes their body effect and keeps ``vc`` above 0 V at ss_cold and 1.08 V with VSD = 0.18 V.
 
 Output fold
-   The triode current, the common-gate device and a tracking sink meet at a node ``x`` held near 0.35 V by an NMOS common-gate device (``xmcp``, ``xmcn``) whose drain is the output. Below 1.2 V there is no room for a diode-connected fold mirror under the drain (it would need the drain above 0.55 V at ss and 1.08 V). Each half is therefore inverting for its own well, and the outputs are crossed in the cell so that the cell is non-inverting as a whole. For common mode every half is inverting, so the biquad's common-mode path has its right-half-plane pole at 0.37 g/CA, not at 1.37 g/CA.
+   The triode current, the common-gate device and the sinks meet at a node ``x`` held near 0.40 V by an NMOS common-gate device (``xmcp``, ``xmcn``) whose drain is the output. Below 1.2 V there is no room for a diode-connected fold mirror under the drain. Each half is therefore inverting for its own well, and the outputs are crossed in the cell so that the cell is non-inverting as a whole.
 
-Tracking sink and load
-   The sink takes 5.5 replica currents (1.375 times the triode current plus 4 ``iq``), and the PMOS load gives 0.375 times the triode current plus a fixed 4 ``iq``. The fold therefore carries 0.375 of the triode current at every setting, and the output conductance follows g.
+Sinks and common-mode cancellation
+   Three sinks share each fold node. The large sink (``xmsp``, ``xmsn``, 680 um2 each) takes 0.85 of the triode current from the quarter replica, whose well sits on ``vs``, so it carries no signal and can be slow. The fold sink (``xmkp``, ``xmkn``) takes four times the fold reference from ``tune``. The fast sinks (``xmfp``, ``xmfn``) are four copies of the fast diode ``xdf``. That diode carries the current of a replica pair whose wells sit on the cell's inputs (``xmcrp``, ``xmcrn``), less a copy of the quarter replica's current (``xnq``), plus a 0.5 uA bias. The fast sinks therefore carry the common-mode change of the triode current with a small bias, and the common mode of the inputs no longer reaches the fold. The replica pair shares ``vg`` with the triode pair, so the coupling of the wells into the gate line is cancelled with the rest. The replica devices are 9.5 um wide against the triode device's 8 um fingers, which makes up the 12% of signal current that the output conductances on the fast diode take.
 
 Common-mode feedback
-   Each cell's detector (two NMOS pairs on the sense net and ``vs``) steers a current into the line ``vgc`` that drives the gates of both triode devices, through 10 kOhm from ``vg``. The gain from the sense net to ``vgc`` is about 2.3 in an AC run at vtune = 0.40 V. The common-mode transconductance is then the gate transconductance of the triode devices, about five times g, so it scales with the tuning. Its noise is common mode.
+   Each cell's detector (two NMOS pairs on the sense net and ``vs``) steers a current into the fast diode, so the correction reaches both fold nodes through the fast sinks. The detector's noise is common mode there, and the loop gain does not follow the tuning, so each node's loop crosses near the same frequency at both ends of the range. The gain is the parameter ``cmgain``, which lengthens the detector's output mirror. The cell on node B takes 1 and each of the three cells on node A takes a third, so node A's loop crosses at about twice node B's. A sixth was tried first (see below).
+
+Fold current
+   The fold and the output loads take a reference current from ``tune`` on the port ``ifold``: the loads mirror it four times, and so do the fold sinks. The fold current therefore follows g instead of the triode current.
 
 Gate bias
-   ``vg`` is made in ``tune`` at the bottom of each cell's ladder by a diode-connected PMOS (well at ``vs``) that carries the ladder current plus 3 uA. A twin ladder makes ``vgr`` for the replica and ``vd`` for the drain loop, so the cell has ``vg`` and ``vgr`` ports.
+   ``vg`` is made in ``tune`` at the bottom of each cell's ladder by a diode-connected PMOS at the triode device's length (well at ``vs``). The twin ladders that made ``vgr`` and ``vd`` were needed while the common-mode feedback returned its current through ``vg``. It no longer does.
 
 Tuning ratio
    VSD = 0.45 vtune (``xr2_*`` over ``xr1``) in place of 0.7 vtune. With 0.7 the drain would sit at 0.46 V at 1.08 V and vtune = 0.40 V, below what the common-gate device and the sink need.
@@ -46,7 +49,7 @@ Common-mode latch through ``vg``
    The detector current returned through ``vg``, which also biased the replica. A saturated detector then lifted the replica gate as well, the tracking sink fell with the triode current, and the cell latched with node A near 1.14 V and node B near 0.25 V. Each ladder in ``tune`` now has a twin whose diode biases the replica alone (``vgr``), and the main diode carries 3 uA. The operating point that ngspice finds from scratch can still land in a latched state, so the benches set their start values in the deck and move ``vtune`` with ``alter`` from a converged point.
 
 Common-mode loops
-   Tian's method at the sense nets gives phase margins near zero at tt and at the fast corners, and at the slow corners the loop gain at DC has the wrong sign. The gate line ``vgc`` has its pole near 7 MHz (10 kOhm into about 2.3 pF, gate to well included), which is where the loops cross over at vtune = 0.40 V, and the common-mode path through node B (int, then fb) adds its own lag there. A lower detector gain (strong-inversion pairs) raised the margin but let the path through node B win at DC at vtune = 0.40 V. In test mode the damping cell's common-mode loss drops to an eighth, the node B loop turns positive at DC, and the filter wanders in common mode instead of oscillating. A common-mode loop that is fast against g/C at every setting, or common-mode cancellation in each cell, is the next step.
+   Tian's method at the sense nets gives phase margins near zero at tt and at the fast corners, and at the slow corners the loop gain at DC has the wrong sign. The gate line ``vgc`` has its pole near 7 MHz (10 kOhm into about 2.3 pF, gate to well included), which is where the loops cross over at vtune = 0.40 V, and the common-mode path through node B (int, then fb) adds its own lag there. A lower detector gain (strong-inversion pairs) raised the margin but let the path through node B win at DC at vtune = 0.40 V. In test mode the damping cell's common-mode loss drops to an eighth, the node B loop turns positive at DC, and the filter wanders in common mode instead of oscillating. A common-mode loop that is fast against g/C at every setting, or common-mode cancellation in each cell, is the next step. The redesigned cell cancels the common mode of its own inputs and feeds its detector into the fast diode (see Sinks and common-mode cancellation). Transient kicks of 2 uA for 100 ns on node A of the whole filter (plain decks, every corner, vtune = 0.02 V and 0.40 V, normal and test mode) then decay with no visible undershoot.
 
 Distortion at the fast corners
    THD is -52 dB to -56 dB at tt and the ss corners but -37 dB to -43 dB at ff_cold and ff_hot, from third and fifth harmonics. At ff_hot and the 500 kHz setting the following were run: the gate-bias diode at half and at twice its width (-38.6 dB and -41.4 dB against -40.2 dB), twice the load width (-43.4 dB), the ff_hot models at 27 C (-47.1 dB) and at 1.2 V (-38.5 dB). None of them is the cause alone. The drain of the triode device, held only by the common-gate device, moves by 6 mV peak at ff_hot, which modulates VSD and is the next suspect.
@@ -55,7 +58,23 @@ Offset of VSD
    The 3 uA that keeps the ``vg`` diode on is fed by a PMOS and taken by an NMOS mirror; their mismatch flows through the ladder resistor and adds to VSD. Together with the tuning amplifier's offset, VSD at vtune = 0.02 V is 8 mV (ss_cold) to 33 mV (ff_hot) in the dc bench of the sign-off run (open item).
 
 Drain loop overshoot
-   The drain loop overshot 98% after a 10 mV step at vtune = 0.40 V with a 0.1 pF Miller capacitor. It is now 0.4 pF with 20 kOhm of zero nulling, and the sign-off run gives 16% to 28% overshoot, and 148% at ss_cold. Open.
+   The drain loop overshot 98% after a 10 mV step at vtune = 0.40 V with a 0.1 pF Miller capacitor. It is now 0.4 pF with 20 kOhm of zero nulling, and the sign-off run of the first cut gave 16% to 28% overshoot, and 148% at ss_cold. Three attempts on the redesigned cell, each the vsd_step bench at one corner: drain holders twice as wide with their wells on their sources, with 1 pF and 10 kOhm of compensation and a 4 uA second stage (12% at ss_cold, 24% at tt, 30% at ff_cold, the worst at VSD = 0.174 V); the same with 2 pF (23% at tt, 32% at ff_cold), and with the second stage back at 2 uA (30% at tt, 11% at ss_cold); a plain deck of the cell with ideal ``vs`` and held outputs, which shows no overshoot for the same step at ss_cold. The overshoot therefore comes with the bench's ``vs`` and outputs, not the drain loop alone. Open.
+
+Well coupling into the cmfb gate line
+   The first redesign kept the common-mode feedback on the triode gates through 5 kOhm. The wells couple about 0.29 pF into that line, so a common-mode input moved the gates by 9 mV per volt at 1 MHz and 24 mV at 3 MHz, worth 0.11 g of uncancelled common mode at 3 MHz. The feedback moved to the fast diode and the triode gates went to ``vg`` with the replica pair, which cancels the coupled part with the rest.
+
+Current lost on the fast diode
+   The replica pair's common-mode current reached the fast diode less 12% to 22%, taken by the output conductances of the subtracting device and the detector's mirror, and the fast sinks copied the diode with a ratio of 3.76 instead of 4 where their drains sat 50 mV below it. gcm was 0.13 g to 0.16 g at DC. The subtracting device now copies the quarter replica one to one, so the diode keeps a share of the replica current that grows with the setting, the fold node was raised to the diode's level (160 kOhm in ``xrx``), the detector's NMOS mirror is 2 um long, and the replica devices are 9.5 um wide. The cell bench of this state (a plain deck with the fold reference and ladder from sources, tt) gives gcm of 0.085 g, 0.034 g and 0.051 g at DC for VSD of 0.02 V, 0.10 V and 0.18 V.
+
+Node A latched low
+   With a sixth of the cmfb gain in each cell on node A, the detector's authority at each fold node was about 2 uA, less than the DC imbalance of three cells, and node A settled at 0.33 V with the wells of the int and damp cells forward biased. The cells on node A now take a third of the gain, and the large sink takes 3.4 replica currents, which brings each cell's imbalance under 3.5 uA at every corner with VSD up to 0.18 V (cell deck, outputs held at ``vs``).
+
+Output resistance of the new loads
+   Loads 64 um wide and 2 um long gave g ro of 25 at the 1 MHz setting, and the filter's Q fell to 0.44. The loads are now 192 um wide and 6 um long, and the fold devices 2 um long, for g ro of 44. Q is set to 0.71 by the node capacitors (52 um and 76 um squares of MIM per side), which absorb the remaining loss at every setting because the load current follows g.
+
+Drain loop out of range at ss_cold
+   At ss_cold, 1.08 V and VSD = 0.18 V the drain loop railed ``vc`` at 0 V and VSD settled 27 mV short. The drain holders now sit in their own wells on their sources and are twice as wide. ``vc`` then settles at 27 mV, which leaves little margin, and the output-headroom derivation of ``vs`` has to keep ``vs`` from falling at that corner.
+
 
 Supply ramp in the benches
    A PWL supply source made the operating point fail in ngspice even when flat. The benches use DC sources, and only the start-up bench ramps the supply, from zero with ``uic``.

@@ -7,12 +7,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
+# one thread for the fits too, as for ngspice
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import ngspice, osc, response, stability, step, thd, trim  # noqa: E402
+from measure import cell, modes, netlist, ngspice, noise, osc, response, stability, step, thd, trim  # noqa: E402
 from measure.emit import emit  # noqa: E402
 from measure.ngspice import Ngspice  # noqa: E402
 
@@ -54,14 +58,24 @@ FILTER = "xf vdd 0 inp inn outp outn vcm iref vtune en test osc_out gmc_filter\n
 
 CORE = """
 xf vdd 0 inp inn outp outn vcm iref vtune en test osc_out sap san sbp sbn ap an gmc_core
-vpa_p ap sap dc 0 ac {vac_a}
-vpa_n an san dc 0 ac {vac_a}
-ipa_p 0 ap dc 0 ac {iac_a}
-ipa_n 0 an dc 0 ac {iac_a}
-vpb_p outp sbp dc 0 ac {vac_b}
-vpb_n outn sbn dc 0 ac {vac_b}
-ipb_p 0 outp dc 0 ac {iac_b}
-ipb_n 0 outn dc 0 ac {iac_b}
+* tian probes on the sense nets, then a hold: lh and ch vanish in the ac runs, and made large they
+* keep the sense net at its operating point through a transient, so the loop is broken there
+vpa_p ap tap_p dc 0 ac {vac_a}
+vpa_n an tap_n dc 0 ac {vac_a}
+lha_p tap_p sap 1e-15
+lha_n tap_n san 1e-15
+cha_p sap 0 1e-18
+cha_n san 0 1e-18
+ipa_p 0 ap dc 0 ac {iac_a} pulse(0 0 0 10n 10n 50n 1)
+ipa_n 0 an dc 0 ac {iac_a} pulse(0 0 0 10n 10n 50n 1)
+vpb_p outp tbp dc 0 ac {vac_b}
+vpb_n outn tbn dc 0 ac {vac_b}
+lhb_p tbp sbp 1e-15
+lhb_n tbn sbn 1e-15
+chb_p sbp 0 1e-18
+chb_n sbn 0 1e-18
+ipb_p 0 outp dc 0 ac {iac_b} pulse(0 0 0 10n 10n 50n 1)
+ipb_n 0 outn dc 0 ac {iac_b} pulse(0 0 0 10n 10n 50n 1)
 """
 
 
@@ -123,11 +137,53 @@ ron outn vs 1meg
 """
 
 
-def deck(body, extra="", supply=STEADY):
+# node totals per side; g at the 1 MHz setting is 2 pi 1 MHz sqrt(CA CB)
+NODE_A_CAPACITANCE = 5.5e-12
+NODE_B_CAPACITANCE = 11e-12
+
+CELL_BENCH = """
+* one transconductor with its own references; wells, outputs and sense ports sit on fix,
+* which lfix and cfix hold at the dc level of vs with no ac on it
+xbias vdd 0 iref en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
+xvs vdd 0 ib5 en vs vs_reg
+TUNE
+CELL
+lfix vs fix 1e3
+cfix fix 0 1
+vwp wp fix dc 0 ac 0.5
+vwn wn fix dc 0 ac 0.5 180
+* ammeters on the outputs, read as voltages by noiseless current-controlled sources
+vop fix cop 0
+von fix con 0
+hop iop 0 vop 1
+hon ion 0 von 1
+vparkn ib1 0 0
+vparko ib2 0 0
+vparkt ib3 0 0
+vparks ib6 0 0
+vparku ib7 0 0
+rvcm vcm vs 1k
+rop outp vs 1meg
+ron outn vs 1meg
+"""
+
+
+def cell_bench_body():
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    cell = netlist.instance("xcell", "gm_cell", netlist.subckt_ports(text, "gm_cell"), {
+        "vdd": "vdd", "vss": "0", "inp": "wp", "inn": "wn", "outp": "cop", "outn": "con", "senp": "fix",
+        "senn": "fix", "vs": "vs", "vd": "vd_in", "vg": "vg_in", "vgr": "vr_in", "ib": "ib0", "ifold": "if_in",
+        "en": "en"}, optional=["ifold"])
+    tune_line = netlist.instance("xtune", "tune", netlist.subckt_ports(text, "tune"), {
+        "vdd": "vdd", "vss": "0", "vtune": "vtune", "ib": "ib4", "en": "en", "test": "test", "vs": "vs"})
+    return CELL_BENCH.replace("TUNE", tune_line).replace("CELL", cell)
+
+
+def deck(body, extra="", supply=STEADY, core=ROOT / "spice" / "gmc_core.spice"):
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    lines = ["* gmc_filter command bench", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'spice' / 'gmc_core.spice'}",
+    cells = os.environ["SIGNOFF_NETLIST"]
+    lines = ["* gmc_filter command bench", f".include {header}", f".include {cells}",
+             f".include {core}",
              f".include {ROOT / 'spice' / 'gmc_filter.spice'}",
              TESTBENCH.replace("SUPPLY", supply[0]).replace("ENABLE", supply[1]).replace("TEST", TEST if "adut" not in extra else ""),
              body, extra, ".end"]
@@ -150,12 +206,12 @@ def simulator():
 
 
 class Bench:
-    def __init__(self, body=FILTER, extra="", supply=STEADY, **values):
+    def __init__(self, body=FILTER, extra="", supply=STEADY, core=ROOT / "spice" / "gmc_core.spice", **values):
         # start values go into the deck, because a reset solves the operating point from
         # scratch and can land in a latched state; later moves of vtune use alter
         settings = "\n".join(f".param {name}={value!r}" for name, value in values.items())
         self.spice = simulator()
-        self.spice.load_circuit(deck(body, extra + "\n" + settings, supply))
+        self.spice.load_circuit(deck(body, extra + "\n" + settings, supply, core))
 
     def ac(self, start="10k", stop="5meg", points=25):
         self.spice.command(f"ac dec {points} {start} {stop}")
@@ -248,58 +304,284 @@ def response_bench():
     emit("dc_gain_db", 20 * math.log10(response.dc_gain(frequency, h)))
 
 
+CELLS = {"xgin": "in", "xgint": "int", "xgfb": "fb", "xgdamp": "damp"}
+NOISE_GROUPS = {
+    "triode": ("xm1p", "xm1n"),
+    "drain_holder": ("xm2p", "xm2n"),
+    "sinks": ("xmrp", "xmrn", "xmkp", "xmkn", "xmsp", "xmsn", "xmfp", "xmfn"),
+    "fold": ("xmcp", "xmcn", "xpcb", "xncb", "xrx"),
+    "loads": ("xmtp", "xmtn", "xmtfp", "xmtfn", "xmlp", "xmln"),
+    "cmfb": ("xk1", "xk2", "xk3", "xk4", "xkt1", "xkt2", "xkp1", "xkp2", "xkm1", "xkm2", "xkn1", "xkn2", "xrc"),
+    "replicas": ("xmrep", "xm2rep", "xnd", "xncr", "xpq", "xtp", "xtd"),
+}
+
+
+def noise_group(device):
+    """cell:group for a device of a cell, references for the rest of the filter, bench for the fixtures."""
+    path = device.split(".")
+    if path[1:3] != ["xf", "xcore"]:
+        return "bench"
+    if len(path) < 6 or path[3] not in CELLS:
+        return "references"
+    group = next((name for name, members in NOISE_GROUPS.items() if path[4] in members), "other")
+    return f"{CELLS[path[3]]}:{group}"
+
+
 def noise_bench():
     bench = Bench()
     vt = bench.trim(1e6)
     bench.tune(vt)
-    bench.spice.command("noise v(outp,outn) vsp dec 20 1k 2meg")
+    # a summary count of 1 makes ngspice keep the integrated noise of every source
+    bench.spice.command("noise v(outp,outn) vsp dec 20 1k 2meg 1")
     # the integrated totals land in the newest plot, whose number depends on the analyses before it
-    total = abs(bench.spice.vector("onoise_total"))
+    total = float(np.ravel(abs(bench.spice.vector("onoise_total")))[0])
     emit("vtune_v", vt)
-    emit("vn_uvrms", float(np.ravel(total)[0]) * 1e6)
+    emit("vn_uvrms", total * 1e6)
+
+    sources = noise.device_sources(bench.spice.vector_names())
+    try:
+        groups = noise.group_noise(sources, lambda name: np.ravel(abs(bench.spice.vector(name)))[0],
+                                   noise_group, total)
+    except ValueError as error:
+        raise SystemExit(f"noise groups: {error}")
+    emit("flicker_uvrms", groups.flicker_total() * 1e6)
+    emit("thermal_uvrms", groups.thermal_total() * 1e6)
+    totals = {}
+    for name in groups.names():
+        emit(f"{name.replace(':', '_')}_uvrms", groups.rms(name) * 1e6)
+        group = name.split(":")[-1]
+        totals[group] = totals.get(group, 0.0) + groups.rms(name) ** 2
+    for group in [*NOISE_GROUPS, "other"]:
+        if group in totals:
+            emit(f"cells_{group}_uvrms", math.sqrt(totals[group]) * 1e6)
+
+
+BLOCKS = {"xgin": "cell_in", "xgint": "cell_int", "xgfb": "cell_fb", "xgdamp": "cell_damp", "xtune": "tune",
+          "xbias": "bias", "xvs": "vs_reg"}
+
+
+BLOCKS = {"xgin": "cell_in", "xgint": "cell_int", "xgfb": "cell_fb", "xgdamp": "cell_damp", "xtune": "tune",
+          "xbias": "bias", "xvs": "vs_reg"}
 
 
 def power_bench():
-    bench = Bench()
+    # the core again, with ammeters between each block and vdd and vs, so that the current a block
+    # draws from vs counts as its own and vs_reg keeps only what it uses itself
+    core, meters = netlist.metered_subckt((ROOT / "spice" / "gmc_core.spice").read_text(), "gmc_core", ["vdd", "vs"])
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "gmc_core_metered.spice"
+    path.write_text(core + "\n")
+    bench = Bench(core=path)
     vt = bench.trim(1e6)
     bench.tune(vt)
+    branches = {key: f"i(v.xf.xcore.{meter})" for key, meter in meters.items()}
+    bench.spice.command("save i(vdd) " + " ".join(branches.values()))
     time = bench.tran(10e-9, 20e-6, 20e-9)
-    current = -bench.spice.vector("i(vdd)").real
     late = time >= 10e-6
-    supply = float(np.trapezoid(current[late], time[late]) / (time[late][-1] - time[late][0]))
+
+    def mean(name):
+        return float(np.trapezoid(bench.spice.vector(name).real[late], time[late]) / (time[late][-1] - time[late][0]))
+
+    supply = -mean("i(vdd)")
     vdd = float(os.environ["SIGNOFF_VDD"])
     emit("vtune_v", vt)
     emit("supply_ua", supply * 1e6)
     emit("supply_uw", (supply + IREF) * vdd * 1e6)
 
+    parts = {}
+    for (net, instance), branch in branches.items():
+        block = BLOCKS.get(instance, "others")
+        parts[block] = parts.get(block, 0.0) + mean(branch)
+    for block in [*dict.fromkeys(BLOCKS.values()), "others"]:
+        if block in parts:
+            emit(f"{block}_ua", parts[block] * 1e6)
+    emit("vs_load_ua", sum(mean(branch) for (net, instance), branch in branches.items() if net == "vs" and instance != "xvs") * 1e6)
+    emit("iref_ua", IREF * 1e6)
+    counted = sum(parts.values())
+    emit("parts_error_pct", 100 * (counted / supply - 1))
+    if abs(counted / supply - 1) > 0.02:
+        raise SystemExit(f"the blocks draw {counted * 1e6:.2f} uA against {supply * 1e6:.2f} uA from the supply")
+
+
+NODES = {"a": ("ap", "an"), "b": ("outp", "outn")}
+CM_CASES = (("low", 0.02, False), ("high", 0.40, False), ("test", 0.40, True))
+KICK_START = 0.2e-6
+KICK_WIDTH = 50e-9
+KICK_LENGTH = 5e-6
+# about 10 mV of common mode on either node
+KICK_CURRENT = {"a": 1e-6, "b": 2e-6}
+
+
+class CoreBench(Bench):
+    def __init__(self):
+        super().__init__(CORE, acin=0)
+        probes = " ".join(f"v({net})" for pair in NODES.values() for net in pair)
+        self.spice.command(f"save {probes} i(vpa_p) i(vpb_p)")
+
+    def case(self, vt, test):
+        self.tune(vt)
+        level = float(os.environ["SIGNOFF_VDD"]) if test else 0.0
+        self.spice.command(f"alter vtest dc={level!r}")
+
+    def hold(self, node, held):
+        for side in ("p", "n"):
+            self.spice.command(f"alter lh{node}_{side} = {1e3 if held else 1e-15!r}")
+            self.spice.command(f"alter ch{node}_{side} = {1e-3 if held else 1e-18!r}")
+
+    def tian(self, node):
+        runs = []
+        for vac, iac in ((1, 0), (0, 1)):
+            for side in ("p", "n"):
+                self.ac_source(f"vp{node}_{side}", vac)
+                self.ac_source(f"ip{node}_{side}", iac)
+            frequency, _ = self.ac("10k", "1g", 20)
+            runs.append((self.spice.vector(f"v({NODES[node][0]})"), self.spice.vector(f"i(vp{node}_p)")))
+        for side in ("p", "n"):
+            self.ac_source(f"vp{node}_{side}", 0)
+            self.ac_source(f"ip{node}_{side}", 0)
+        return frequency, stability.tian_loop_gain(runs[0][0], runs[0][1], runs[1][0], runs[1][1])
+
+    def kick(self, node):
+        """Common-mode current pulse on a node; returns the damping fit of the node's common mode."""
+        size = KICK_CURRENT[node]
+        for side in ("p", "n"):
+            self.spice.command(f"alter @ip{node}_{side}[pulse] = [ 0 {size!r} {KICK_START!r} 10n 10n {KICK_WIDTH!r} 1 ]")
+        # gear needs about 20 steps a period to leave a 15 MHz mode's damping alone
+        time = self.tran(3e-9, KICK_START + KICK_LENGTH, 3e-9)
+        for side in ("p", "n"):
+            self.spice.command(f"alter @ip{node}_{side}[pulse] = [ 0 0 0 10n 10n {KICK_WIDTH!r} 1 ]")
+        # the common mode alone, since in test mode the nodes may swing differentially
+        common = (self.v(NODES[node][0]) + self.v(NODES[node][1])) / 2
+        return modes.kick_response(time, common, KICK_START, KICK_START + KICK_WIDTH + 40e-9, 0.3e-6)
+
+
+def refuse(figure, reason):
+    print(f"{figure} not printed: {reason}", file=sys.stderr, flush=True)
+
 
 def cmfb_bench():
-    bench = Bench(CORE, acin=0)
+    bench = CoreBench()
     margins = {"a": [], "b": []}
-    for vt in (0.02, 0.40):
-        bench.tune(vt)
-        for node in ("a", "b"):
-            runs = []
-            for vac, iac in ((1, 0), (0, 1)):
-                for side in ("p", "n"):
-                    bench.ac_source(f"vp{node}_{side}", vac)
-                    bench.ac_source(f"ip{node}_{side}", iac)
-                frequency, _ = bench.ac("10k", "1g", 20)
-                runs.append((bench.spice.vector(f"v({'ap' if node == 'a' else 'outp'})"),
-                             bench.spice.vector(f"i(vp{node}_p)")))
-            for side in ("p", "n"):
-                bench.ac_source(f"vp{node}_{side}", 0)
-                bench.ac_source(f"ip{node}_{side}", 0)
-            loop = stability.tian_loop_gain(runs[0][0], runs[0][1], runs[1][0], runs[1][1])
-            margin = stability.phase_margin(frequency, loop)
-            emit(f"pm_{node}_{'low' if vt < 0.1 else 'high'}_deg", margin.phase_margin)
-            emit(f"ugf_{node}_{'low' if vt < 0.1 else 'high'}_mhz", margin.unity_frequency / 1e6)
+    missing = {"a": [], "b": []}
+    for label, vt, test in CM_CASES:
+        bench.case(vt, test)
+        for node in NODES:
+            where = f"node {node.upper()}, {label} case (vtune {vt} V{', test mode' if test else ''})"
+            frequency, loop = bench.tian(node)
+
+            # a margin counts only for a broken loop that is stable itself
+            reasons = []
+            bench.hold(node, True)
+            try:
+                broken = bench.kick(node)
+            except ValueError as error:
+                reasons.append(f"{where}: the kick of the broken loop gave no fit ({error})")
+            else:
+                emit(f"broken_{node}_{label}_damping", broken.damping)
+                if broken.rate.real >= 0:
+                    reasons.append(f"{where}: the broken loop is not stable, its slowest mode grows at "
+                                   f"{broken.rate.real:.3g}/s ({abs(broken.rate) / (2 * math.pi) / 1e3:.3g} kHz)")
+            finally:
+                bench.hold(node, False)
+
+            try:
+                margin = stability.phase_margin(frequency, loop)
+            except ValueError as error:
+                reasons.append(f"{where}: no margin from the loop gain ({error})")
+            else:
+                emit(f"ugf_{node}_{label}_mhz", margin.unity_frequency / 1e6)
+            if reasons:
+                refuse(f"pm_{node}_{label}_deg", "; ".join(reasons))
+                missing[node].append(reasons[0])
+                continue
+            emit(f"pm_{node}_{label}_deg", margin.phase_margin)
             margins[node].append(margin)
-    node_a = stability.worst_margin(margins["a"]).phase_margin
-    emit("pm_in_deg", node_a)
-    emit("pm_fb_deg", node_a)
-    emit("pm_damp_deg", node_a)
-    emit("pm_int_deg", stability.worst_margin(margins["b"]).phase_margin)
+
+    # every cell on a node takes its node's figure
+    for node, names in (("a", ("pm_in_deg", "pm_fb_deg", "pm_damp_deg")), ("b", ("pm_int_deg",))):
+        for name in names:
+            if missing[node]:
+                refuse(name, missing[node][0])
+            else:
+                emit(name, stability.worst_margin(margins[node]).phase_margin)
+
+
+def cm_kick_bench():
+    bench = CoreBench()
+    dampings = []
+    missing = None
+    for label, vt, test in CM_CASES:
+        bench.case(vt, test)
+        for node in NODES:
+            try:
+                kick = bench.kick(node)
+            except ValueError as error:
+                missing = f"node {node.upper()}, {label} case: {error}"
+                refuse(f"damping_{node}_{label}", missing)
+                continue
+            emit(f"damping_{node}_{label}", kick.damping)
+            emit(f"mode_{node}_{label}_mhz", abs(kick.rate) / (2 * math.pi) / 1e6)
+            dampings.append(kick.damping)
+    if missing:
+        refuse("damping_min", missing)
+    else:
+        emit("damping_min", min(dampings))
+
+
+class CellBench(Bench):
+    def __init__(self):
+        super().__init__(cell_bench_body())
+
+    def drive(self, common):
+        self.spice.command(f"alter @vwp[acmag] = {1.0 if common else 0.5}")
+        self.spice.command(f"alter @vwn[acmag] = {1.0 if common else 0.5}")
+        self.spice.command(f"alter @vwn[acphase] = {0.0 if common else 180.0}")
+
+    def currents(self, start, stop, points):
+        """Frequency and the currents delivered by outp and outn."""
+        self.spice.command(f"ac dec {points} {start} {stop}" if points else f"ac lin 1 {start} {stop}")
+        return (self.spice.vector("frequency").real,
+                -self.spice.vector("i(vop)"), -self.spice.vector("i(von)"))
+
+    def g(self, vt):
+        self.tune(vt)
+        self.drive(common=False)
+        _, current_p, current_n = self.currents("1k", "1k", 0)
+        return float(cell.half_transconductance(current_p, current_n)[0].real)
+
+
+def cell_bench():
+    bench = CellBench()
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    target = 2 * math.pi * 1e6 * math.sqrt(NODE_A_CAPACITANCE * NODE_B_CAPACITANCE)
+    vt_1m = trim.trim(bench.g, 0.02, 0.45, target, steps=5)
+    emit("vtune_1m_v", vt_1m)
+    worst_dc = worst_hf = 0.0
+    for label, vt in (("1m", vt_1m), ("low", 0.02), ("high", 0.40)):
+        bench.tune(vt)
+        bench.drive(common=False)
+        frequency, differential_p, differential_n = bench.currents("1", "12meg", 10)
+        g = cell.half_transconductance(differential_p, differential_n)
+        device = "@n.xcell.xm1p.nsg13_lv_pmos"
+        emit(f"g_{label}_us", abs(g[0]) * 1e6)
+        emit(f"m1_gmb_over_gm_{label}", float(bench.spice.vector(f"{device}[gmb]")[0] / bench.spice.vector(f"{device}[gm]")[0]))
+
+        # output current noise of the two halves at 1 MHz
+        bench.spice.command("noise v(ion,iop) vwp lin 1 1meg 1meg")
+        density = float(np.ravel(np.abs(bench.spice.vector("onoise_spectrum")))[0])
+        emit(f"f_{label}", cell.noise_factor(density, abs(g[0]), temperature))
+
+        bench.drive(common=True)
+        _, common_p, common_n = bench.currents("1", "12meg", 10)
+        ratio = cell.common_mode_ratio(common_p, common_n, differential_p, differential_n)
+        emit(f"gcm_{label}_dc_signed", float(ratio[0].real))
+        for name, value in zip(("dc", "1m", "3m", "10m"), cell.at_frequencies(frequency, ratio, [1, 1e6, 3e6, 10e6])):
+            emit(f"gcm_{label}_{name}", value)
+        largest = cell.largest_up_to(frequency, ratio, 12e6)
+        emit(f"gcm_{label}_max", largest)
+        worst_dc = max(worst_dc, abs(ratio[0]))
+        worst_hf = max(worst_hf, largest)
+    emit("gcm_dc", worst_dc)
+    emit("gcm_hf", worst_hf)
 
 
 def vti_step_bench():
@@ -451,6 +733,8 @@ BENCHES = {
     "noise": noise_bench,
     "power": power_bench,
     "cmfb": cmfb_bench,
+    "cm_kick": cm_kick_bench,
+    "cell": cell_bench,
     "vti_step": vti_step_bench,
     "vs_step": vs_step_bench,
     "startup": startup_bench,

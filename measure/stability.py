@@ -50,13 +50,20 @@ def broken_loop_gain(returned, injected=1.0):
     return -returned / injected
 
 
+def wrap_degrees(angle):
+    """An angle in degrees brought into [-180, 180)."""
+    return (np.asarray(angle, dtype=float) + 180.0) % 360.0 - 180.0
+
+
 def phase_margin(frequency, loop_gain):
     """Margin(unity_frequency, phase_margin) of a negative-feedback loop gain T(f).
 
     The phase margin is 180 + phase of T, in degrees, at the first fall of |T|
-    through 1. The phase is unwrapped from the low-frequency end, where T must
-    be above 1 with a phase within 90 degrees of zero. Raises ValueError when
-    |T| never crosses 1 or the low-frequency T is not positive.
+    through 1, wrapped into [-180, 180). The phase is unwrapped from the
+    low-frequency end, where T must be above 1 with a phase within 90 degrees
+    of zero. Raises ValueError when |T| never crosses 1 or the low-frequency T
+    is not positive. The margin is a stability figure only for a loop that is
+    stable when broken.
     """
     frequency, loop_gain = sweep(frequency, loop_gain)
     magnitude = np.abs(loop_gain)
@@ -70,7 +77,7 @@ def phase_margin(frequency, loop_gain):
 
     log_frequency = np.log10(frequency)
     crossing = first_crossing(log_frequency, 20 * np.log10(magnitude), 0.0, True, "unity-gain crossing")
-    return Margin(float(10 ** crossing), float(180 + np.interp(crossing, log_frequency, phase)))
+    return Margin(float(10 ** crossing), float(wrap_degrees(180 + np.interp(crossing, log_frequency, phase))))
 
 
 def worst_margin(margins):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.stability import Margin, broken_loop_gain, phase_margin, tian_loop_gain, worst_margin
+from measure.stability import Margin, broken_loop_gain, phase_margin, tian_loop_gain, worst_margin, wrap_degrees
 
 FREQUENCY = np.logspace(0, 9, 9 * 50 + 1)
 
@@ -113,3 +113,24 @@ def test_worst_margin_refuses_missing_values():
         worst_margin([])
     with pytest.raises(ValueError, match="not finite"):
         worst_margin([Margin(1e6, 60.0), Margin(1e6, math.nan)])
+
+
+def phase_ramp(target):
+    # one pole at 1 kHz, so |T| crosses 1 at 1 MHz, where the phase reaches target degrees
+    magnitude = 1000 / np.sqrt(1 + (FREQUENCY / 1e3) ** 2)
+    phase = np.radians(target * np.log10(FREQUENCY) / 6)
+    return magnitude * np.exp(1j * phase)
+
+
+@pytest.mark.parametrize("target, expected", [(161.8, -18.2), (-378.2, 161.8), (-120.0, 60.0)])
+def test_margin_is_wrapped(target, expected):
+    margin = phase_margin(FREQUENCY, phase_ramp(target))
+    assert margin.phase_margin == pytest.approx(expected, abs=0.1)
+    assert margin.unity_frequency == pytest.approx(1e6, rel=1e-2)
+
+
+def test_wrap_degrees():
+    assert wrap_degrees(341.8) == pytest.approx(-18.2)
+    assert wrap_degrees(-198.2) == pytest.approx(161.8)
+    assert wrap_degrees(55.0) == pytest.approx(55.0)
+    assert wrap_degrees(180.0) == pytest.approx(-180.0)

@@ -20,8 +20,8 @@ xm2p dp vc xp dp sg13_lv_pmos w=192u l=1u ng=24              $ wide and its well
 xm2n dn vc xn dn sg13_lv_pmos w=192u l=1u ng=24
 
 * sinks at the fold node: triode current, fold current, fast common-mode path
-xmsp xp q vss vss sg13_lv_nmos w=68u l=10u ng=17             $ 3.4 replicas, 0.85 i1 beside the fast sink's 0.2; 640 um2 for flicker, slow on purpose
-xmsn xn q vss vss sg13_lv_nmos w=68u l=10u ng=17
+xmsp xp q vss vss sg13_lv_nmos w=84u l=10u ng=21             $ 7 replicas, 0.875 i1 beside the fast sink; 840 um2 for flicker, slow on purpose
+xmsn xn q vss vss sg13_lv_nmos w=84u l=10u ng=21
 xmkp xp nk vss vss sg13_lv_nmos w=8u l=10u ng=4              $ i_fold = 4 ifold, 0.25 V overdrive for low noise
 xmkn xn nk vss vss sg13_lv_nmos w=8u l=10u ng=4
 xmfp xp f vss vss sg13_lv_nmos w=4u l=1u ng=4                $ four fast diodes, 0.2 i1; 4 um2 a finger trades flicker against a pole near 40 MHz
@@ -35,8 +35,8 @@ xmlp outp lf vdd vdd sg13_lv_pmos w=192u l=6u ng=24
 
 * fold reference from tune
 xfd ifold ifold vdd vdd sg13_lv_pmos w=48u l=6u ng=6          $ a quarter of a load
-xfx ifold nb vss vss sg13_lv_nmos w=0.8u l=4u                $ as xpf, so the loads return the fixed sink currents
-xkx nk nb vss vss sg13_lv_nmos w=0.8u l=4u                   $ takes the same back out of the fold sinks
+xfx ifold nb vss vss sg13_lv_nmos w=1u l=4u                $ as xpf, so the loads return the fixed sink currents
+xkx nk nb vss vss sg13_lv_nmos w=1u l=4u                   $ takes the same back out of the fold sinks
 xfc nk ifold vdd vdd sg13_lv_pmos w=48u l=6u ng=6
 xkd nk nk vss vss sg13_lv_nmos w=2u l=10u                    $ a quarter of a fold sink
 xfoff nk enb vss vss sg13_lv_nmos w=1u l=0.13u
@@ -48,12 +48,12 @@ xpcb vbc ib vdd vdd sg13_lv_pmos w=8u l=2u                   $ 2.5 uA
 xncb vbc vbc xb vss sg13_lv_nmos w=4u l=2u                   $ half a fold finger at about a quarter of its current
 xrx xb vss vss rppd w=0.5u l=307u                            $ 160 kOhm, x near 0.40 V, level with the fast diode
 
-* quarter replica with its well on vs, sets vc and the big sinks
-xmrep dr vgr vs vs sg13_lv_pmos w=16u l=1.92u ng=2           $ two fingers of m1
-xm2rep dr vc xr dr sg13_lv_pmos w=48u l=1u ng=6              $ six fingers of m2
-xnd xr q vss vss sg13_lv_nmos w=20u l=10u ng=5               $ a quarter of the big sink
+* eighth replica with its well on vs, sets vc and the big sinks
+xmrep dr vgr vs vs sg13_lv_pmos w=8u l=1.92u                 $ one finger of m1
+xm2rep dr vc xr dr sg13_lv_pmos w=24u l=1u ng=3              $ three fingers of m2
+xnd xr q vss vss sg13_lv_nmos w=12u l=10u ng=3               $ three units against twenty in the big sink
 xncr q vbc xr vss sg13_lv_nmos w=0.5u l=1u                   $ holds xr at the fold node level
-xpq q ib vdd vdd sg13_lv_pmos w=4u l=6u                      $ iq near 0.5 uA
+xpq q ib vdd vdd sg13_lv_pmos w=2u l=6u                      $ iq near 0.25 uA, the big sinks copy it 6.7 times
 
 * common-mode replica with its wells on the inputs
 * It shares vg with the triode pair, so the well coupling into the gate line is
@@ -62,9 +62,9 @@ xpq q ib vdd vdd sg13_lv_pmos w=4u l=6u                      $ iq near 0.5 uA
 * and a small bias.
 xmcrp dc vg vs inp sg13_lv_pmos w=9.5u l=1.92u               $ a finger of m1 on each input, 9.5 um to make up the current lost on the fast diode
 xmcrn dc vg vs inn sg13_lv_pmos w=9.5u l=1.92u
-xm2c dc vc dfast dc sg13_lv_pmos w=48u l=1u ng=6             $ as xm2rep
-xnq dfast q vss vss sg13_lv_nmos w=20u l=10u ng=5            $ as xnd, so the fast diode keeps the replica's extra 19% and its bias
-xpf dfast ib vdd vdd sg13_lv_pmos w=8u l=6u                  $ iq and 0.5 uA, keeps the fast diode quick at the low end
+xm2c dc vc dfast dc sg13_lv_pmos w=48u l=1u ng=6             $ twice xm2rep
+xnq dfast q vss vss sg13_lv_nmos w=24u l=10u ng=6            $ twice xnd, so the fast diode keeps the replica pair's extra 19% and its bias
+xpf dfast ib vdd vdd sg13_lv_pmos w=12u l=6u                 $ twice iq and 1 uA, keeps the fast diode quick at the low end
 xdf dfast dfast vss vss sg13_lv_nmos w=1u l=1u               $ fast diode, one finger of xmfp
 xfast f dfast vss rppd w=0.5u l=1u                           $ gate strap
 xdoff dfast enb vss vss sg13_lv_nmos w=1u l=0.13u
@@ -90,8 +90,8 @@ xkt1 tk1 nb vss vss sg13_lv_nmos w=2u l=4u                   $ 2.5 uA, the autho
 xkt2 tk2 nb vss vss sg13_lv_nmos w=2u l=4u
 xkp1 s1 s1 vdd vdd sg13_lv_pmos w=4u l=1u
 xkp2 s2 s2 vdd vdd sg13_lv_pmos w=4u l=1u
-xkm1 dfast s1 vdd vdd sg13_lv_pmos w=2.4u l={1u/cmgain}      $ sense side into the fast diode, the loop gain is set here
-xkm2 kn s2 vdd vdd sg13_lv_pmos w=2.4u l={1u/cmgain}
+xkm1 dfast s1 vdd vdd sg13_lv_pmos w={4.8u*cmgain} l=1u     $ sense side into the fast diode, the loop gain is set here by width, so node a keeps its speed
+xkm2 kn s2 vdd vdd sg13_lv_pmos w={4.8u*cmgain} l=1u
 xkn1 kn kn vss vss sg13_lv_nmos w=8u l=2u
 xkn2 dfast kn vss vss sg13_lv_nmos w=8u l=2u                 $ reference side out of it, long to load the fast diode less
 

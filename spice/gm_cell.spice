@@ -44,9 +44,9 @@ xlf lf ifold vdd rppd w=0.5u l=2u                            $ load gate strap, 
 xcf lf vdd cap_cmim w=10u l=10u                              $ 0.15 pF
 
 * fold gate bias, x near 0.35 V
-xpcb vbc ib vdd vdd sg13_lv_pmos w=8u l=2u                   $ 2.5 uA
+xpcb vbc ib vdd vdd sg13_lv_pmos w=4u l=2u                   $ 1.25 uA
 xncb vbc vbc xb vss sg13_lv_nmos w=4u l=2u                   $ half a fold finger at about a quarter of its current
-xrx xb vss vss rppd w=0.5u l=307u                            $ 160 kOhm, x near 0.40 V, level with the fast diode
+xrx xb vss vss rppd w=0.5u l=614u                            $ 320 kOhm, x near 0.40 V, level with the fast diode
 
 * eighth replica with its well on vs, sets vc and the big sinks
 xmrep dr vgr vs vs sg13_lv_pmos w=8u l=1.92u                 $ one finger of m1
@@ -79,7 +79,7 @@ xat ta nb vss vss sg13_lv_nmos w=0.8u l=4u                   $ 1 uA tail
 xas2 vc o1 vdd vdd sg13_lv_pmos w=8u l=1u                    $ second stage reaches 0.1 V
 xal3 vc nb vss vss sg13_lv_nmos w=1.6u l=4u                  $ 2 uA
 xcc o1 vcz cap_cmim w=36u l=36u                              $ miller, 2 pF against 4 pF of drain-holder gates
-xrz vcz vc vss rppd w=0.5u l=19u                             $ 10 kOhm, near 1/gm of the second stage
+xrz vcz vc vss rppd w=0.5u l=57u                             $ 30 kOhm, above 1/gm of the 2 uA second stage, so the zero sits in the left half-plane
 
 * cmfb, detector pairs on the sense net, current into the fast diode
 xk1 s1 senp tk1 vss sg13_lv_nmos w=2u l=1u                   $ moderate inversion

@@ -10,8 +10,8 @@ xnb nb nb vss vss sg13_lv_nmos w=2u l=4u                     $ long for mirror a
 xnoff nb enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * triode pair, wells are the inputs
-xm1p dp vg vs inp sg13_lv_pmos w=64u l=1.92u ng=8           $ W/L 33 for g = 49 uS near vsd = 0.1 V, 123 um2 for flicker
-xm1n dn vg vs inn sg13_lv_pmos w=64u l=1.92u ng=8
+xm1p dp vg vs inp sg13_lv_pmos w=96u l=1.92u ng=12          $ W/L 50 for g = 49 uS near vsd = 67 mV, where i1/g is 0.55 V; 184 um2 for flicker
+xm1n dn vg vs inn sg13_lv_pmos w=96u l=1.92u ng=12
 xcwp inp vss cparasitic c=60f                                $ n-well to substrate
 xcwn inn vss cparasitic c=60f
 
@@ -20,12 +20,12 @@ xm2p dp vc xp dp sg13_lv_pmos w=192u l=1u ng=24              $ wide and its well
 xm2n dn vc xn dn sg13_lv_pmos w=192u l=1u ng=24
 
 * sinks at the fold node: triode current, fold current, fast common-mode path
-xmsp xp q vss vss sg13_lv_nmos w=84u l=10u ng=21             $ 7 replicas, 0.875 i1 beside the fast sink; 840 um2 for flicker, slow on purpose
+xmsp xp q vss vss sg13_lv_nmos w=84u l=10u ng=21             $ 10.5 replicas, 0.88 i1 beside the fast sink; 840 um2 for flicker, slow on purpose
 xmsn xn q vss vss sg13_lv_nmos w=84u l=10u ng=21
 xmkp xp nk vss vss sg13_lv_nmos w=8u l=10u ng=4              $ i_fold = 4 ifold, 0.25 V overdrive for low noise
 xmkn xn nk vss vss sg13_lv_nmos w=8u l=10u ng=4
-xmfp xp f vss vss sg13_lv_nmos w=4u l=1u ng=4                $ four fast diodes, 0.2 i1; 4 um2 a finger trades flicker against a pole near 40 MHz
-xmfn xn f vss vss sg13_lv_nmos w=4u l=1u ng=4
+xmfp xp f vss vss sg13_lv_nmos w=4.5u l=1u ng=9              $ 4.5 fast diodes, which makes up the 12% lost on the diode; small for a fast pole
+xmfn xn f vss vss sg13_lv_nmos w=4.5u l=1u ng=9
 
 * fold and loads
 xmcp outn vbc xp vss sg13_lv_nmos w=16u l=2u ng=2            $ fold, long for the output resistance
@@ -35,8 +35,8 @@ xmlp outp lf vdd vdd sg13_lv_pmos w=192u l=6u ng=24
 
 * fold reference from tune
 xfd ifold ifold vdd vdd sg13_lv_pmos w=48u l=6u ng=6          $ a quarter of a load
-xfx ifold nb vss vss sg13_lv_nmos w=1u l=4u                $ as xpf, so the loads return the fixed sink currents
-xkx nk nb vss vss sg13_lv_nmos w=1u l=4u                   $ takes the same back out of the fold sinks
+xfx ifold nb vss vss sg13_lv_nmos w=1u l=6u                $ a quarter of the fast sinks' bias, so the loads return it
+xkx nk nb vss vss sg13_lv_nmos w=1u l=6u                   $ takes the same back out of the fold sinks
 xfc nk ifold vdd vdd sg13_lv_pmos w=48u l=6u ng=6
 xkd nk nk vss vss sg13_lv_nmos w=2u l=10u                    $ a quarter of a fold sink
 xfoff nk enb vss vss sg13_lv_nmos w=1u l=0.13u
@@ -48,24 +48,22 @@ xpcb vbc ib vdd vdd sg13_lv_pmos w=4u l=2u                   $ 1.25 uA
 xncb vbc vbc xb vss sg13_lv_nmos w=4u l=2u                   $ half a fold finger at about a quarter of its current
 xrx xb vss vss rppd w=0.5u l=614u                            $ 320 kOhm, x near 0.40 V, level with the fast diode
 
-* eighth replica with its well on vs, sets vc and the big sinks
-xmrep dr vgr vs vs sg13_lv_pmos w=8u l=1.92u                 $ one finger of m1
-xm2rep dr vc xr dr sg13_lv_pmos w=24u l=1u ng=3              $ three fingers of m2
-xnd xr q vss vss sg13_lv_nmos w=12u l=10u ng=3               $ three units against twenty in the big sink
-xncr q vbc xr vss sg13_lv_nmos w=0.5u l=1u                   $ holds xr at the fold node level
-xpq q ib vdd vdd sg13_lv_pmos w=2u l=6u                      $ iq near 0.25 uA, the big sinks copy it 6.7 times
+* twelfth replica with its well on vs, sets vc and the big sinks
+xmrep dr vgr vs vs sg13_lv_pmos w=8u l=1.92u                 $ one finger of m1, a twelfth
+xm2rep dr vc q dr sg13_lv_pmos w=16u l=1u ng=2              $ a twelfth of m2, as xmrep
+xnd q q vss vss sg13_lv_nmos w=8u l=10u ng=2                  $ two units against 21 in the big sink; its gate sits near the fold node level
 
 * common-mode replica with its wells on the inputs
 * It shares vg with the triode pair, so the well coupling into the gate line is
 * replicated too. Its current less that of the quarter replica flows in the fast
 * diode, so the fast sinks carry only the common-mode change, the cmfb current
 * and a small bias.
-xmcrp dc vg vs inp sg13_lv_pmos w=9.5u l=1.92u               $ a finger of m1 on each input, 9.5 um to make up the current lost on the fast diode
-xmcrn dc vg vs inn sg13_lv_pmos w=9.5u l=1.92u
-xm2c dc vc dfast dc sg13_lv_pmos w=48u l=1u ng=6             $ twice xm2rep
-xnq dfast q vss vss sg13_lv_nmos w=24u l=10u ng=6            $ twice xnd, so the fast diode keeps the replica pair's extra 19% and its bias
-xpf dfast ib vdd vdd sg13_lv_pmos w=12u l=6u                 $ twice iq and 1 uA, keeps the fast diode quick at the low end
-xdf dfast dfast vss vss sg13_lv_nmos w=1u l=1u               $ fast diode, one finger of xmfp
+xmcrp dc vg vs inp sg13_lv_pmos w=12u l=1.92u                $ an eighth of m1 on each input, a quarter in all
+xmcrn dc vg vs inn sg13_lv_pmos w=12u l=1.92u
+xm2c dc vc dfast dc sg13_lv_pmos w=48u l=1u ng=6             $ a quarter of m2, as the replica pair
+xnq dfast q vss vss sg13_lv_nmos w=20u l=10u ng=5            $ 2.5 times xnd, so the fast diode keeps a sixth of the replica pair's current
+xpf dfast ib vdd vdd sg13_lv_pmos w=6u l=6u                  $ 0.7 uA, keeps the fast diode quick at the low end
+xdf dfast dfast vss vss sg13_lv_nmos w=1u l=1u ng=2          $ fast diode, two fingers of xmfp
 xfast f dfast vss rppd w=0.5u l=1u                           $ gate strap
 xdoff dfast enb vss vss sg13_lv_nmos w=1u l=0.13u
 xcvg vg vs cap_cmim w=26u l=26u                              $ 1 pF, quiets the shared gate line

@@ -35,8 +35,8 @@ xmlp outp lf vdd vdd sg13_lv_pmos w=192u l=6u ng=24
 
 * fold reference from tune
 xfd ifold ifold vdd vdd sg13_lv_pmos w=48u l=6u ng=6          $ a quarter of a load
-xfx ifold nb vss vss sg13_lv_nmos w=1u l=6u                $ a quarter of the fast sinks' bias, so the loads return it
-xkx nk nb vss vss sg13_lv_nmos w=1u l=6u                   $ takes the same back out of the fold sinks
+xfx ifold nb vss vss sg13_lv_nmos w=1u l=4.5u                $ a quarter of the fast sinks' bias, so the loads return it
+xkx nk nb vss vss sg13_lv_nmos w=1u l=4.5u                   $ takes the same back out of the fold sinks
 xfc nk ifold vdd vdd sg13_lv_pmos w=48u l=6u ng=6
 xkd nk nk vss vss sg13_lv_nmos w=2u l=10u                    $ a quarter of a fold sink
 xfoff nk enb vss vss sg13_lv_nmos w=1u l=0.13u
@@ -62,7 +62,7 @@ xmcrp dc vg vs inp sg13_lv_pmos w=12u l=1.92u                $ an eighth of m1 o
 xmcrn dc vg vs inn sg13_lv_pmos w=12u l=1.92u
 xm2c dc vc dfast dc sg13_lv_pmos w=48u l=1u ng=6             $ a quarter of m2, as the replica pair
 xnq dfast q vss vss sg13_lv_nmos w=20u l=10u ng=5            $ 2.5 times xnd, so the fast diode keeps a sixth of the replica pair's current
-xpf dfast ib vdd vdd sg13_lv_pmos w=6u l=6u                  $ 0.7 uA, keeps the fast diode quick at the low end
+xpf dfast ib vdd vdd sg13_lv_pmos w=9u l=6u                  $ 1 uA, keeps the fast diode quick at the low end
 xdf dfast dfast vss vss sg13_lv_nmos w=1u l=1u ng=2          $ fast diode, two fingers of xmfp
 xfast f dfast vss rppd w=0.5u l=1u                           $ gate strap
 xdoff dfast enb vss vss sg13_lv_nmos w=1u l=0.13u

@@ -120,8 +120,8 @@ xvs vdd 0 ib5 en vs vs_reg
 evd vd_b 0 vs 0 1
 vvsd vd_b vd_c pulse({vsd} {vsd+vd_step} {t_step} 20n 20n 1 2)
 rvd vd_c vd 1k
-xmg vd ib4 ib4 vs sg13_lv_pmos w=32u l=1.92u ng=4
-ifold ifold 0 {2.45u*vsd/0.1}
+xmg vd ib4 ib4 vs sg13_lv_pmos w=64u l=1.92u ng=8
+ifold ifold 0 {25u*vsd}
 rwp vs wp 1k
 rwn vs wn 1k
 xcell vdd 0 wp wn cp cn cp cn vs vd ib4 ib4 ib0 ifold en gm_cell
@@ -678,7 +678,7 @@ def osc_bench(target, stop, probe):
 
 def vsd_step_bench():
     worst = 0.0
-    for label, vsd in (("low", 0.019), ("high", 0.174), ("test", 0.0024)):
+    for label, vsd in (("low", 0.013), ("high", 0.116), ("test", 0.0016)):
         bench = Bench(CELL, vsd=vsd, vd_step=-0.01, t_step=5e-6)
         time = bench.tran(5e-9, 15e-6, 10e-9)
         for side in ("p", "n"):

@@ -35,8 +35,8 @@ xmlp outp lf vdd vdd sg13_lv_pmos w=192u l=6u ng=24
 
 * fold reference from tune
 xfd ifold ifold vdd vdd sg13_lv_pmos w=48u l=6u ng=6          $ a quarter of a load
-xfx ifold nb vss vss sg13_lv_nmos w=1u l=4.5u                $ a quarter of the fast sinks' bias, so the loads return it
-xkx nk nb vss vss sg13_lv_nmos w=1u l=4.5u                   $ takes the same back out of the fold sinks
+xfx ifold nb vss vss sg13_lv_nmos w=1u l=3.5u                $ a quarter of the fixed sink currents, so the loads return them
+xkx nk nb vss vss sg13_lv_nmos w=1u l=3.5u                   $ takes the same back out of the fold sinks
 xfc nk ifold vdd vdd sg13_lv_pmos w=48u l=6u ng=6
 xkd nk nk vss vss sg13_lv_nmos w=2u l=10u                    $ a quarter of a fold sink
 xfoff nk enb vss vss sg13_lv_nmos w=1u l=0.13u
@@ -52,6 +52,7 @@ xrx xb vss vss rppd w=0.5u l=614u                            $ 320 kOhm, x near 
 xmrep dr vgr vs vs sg13_lv_pmos w=8u l=1.92u                 $ one finger of m1, a twelfth
 xm2rep dr vc q dr sg13_lv_pmos w=16u l=1u ng=2              $ a twelfth of m2, as xmrep
 xnd q q vss vss sg13_lv_nmos w=8u l=10u ng=2                  $ two units against 21 in the big sink; its gate sits near the fold node level
+xpq q ib vdd vdd sg13_lv_pmos w=2u l=12u                     $ 0.12 uA floor, keeps the replica branch defined at the bottom of the range
 
 * common-mode replica with its wells on the inputs
 * It shares vg with the triode pair, so the well coupling into the gate line is
@@ -62,7 +63,7 @@ xmcrp dc vg vs inp sg13_lv_pmos w=12u l=1.92u                $ an eighth of m1 o
 xmcrn dc vg vs inn sg13_lv_pmos w=12u l=1.92u
 xm2c dc vc dfast dc sg13_lv_pmos w=48u l=1u ng=6             $ a quarter of m2, as the replica pair
 xnq dfast q vss vss sg13_lv_nmos w=20u l=10u ng=5            $ 2.5 times xnd, so the fast diode keeps a sixth of the replica pair's current
-xpf dfast ib vdd vdd sg13_lv_pmos w=9u l=6u                  $ 1 uA, keeps the fast diode quick at the low end
+xpf dfast ib vdd vdd sg13_lv_pmos w=12u l=6u                 $ 2.5 iq and 1 uA, keeps the fast diode quick at the low end
 xdf dfast dfast vss vss sg13_lv_nmos w=1u l=1u ng=2          $ fast diode, two fingers of xmfp
 xfast f dfast vss rppd w=0.5u l=1u                           $ gate strap
 xdoff dfast enb vss vss sg13_lv_nmos w=1u l=0.13u

@@ -18,8 +18,8 @@ xgdamp vdd vss ap an dp dn sap san vs vd_damp vg_damp vr_damp ib_damp if_damp en
 xcross vdd vss dp dn an ap test vs xswitch
 
 * integrating capacitors, node totals 5.25 pF and 10.5 pF with the adc load
-xca_p ap vss cap_cmim w=52u l=52u
-xca_n an vss cap_cmim w=52u l=52u
+xca_p ap vss cap_cmim w=50u l=50u
+xca_n an vss cap_cmim w=50u l=50u
 xcb_p outp vss cap_cmim w=76u l=76u
 xcb_n outn vss cap_cmim w=76u l=76u
 

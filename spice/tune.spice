@@ -25,8 +25,8 @@ xnd ni ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 * ladders: vs - r2 - vd - diode - vg - sink, vsd = 0.45 vtune
 * each ladder has a twin whose diode biases the cell's replica, so the cmfb current
 * returned through vg never reaches the replica
-xr2_in vs vdm_in vss rppd w=1u l=115u                         $ 30 kOhm, vsd = 0.3 vtune, same width as r1 for ratio
-xr2r_in vs vd_in vss rppd w=1u l=115u
+xr2_in vs vdm_in vss rppd w=1u l=127u                         $ 33 kOhm, vsd = 0.33 vtune, same width as r1 for ratio
+xr2r_in vs vd_in vss rppd w=1u l=127u
 xg_in vdm_in vg_in vg_in vs sg13_lv_pmos w=64u l=1.92u ng=8    $ sets the drain-end overdrive of m1
 xgr_in vd_in vr_in vr_in vs sg13_lv_pmos w=64u l=1.92u ng=8
 xf_in vdm_in ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3             $ 3 uA floor, keeps the diode on under cmfb current
@@ -36,8 +36,8 @@ xsr_in vr_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xsf_in vg_in nf vss vss sg13_lv_nmos w=12u l=4u ng=3              $ carries the 3 uA
 xsfr_in vr_in nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 
-xr2_int vs vdm_int vss rppd w=1u l=115u
-xr2r_int vs vd_int vss rppd w=1u l=115u
+xr2_int vs vdm_int vss rppd w=1u l=127u
+xr2r_int vs vd_int vss rppd w=1u l=127u
 xg_int vdm_int vg_int vg_int vs sg13_lv_pmos w=64u l=1.92u ng=8
 xgr_int vd_int vr_int vr_int vs sg13_lv_pmos w=64u l=1.92u ng=8
 xf_int vdm_int ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
@@ -47,8 +47,8 @@ xsr_int vr_int ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xsf_int vg_int nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 xsfr_int vr_int nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 
-xr2_fb vs vdm_fb vss rppd w=1u l=115u
-xr2r_fb vs vd_fb vss rppd w=1u l=115u
+xr2_fb vs vdm_fb vss rppd w=1u l=127u
+xr2r_fb vs vd_fb vss rppd w=1u l=127u
 xg_fb vdm_fb vg_fb vg_fb vs sg13_lv_pmos w=64u l=1.92u ng=8
 xgr_fb vd_fb vr_fb vr_fb vs sg13_lv_pmos w=64u l=1.92u ng=8
 xf_fb vdm_fb ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
@@ -59,8 +59,8 @@ xsf_fb vg_fb nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 xsfr_fb vr_fb nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 
 * damping ladder, an eighth of it in test mode
-xr2_damp vs vdm_damp vss rppd w=1u l=115u
-xr2r_damp vs vd_damp vss rppd w=1u l=115u
+xr2_damp vs vdm_damp vss rppd w=1u l=127u
+xr2r_damp vs vd_damp vss rppd w=1u l=127u
 xg_damp vdm_damp vg_damp vg_damp vs sg13_lv_pmos w=64u l=1.92u ng=8
 xgr_damp vd_damp vr_damp vr_damp vs sg13_lv_pmos w=64u l=1.92u ng=8
 xf_damp vdm_damp ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3

@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import cell, modes, netlist, ngspice, noise, osc, response, stability, step, thd, trim  # noqa: E402
+from measure import cell, headroom, modes, netlist, ngspice, noise, osc, response, stability, step, thd, trim  # noqa: E402
 from measure.emit import emit  # noqa: E402
 from measure.ngspice import Ngspice  # noqa: E402
 
@@ -144,13 +144,13 @@ NODE_B_CAPACITANCE = 11e-12
 
 CELL_BENCH = """
 * one transconductor with its own references; wells, outputs and sense ports sit on fix,
-* which lfix and cfix hold at the dc level of vs with no ac on it
+* which follows vs for the operating point and is then held at that level
 xbias vdd 0 iref en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 xvs vdd 0 ib5 en vs vs_reg
 TUNE
 CELL
-lfix vs fix 1e3
-cfix fix 0 1
+efix fix fixed vs 0 1
+vfix fixed 0 0
 vwp wp fix dc 0 ac 0.5
 vwn wn fix dc 0 ac 0.5 180
 * ammeters on the outputs, read as voltages by noiseless current-controlled sources
@@ -207,6 +207,9 @@ def simulator():
 
 
 class Bench:
+    # set where a bench must stop on an operating point that ngspice took from a transient
+    strict = False
+
     def __init__(self, body=FILTER, extra="", supply=STEADY, core=ROOT / "spice" / "gmc_core.spice", **values):
         # start values go into the deck, because a reset solves the operating point from
         # scratch and can land in a latched state; later moves of vtune use alter
@@ -214,8 +217,14 @@ class Bench:
         self.spice = simulator()
         self.spice.load_circuit(deck(body, extra + "\n" + settings, supply, core))
 
+    def run(self, text):
+        lines = self.spice.command(text)
+        if self.strict and ngspice.fell_back(lines):
+            raise SystemExit(f"{text}: the operating point failed and ngspice took one from a transient")
+        return lines
+
     def ac(self, start="10k", stop="5meg", points=25):
-        self.spice.command(f"ac dec {points} {start} {stop}")
+        self.run(f"ac dec {points} {start} {stop}")
         frequency = self.spice.vector("frequency").real
         return frequency, self.spice.vector("v(outp)") - self.spice.vector("v(outn)")
 
@@ -242,21 +251,79 @@ class Bench:
 
     def tran(self, step_time, stop, maximum=None, start=""):
         maximum = maximum or step_time
-        self.spice.command(f"tran {step_time} {stop} 0 {maximum} {start}".strip())
+        self.run(f"tran {step_time} {stop} 0 {maximum} {start}".strip())
         return self.spice.vector("time").real
 
     def v(self, node):
         return self.spice.vector(f"v({node})").real
 
 
+CELLS = {"xgin": "in", "xgint": "int", "xgfb": "fb", "xgdamp": "damp"}
+
+
+def refuse(figure, reason):
+    print(f"{figure} not printed: {reason}", file=sys.stderr, flush=True)
+
+
+HEADROOM = (("fold", ("xmcp", "xmcn"), "nmos", "ids"), ("load", ("xmlp", "xmln"), "pmos", "vsat"))
+
+
+def headroom_probes(bench):
+    """Saves the fold currents and load margins of every cell for the next transient.
+
+    Returns {kind: vector names}, or {kind: reason} where a device is missing.
+    """
+    probes = {}
+    for kind, devices, model, parameter in HEADROOM:
+        names = [f"@n.xf.xcore.{cell}.{device}.nsg13_lv_{model}[{parameter}]" for cell in CELLS for device in devices]
+        try:
+            for name in names:
+                bench.spice.vector(name)
+        except ngspice.NgspiceError as error:
+            probes[kind] = f"no {kind} device to probe ({error})"
+        else:
+            probes[kind] = names
+    vectors = [name for names in probes.values() if isinstance(names, list) for name in names]
+    bench.spice.command("save " + " ".join(["v(outp)", "v(outn)"] + vectors))
+    return probes
+
+
+def headroom_figures(bench, probes, time, fin):
+    """{figure: value or reason} of the last period: fold_min_ua, fold_ratio, load_margin_mv."""
+    figures = {}
+    fold = probes["fold"]
+    if isinstance(fold, str):
+        figures["fold_min_ua"] = figures["fold_ratio"] = fold
+    else:
+        result = headroom.fold(time, [bench.spice.vector(name).real for name in fold], fin)
+        figures["fold_min_ua"] = result.smallest * 1e6
+        figures["fold_ratio"] = result.ratio
+    load = probes["load"]
+    if isinstance(load, str):
+        figures["load_margin_mv"] = load
+    else:
+        figures["load_margin_mv"] = headroom.smallest_margin(time, [bench.spice.vector(name).real for name in load], fin) * 1e3
+    return figures
+
+
+def emit_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, str):
+            refuse(name, value)
+        else:
+            emit(name, value)
+
+
 def thd_bench(target):
     bench = Bench()
+    bench.strict = True
     vt = bench.trim(target)
     fc = bench.fc(vt)
     fin = fc / 5
     peak = 0.3
     bench.tune(vt)
     bench.sine(peak, fin)
+    probes = headroom_probes(bench)
     time = bench.tran(1 / (fin * 400), 3 / fin)
     out = bench.v("outp") - bench.v("outn")
     result = thd.distortion(time, out, fin, periods=1)
@@ -264,25 +331,34 @@ def thd_bench(target):
     emit("fc_khz", fc / 1e3)
     emit("thd_db", result.thd_db)
     emit("gain_db", 20 * math.log10(result.fundamental / peak))
+    emit_figures(headroom_figures(bench, probes, time, fin))
 
 
 def thd_cm_bench():
     bench = Bench()
+    bench.strict = True
     vt = bench.trim(1e6)
     fc = bench.fc(vt)
     fin = fc / 5
     peak = 0.3
     worst = -math.inf
+    least = {}
     for label, offset in (("high", 0.05), ("low", -0.05)):
         bench.tune(vt)
         bench.spice.command(f"alter vcmo dc={offset!r}")
         bench.sine(peak, fin)
+        probes = headroom_probes(bench)
         time = bench.tran(1 / (fin * 400), 3 / fin)
         result = thd.distortion(time, bench.v("outp") - bench.v("outn"), fin, periods=1)
         emit(f"thd_cm_{label}_db", result.thd_db)
         worst = max(worst, result.thd_db)
+        # the smaller of both runs, or the reason why a figure is missing
+        for name, value in headroom_figures(bench, probes, time, fin).items():
+            previous = least.get(name, math.inf)
+            least[name] = value if isinstance(value, str) else previous if isinstance(previous, str) else min(previous, value)
     emit("vtune_v", vt)
     emit("thd_db", worst)
+    emit_figures(least)
 
 
 def range_bench():
@@ -305,15 +381,15 @@ def response_bench():
     emit("dc_gain_db", 20 * math.log10(response.dc_gain(frequency, h)))
 
 
-CELLS = {"xgin": "in", "xgint": "int", "xgfb": "fb", "xgdamp": "damp"}
 NOISE_GROUPS = {
     "triode": ("xm1p", "xm1n"),
     "drain_holder": ("xm2p", "xm2n"),
-    "sinks": ("xmrp", "xmrn", "xmkp", "xmkn", "xmsp", "xmsn", "xmfp", "xmfn"),
+    "sinks": ("xmsp", "xmsn", "xmkp", "xmkn", "xmfp", "xmfn"),
     "fold": ("xmcp", "xmcn", "xpcb", "xncb", "xrx"),
-    "loads": ("xmtp", "xmtn", "xmtfp", "xmtfn", "xmlp", "xmln"),
-    "cmfb": ("xk1", "xk2", "xk3", "xk4", "xkt1", "xkt2", "xkp1", "xkp2", "xkm1", "xkm2", "xkn1", "xkn2", "xrc"),
-    "replicas": ("xmrep", "xm2rep", "xnd", "xncr", "xpq", "xtp", "xtd"),
+    "loads": ("xmlp", "xmln"),
+    "fold_reference": ("xfd", "xfx", "xkx", "xfc", "xkd", "xlf"),
+    "cmfb": ("xk1", "xk2", "xk3", "xk4", "xkt1", "xkt2", "xkp1", "xkp2", "xkm1", "xkm2", "xkn1", "xkn2"),
+    "replicas": ("xmrep", "xm2rep", "xnd", "xncr", "xpq", "xmcrp", "xmcrn", "xm2c", "xnq", "xpf", "xdf", "xfast"),
 }
 
 
@@ -330,10 +406,11 @@ def noise_group(device):
 
 def noise_bench():
     bench = Bench()
+    bench.strict = True
     vt = bench.trim(1e6)
     bench.tune(vt)
     # a summary count of 1 makes ngspice keep the integrated noise of every source
-    bench.spice.command("noise v(outp,outn) vsp dec 20 1k 2meg 1")
+    bench.run("noise v(outp,outn) vsp dec 20 1k 2meg 1")
     # the integrated totals land in the newest plot, whose number depends on the analyses before it
     total = float(np.ravel(abs(bench.spice.vector("onoise_total")))[0])
     emit("vtune_v", vt)
@@ -372,6 +449,7 @@ def power_bench():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "gmc_core_metered.spice"
     path.write_text(core + "\n")
     bench = Bench(core=path)
+    bench.strict = True
     vt = bench.trim(1e6)
     bench.tune(vt)
     branches = {key: f"i(v.xf.xcore.{meter})" for key, meter in meters.items()}
@@ -407,26 +485,32 @@ NODES = {"a": ("ap", "an"), "b": ("outp", "outn")}
 CM_CASES = (("low", 0.02, False), ("high", 0.40, False), ("test", 0.40, True))
 KICK_START = 0.2e-6
 KICK_WIDTH = 50e-9
-KICK_LENGTH = 5e-6
+KICK_LENGTH = 4e-6
 # about 10 mV of common mode on either node
 KICK_CURRENT = {"a": 1e-6, "b": 2e-6}
 
 
 class CoreBench(Bench):
+    strict = True
+
     def __init__(self):
         super().__init__(CORE, acin=0)
         probes = " ".join(f"v({net})" for pair in NODES.values() for net in pair)
         self.spice.command(f"save {probes} i(vpa_p) i(vpb_p)")
+        self.state = (None, False, None)
+        self.references = {}
 
     def case(self, vt, test):
         self.tune(vt)
         level = float(os.environ["SIGNOFF_VDD"]) if test else 0.0
         self.spice.command(f"alter vtest dc={level!r}")
+        self.state = (vt, test, None)
 
     def hold(self, node, held):
         for side in ("p", "n"):
             self.spice.command(f"alter lh{node}_{side} = {1e3 if held else 1e-15!r}")
             self.spice.command(f"alter ch{node}_{side} = {1e-3 if held else 1e-18!r}")
+        self.state = (self.state[0], self.state[1], node if held else None)
 
     def tian(self, node):
         runs = []
@@ -441,9 +525,7 @@ class CoreBench(Bench):
             self.ac_source(f"ip{node}_{side}", 0)
         return frequency, stability.tian_loop_gain(runs[0][0], runs[0][1], runs[1][0], runs[1][1])
 
-    def kick(self, node):
-        """Common-mode current pulse on a node; returns the damping fit of the node's common mode."""
-        size = KICK_CURRENT[node]
+    def common_modes(self, node, size):
         for side in ("p", "n"):
             self.spice.command(f"alter @ip{node}_{side}[pulse] = [ 0 {size!r} {KICK_START!r} 10n 10n {KICK_WIDTH!r} 1 ]")
         # gear needs about 20 steps a period to leave a 15 MHz mode's damping alone
@@ -451,12 +533,20 @@ class CoreBench(Bench):
         for side in ("p", "n"):
             self.spice.command(f"alter @ip{node}_{side}[pulse] = [ 0 0 0 10n 10n {KICK_WIDTH!r} 1 ]")
         # the common mode alone, since in test mode the nodes may swing differentially
-        common = (self.v(NODES[node][0]) + self.v(NODES[node][1])) / 2
+        return time, {name: (self.v(pair[0]) + self.v(pair[1])) / 2 for name, pair in NODES.items()}
+
+    def kick(self, node):
+        """Common-mode current pulse on a node; returns the damping fit of the node's common mode."""
+        time, common = self.common_modes(node, KICK_CURRENT[node])
+        common = common[node]
+        if self.state[1]:
+            # in test mode the growing differential swing makes common mode of its own through
+            # even-order terms; the same run without the pulse takes it out
+            if self.state not in self.references:
+                self.references[self.state] = self.common_modes(node, 0.0)
+            reference_time, reference = self.references[self.state]
+            common = common - np.interp(time, reference_time, reference[node])
         return modes.kick_response(time, common, KICK_START, KICK_START + KICK_WIDTH + 40e-9, 0.3e-6)
-
-
-def refuse(figure, reason):
-    print(f"{figure} not printed: {reason}", file=sys.stderr, flush=True)
 
 
 def cmfb_bench():
@@ -480,7 +570,7 @@ def cmfb_bench():
                 emit(f"broken_{node}_{label}_damping", broken.damping)
                 if broken.rate.real >= 0:
                     reasons.append(f"{where}: the broken loop is not stable, its slowest mode grows at "
-                                   f"{broken.rate.real:.3g}/s ({abs(broken.rate) / (2 * math.pi) / 1e3:.3g} kHz)")
+                                   f"{broken.rate.real:.3g}/s, |s| = 2 pi {abs(broken.rate) / (2 * math.pi) / 1e6:.3g} MHz")
             finally:
                 bench.hold(node, False)
 
@@ -529,8 +619,20 @@ def cm_kick_bench():
 
 
 class CellBench(Bench):
+    strict = True
+
     def __init__(self):
         super().__init__(cell_bench_body())
+
+    def settle(self, vt):
+        """Tunes, and holds fix at the operating point of vs, so that vs carries no ac to the outputs."""
+        self.tune(vt)
+        self.spice.command("alter @efix[gain] = 1")
+        self.spice.command("alter vfix dc=0")
+        self.run("op")
+        level = float(self.v("vs")[0])
+        self.spice.command("alter @efix[gain] = 0")
+        self.spice.command(f"alter vfix dc={level!r}")
 
     def drive(self, common):
         self.spice.command(f"alter @vwp[acmag] = {1.0 if common else 0.5}")
@@ -539,12 +641,12 @@ class CellBench(Bench):
 
     def currents(self, start, stop, points):
         """Frequency and the currents delivered by outp and outn."""
-        self.spice.command(f"ac dec {points} {start} {stop}" if points else f"ac lin 1 {start} {stop}")
+        self.run(f"ac dec {points} {start} {stop}" if points else f"ac lin 1 {start} {stop}")
         return (self.spice.vector("frequency").real,
                 -self.spice.vector("i(vop)"), -self.spice.vector("i(von)"))
 
     def g(self, vt):
-        self.tune(vt)
+        self.settle(vt)
         self.drive(common=False)
         _, current_p, current_n = self.currents("1k", "1k", 0)
         return float(cell.half_transconductance(current_p, current_n)[0].real)
@@ -558,7 +660,7 @@ def cell_bench():
     emit("vtune_1m_v", vt_1m)
     worst_dc = worst_hf = 0.0
     for label, vt in (("1m", vt_1m), ("low", 0.02), ("high", 0.40)):
-        bench.tune(vt)
+        bench.settle(vt)
         bench.drive(common=False)
         frequency, differential_p, differential_n = bench.currents("1", "12meg", 10)
         g = cell.half_transconductance(differential_p, differential_n)
@@ -567,7 +669,7 @@ def cell_bench():
         emit(f"m1_gmb_over_gm_{label}", float(bench.spice.vector(f"{device}[gmb]")[0] / bench.spice.vector(f"{device}[gm]")[0]))
 
         # output current noise of the two halves at 1 MHz
-        bench.spice.command("noise v(ion,iop) vwp lin 1 1meg 1meg")
+        bench.run("noise v(ion,iop) vwp lin 1 1meg 1meg")
         density = float(np.ravel(np.abs(bench.spice.vector("onoise_spectrum")))[0])
         emit(f"f_{label}", cell.noise_factor(density, abs(g[0]), temperature))
 

@@ -18,6 +18,8 @@ _ERROR = re.compile(
     r"|command '\w+' (is )?(ignored|skipped)|couldn't be loaded",
     re.IGNORECASE)
 
+_FALLBACK = re.compile(r"transient op started", re.IGNORECASE)
+
 _ANALYSES = {"op", "ac", "tran", "dc", "noise", "tf", "pz", "sens", "disto", "sp"}
 
 _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -53,6 +55,11 @@ def library_path():
 def error_lines(lines):
     """The lines of ngspice output that report an error."""
     return [line for line in lines if _ERROR.search(line)]
+
+
+def fell_back(lines):
+    """Whether ngspice gave up on an operating point and took one from a transient, which it does silently."""
+    return any(_FALLBACK.search(line) for line in lines)
 
 
 def startup_lines(path):

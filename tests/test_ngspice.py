@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.ngspice import Ngspice, NgspiceError, error_lines, library_path, startup_lines
+from measure.ngspice import Ngspice, NgspiceError, error_lines, fell_back, library_path, startup_lines
 from measure.response import cutoff_frequency
 from measure.stability import phase_margin, tian_loop_gain
 
@@ -298,3 +298,10 @@ def test_fatal_error_ends_the_instance(tmp_path):
     assert "cannot recover" in report["reset"]
     assert report["status"] == 1
     assert "has exited" in report["after"]
+
+
+def test_fell_back():
+    assert fell_back(["Warning: source stepping failed", "Note: Transient op started",
+                              "Note: Transient op finished successfully"])
+    assert not fell_back(["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"])
+    assert not fell_back([])

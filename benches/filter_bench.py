@@ -124,7 +124,7 @@ xmg vd ib4 ib4 vs sg13_lv_pmos w=64u l=1.92u ng=8
 ifold ifold 0 {25u*vsd}
 rwp vs wp 1k
 rwn vs wn 1k
-xcell vdd 0 wp wn cp cn cp cn vs vd ib4 ib4 ib0 ifold en gm_cell
+xcell vdd 0 wp wn cp cn cp cn vs vd ib4 ib0 ifold en gm_cell
 cp cp 0 5p
 cn cn 0 5p
 vparkn ib1 0 0
@@ -173,7 +173,7 @@ def cell_bench_body():
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cell = netlist.instance("xcell", "gm_cell", netlist.subckt_ports(text, "gm_cell"), {
         "vdd": "vdd", "vss": "0", "inp": "wp", "inn": "wn", "outp": "cop", "outn": "con", "senp": "fix",
-        "senn": "fix", "vs": "vs", "vd": "vd_in", "vg": "vg_in", "vgr": "vr_in", "ib": "ib0", "ifold": "if_in",
+        "senn": "fix", "vs": "vs", "vd": "vd_in", "vg": "vg_in", "ib": "ib0", "ifold": "if_in",
         "en": "en"}, optional=["ifold"])
     tune_line = netlist.instance("xtune", "tune", netlist.subckt_ports(text, "tune"), {
         "vdd": "vdd", "vss": "0", "vtune": "vtune", "ib": "ib4", "en": "en", "test": "test", "vs": "vs"})

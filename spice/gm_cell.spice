@@ -1,4 +1,4 @@
-.subckt gm_cell vdd vss inp inn outp outn senp senn vs vd vg vgr ib ifold en cmgain=1
+.subckt gm_cell vdd vss inp inn outp outn senp senn vs vd vg ib ifold en cmgain=1
 
 * bias from ib
 xpb ib ib vdd vdd sg13_lv_pmos w=16u l=2u ng=2               $ 5 uA unit, fingers of 8 um everywhere
@@ -35,8 +35,8 @@ xmlp outp lf vdd vdd sg13_lv_pmos w=192u l=6u ng=24
 
 * fold reference from tune
 xfd ifold ifold vdd vdd sg13_lv_pmos w=48u l=6u ng=6          $ a quarter of a load
-xfx ifold nb vss vss sg13_lv_nmos w=1u l=3.5u                $ a quarter of the fixed sink currents, so the loads return them
-xkx nk nb vss vss sg13_lv_nmos w=1u l=3.5u                   $ takes the same back out of the fold sinks
+xfx ifold nb vss vss sg13_lv_nmos w=1u l=3u                $ a quarter of the fixed sink currents, so the loads return them
+xkx nk nb vss vss sg13_lv_nmos w=1u l=3u                   $ takes the same back out of the fold sinks
 xfc nk ifold vdd vdd sg13_lv_pmos w=48u l=6u ng=6
 xkd nk nk vss vss sg13_lv_nmos w=2u l=10u                    $ a quarter of a fold sink
 xfoff nk enb vss vss sg13_lv_nmos w=1u l=0.13u
@@ -49,7 +49,7 @@ xncb vbc vbc xb vss sg13_lv_nmos w=4u l=2u                   $ half a fold finge
 xrx xb vss vss rppd w=0.5u l=614u                            $ 320 kOhm, x near 0.40 V, level with the fast diode
 
 * twelfth replica with its well on vs, sets vc and the big sinks
-xmrep dr vgr vs vs sg13_lv_pmos w=8u l=1.92u                 $ one finger of m1, a twelfth
+xmrep dr vg vs vs sg13_lv_pmos w=8u l=1.92u                  $ one finger of m1, a twelfth; on vg, so the gate line's disturbances cancel
 xm2rep dr vc q dr sg13_lv_pmos w=16u l=1u ng=2              $ a twelfth of m2, as xmrep
 xnd q q vss vss sg13_lv_nmos w=8u l=10u ng=2                  $ two units against 21 in the big sink; its gate sits near the fold node level
 xpq q ib vdd vdd sg13_lv_pmos w=2u l=12u                     $ 0.12 uA floor, keeps the replica branch defined at the bottom of the range

@@ -76,6 +76,9 @@ Drain loop out of range at ss_cold
    At ss_cold, 1.08 V and VSD = 0.18 V the drain loop railed ``vc`` at 0 V and VSD settled 27 mV short. The drain holders now sit in their own wells on their sources and are twice as wide. ``vc`` then settles at 27 mV, which leaves little margin, and the output-headroom derivation of ``vs`` has to keep ``vs`` from falling at that corner.
 
 
+Noise and power of the redesigned cell
+   The noise and power rows are not met. Each attempt below is the noise or power bench at tt (fc trimmed to 1 MHz), or a THD bench where named, on the state of the cell described. The first redesign gave 318 uVrms and 794 uW, with the device groups of every cell at triode 187 uVrms, sinks 199 uVrms and loads 154 uVrms, and flicker 154 uVrms of the total. Attempt one, half the cell bias and the drain-loop second stage back at 2 uA: 711 uW. Attempt two, gate diodes in ``tune`` twice as wide, which lowers the triode device's drain-end overdrive: 300 uVrms and 666 uW, but THD at the 500 kHz setting fell from -51.3 dB to -47.3 dB, so it was taken back. Attempt three, fast sinks four times larger in area: flicker fell from 154 uVrms to 119 uVrms and the total to 301 uVrms, but gcm at 3 MHz rose from 0.10 g to 0.25 g, so it was taken back. Attempt four, large sinks at W/L 2 for a lower gm: F at 1 MHz fell from 31 to 28 in the cell deck, but the replica diode's gate rose to 0.62 V at ss_cold and cut off the replica's drain holder, so it was taken back. Attempt five, the triode pair 1.5 times wider so that the same g comes at a lower VSD, with ``tune`` at VSD = 0.33 vtune: THD at the 500 kHz setting improved to -53.0 dB at tt, but g per unit of VSD fell with the drain-end overdrive, so I1/g stayed near 0.65 V, and power was 699 uW. With a gate diode matched to the wider pair the THD fell to -49.6 dB at 663 uW, so the narrower diode was kept. The thermal noise of the cell is set by the triode pair (F near 9), the loads near weak inversion (F near 8 for a load current of 0.28 V times g) and the large sinks (F near 6), against the plan's total of 15.
+
 Supply ramp in the benches
    A PWL supply source made the operating point fail in ngspice even when flat. The benches use DC sources, and only the start-up bench ramps the supply, from zero with ``uic``.
 

@@ -26,7 +26,7 @@ CLOCK = 16e6
 TESTBENCH = """
 .param vt=0.2 amp=0 fin=100k vac_a=0 iac_a=0 vac_b=0 iac_b=0 acin=1 cm=0 iref_step=0
 .param vt_step=0 t_step=1
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000
 
 * supply, reference current and pins through real source impedances
 SUPPLY

@@ -171,13 +171,13 @@ ron outn vs 1meg
 
 def cell_bench_body():
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    cell = netlist.instance("xcell", "gm_cell", netlist.subckt_ports(text, "gm_cell"), {
+    cell_line = netlist.instance("xcell", "gm_cell", netlist.subckt_ports(text, "gm_cell"), {
         "vdd": "vdd", "vss": "0", "inp": "wp", "inn": "wn", "outp": "cop", "outn": "con", "senp": "fix",
         "senn": "fix", "vs": "vs", "vd": "vd_in", "vg": "vg_in", "vgr": "vr_in", "ib": "ib0", "ifold": "if_in",
         "en": "en"}, optional=["ifold"])
     tune_line = netlist.instance("xtune", "tune", netlist.subckt_ports(text, "tune"), {
         "vdd": "vdd", "vss": "0", "vtune": "vtune", "ib": "ib4", "en": "en", "test": "test", "vs": "vs"})
-    return CELL_BENCH.replace("TUNE", tune_line).replace("CELL", cell)
+    return CELL_BENCH.replace("TUNE", tune_line).replace("CELL", cell_line)
 
 
 def deck(body, extra="", supply=STEADY, core=ROOT / "spice" / "gmc_core.spice"):
@@ -207,7 +207,8 @@ def simulator():
 
 
 class Bench:
-    # set where a bench must stop on an operating point that ngspice took from a transient
+    # set where a bench's transients and own analyses must stop on an operating point that
+    # ngspice took from a transient; the trim searches may pass through one
     strict = False
 
     def __init__(self, body=FILTER, extra="", supply=STEADY, core=ROOT / "spice" / "gmc_core.spice", **values):
@@ -224,7 +225,7 @@ class Bench:
         return lines
 
     def ac(self, start="10k", stop="5meg", points=25):
-        self.run(f"ac dec {points} {start} {stop}")
+        self.spice.command(f"ac dec {points} {start} {stop}")
         frequency = self.spice.vector("frequency").real
         return frequency, self.spice.vector("v(outp)") - self.spice.vector("v(outn)")
 
@@ -275,7 +276,8 @@ def headroom_probes(bench):
     """
     probes = {}
     for kind, devices, model, parameter in HEADROOM:
-        names = [f"@n.xf.xcore.{cell}.{device}.nsg13_lv_{model}[{parameter}]" for cell in CELLS for device in devices]
+        names = [f"@n.xf.xcore.{instance}.{device}.nsg13_lv_{model}[{parameter}]"
+                 for instance in CELLS for device in devices]
         try:
             for name in names:
                 bench.spice.vector(name)
@@ -483,7 +485,7 @@ def power_bench():
 
 NODES = {"a": ("ap", "an"), "b": ("outp", "outn")}
 CM_CASES = (("low", 0.02, False), ("high", 0.40, False), ("test", 0.40, True))
-KICK_START = 0.2e-6
+KICK_START = 0.3e-6
 KICK_WIDTH = 50e-9
 KICK_LENGTH = 4e-6
 # about 10 mV of common mode on either node
@@ -491,8 +493,6 @@ KICK_CURRENT = {"a": 1e-6, "b": 2e-6}
 
 
 class CoreBench(Bench):
-    strict = True
-
     def __init__(self):
         super().__init__(CORE, acin=0)
         probes = " ".join(f"v({net})" for pair in NODES.values() for net in pair)
@@ -538,15 +538,16 @@ class CoreBench(Bench):
     def kick(self, node):
         """Common-mode current pulse on a node; returns the damping fit of the node's common mode."""
         time, common = self.common_modes(node, KICK_CURRENT[node])
-        common = common[node]
+        baseline = None
         if self.state[1]:
             # in test mode the growing differential swing makes common mode of its own through
             # even-order terms; the same run without the pulse takes it out
             if self.state not in self.references:
                 self.references[self.state] = self.common_modes(node, 0.0)
             reference_time, reference = self.references[self.state]
-            common = common - np.interp(time, reference_time, reference[node])
-        return modes.kick_response(time, common, KICK_START, KICK_START + KICK_WIDTH + 40e-9, 0.3e-6)
+            baseline = np.interp(time, reference_time, reference[node])
+        # the rest before the pulse also checks an operating point that ngspice took from a transient
+        return modes.kick_response(time, common[node], KICK_START, KICK_START + KICK_WIDTH + 40e-9, 0.3e-6, baseline)
 
 
 def cmfb_bench():
@@ -663,15 +664,15 @@ def cell_bench():
         bench.settle(vt)
         bench.drive(common=False)
         frequency, differential_p, differential_n = bench.currents("1", "12meg", 10)
-        g = cell.half_transconductance(differential_p, differential_n)
+        g = cell.half_transconductance(differential_p, differential_n)[0].real
         device = "@n.xcell.xm1p.nsg13_lv_pmos"
-        emit(f"g_{label}_us", abs(g[0]) * 1e6)
+        emit(f"g_{label}_us", g * 1e6)
         emit(f"m1_gmb_over_gm_{label}", float(bench.spice.vector(f"{device}[gmb]")[0] / bench.spice.vector(f"{device}[gm]")[0]))
 
         # output current noise of the two halves at 1 MHz
         bench.run("noise v(ion,iop) vwp lin 1 1meg 1meg")
         density = float(np.ravel(np.abs(bench.spice.vector("onoise_spectrum")))[0])
-        emit(f"f_{label}", cell.noise_factor(density, abs(g[0]), temperature))
+        emit(f"f_{label}", cell.noise_factor(density, g, temperature))
 
         bench.drive(common=True)
         _, common_p, common_n = bench.currents("1", "12meg", 10)

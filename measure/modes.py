@@ -3,7 +3,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from ._arrays import record
+from ._arrays import finite_array, record
 from .thd import resample
 
 
@@ -85,8 +85,8 @@ def slowest_mode(modes, share=0.01):
     return max(kept, key=lambda mode: mode.rate.real)
 
 
-def kick_response(time, value, kick_time, fit_start, early, growth=4.0, floor=1e-3, points=800, largest_order=8,
-                  largest_error=0.05):
+def kick_response(time, value, kick_time, fit_start, early, baseline=None, rest=0.01, growth=4.0, floor=1e-3,
+                  points=800, largest_order=8, largest_error=0.05):
     """Damping of the slowest mode after a kick.
 
     The deviation from the last value before kick_time is fitted from fit_start
@@ -94,13 +94,23 @@ def kick_response(time, value, kick_time, fit_start, early, growth=4.0, floor=1e
     the early span that follows fit_start for good, or, for a growing response,
     until it first passes growth times that peak, so that the fit sees the
     linear part. A decay without ringing gives a damping of 1, growth a
-    negative damping. Raises ValueError on a record without a response, or
-    where the modes do not fit it.
+    negative damping. A baseline, the same run without the kick on the same
+    time points, is taken out of value first. Before the kick, value must stay
+    within rest times the peak, so that the run starts at an equilibrium.
+    Raises ValueError on a record that moves before the kick or has no
+    response, or where the modes do not fit it.
     """
     time, value = record(time, value, minimum=8)
     if not time[0] <= kick_time < fit_start < time[-1]:
         raise ValueError(f"kick at {kick_time:g} s and fit from {fit_start:g} s do not lie in order inside the record")
-    deviation = value - value[time <= kick_time][-1]
+    before = time <= kick_time
+    drift = float(np.ptp(value[before]))
+    if baseline is not None:
+        baseline = finite_array("baseline", baseline)
+        if baseline.size != value.size:
+            raise ValueError("the baseline and the record differ in length")
+        value = value - baseline
+    deviation = value - value[before][-1]
     later = time >= fit_start
     time, deviation = time[later], deviation[later]
     if time.size < 8:
@@ -111,6 +121,9 @@ def kick_response(time, value, kick_time, fit_start, early, growth=4.0, floor=1e
     peak = float(np.max(np.abs(deviation[time <= fit_start + early])))
     if not peak > 0:
         raise ValueError("the kick moved nothing")
+    if drift > rest * peak:
+        raise ValueError(f"the record moves by {drift:.3g} before the kick against a peak of {peak:.3g} after it, "
+                         "so the run does not start at an equilibrium")
     above = np.nonzero(np.abs(deviation) > growth * peak)[0]
     if above.size:
         end = int(above[0])

@@ -108,3 +108,20 @@ def test_simulator_noise_leaves_the_damping():
     rng = np.random.default_rng(7)
     value = 0.85 + ringing(time, 0.4, 1e6) + 1e-6 * rng.standard_normal(time.size)
     assert kick_response(time, value, KICK, FIT, EARLY).damping == pytest.approx(0.4, abs=0.02)
+
+
+def test_a_record_that_drifts_before_the_kick_is_refused():
+    time = uneven_time()
+    value = 0.85 + ringing(time, 0.4, 1e6) + 2e-3 * time / time[-1]
+    with pytest.raises(ValueError, match="equilibrium"):
+        kick_response(time, value, KICK, FIT, EARLY)
+
+
+def test_baseline_takes_out_what_the_kick_did_not_cause():
+    time = uneven_time()
+    background = 0.002 * np.where(time > 2e-6, np.expm1((time - 2e-6) / 2e-6), 0.0)
+    value = 0.85 + ringing(time, 0.4, 1e6) + background
+    assert kick_response(time, value, KICK, FIT, EARLY, baseline=0.85 + background).damping == pytest.approx(0.4, abs=0.01)
+    assert kick_response(time, value, KICK, FIT, EARLY).damping < 0
+    with pytest.raises(ValueError, match="length"):
+        kick_response(time, value, KICK, FIT, EARLY, baseline=background[:-1])

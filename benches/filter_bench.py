@@ -120,11 +120,11 @@ xvs vdd 0 ib5 en vs vs_reg
 evd vd_b 0 vs 0 1
 vvsd vd_b vd_c pulse({vsd} {vsd+vd_step} {t_step} 20n 20n 1 2)
 rvd vd_c vd 1k
-xmg vd ib4 ib4 vs sg13_lv_pmos w=32u l=1.92u ng=4
-ifold ifold 0 {2.45u*vsd/0.1}
+xmg vd ib4 ib4 vs sg13_lv_pmos w=64u l=1.92u ng=8
+ifold ifold 0 {25u*vsd}
 rwp vs wp 1k
 rwn vs wn 1k
-xcell vdd 0 wp wn cp cn cp cn vs vd ib4 ib4 ib0 ifold en gm_cell
+xcell vdd 0 wp wn cp cn cp cn vs vd ib4 ib0 ifold en gm_cell
 cp cp 0 5p
 cn cn 0 5p
 vparkn ib1 0 0
@@ -173,7 +173,7 @@ def cell_bench_body():
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cell_line = netlist.instance("xcell", "gm_cell", netlist.subckt_ports(text, "gm_cell"), {
         "vdd": "vdd", "vss": "0", "inp": "wp", "inn": "wn", "outp": "cop", "outn": "con", "senp": "fix",
-        "senn": "fix", "vs": "vs", "vd": "vd_in", "vg": "vg_in", "vgr": "vr_in", "ib": "ib0", "ifold": "if_in",
+        "senn": "fix", "vs": "vs", "vd": "vd_in", "vg": "vg_in", "ib": "ib0", "ifold": "if_in",
         "en": "en"}, optional=["ifold"])
     tune_line = netlist.instance("xtune", "tune", netlist.subckt_ports(text, "tune"), {
         "vdd": "vdd", "vss": "0", "vtune": "vtune", "ib": "ib4", "en": "en", "test": "test", "vs": "vs"})
@@ -781,7 +781,7 @@ def osc_bench(target, stop, probe):
 
 def vsd_step_bench():
     worst = 0.0
-    for label, vsd in (("low", 0.019), ("high", 0.174), ("test", 0.0024)):
+    for label, vsd in (("low", 0.013), ("high", 0.116), ("test", 0.0016)):
         bench = Bench(CELL, vsd=vsd, vd_step=-0.01, t_step=5e-6)
         time = bench.tran(5e-9, 15e-6, 10e-9)
         for side in ("p", "n"):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work, and a second set of cases was raised later from the plan and the requirements alone. Each case keeps its failing case, the fix or the reason for none, the run that covers it and what that run shows for the first cut. Every figure comes from the schematic, from ``signoff run signoff/gmc_filter.toml`` or from ``signoff sim`` of the named bench, at tt unless a corner is named.
+The plan was reviewed against the requirements before design work, and a second set of cases was raised later from the plan and the requirements alone. Each case keeps its failing case, the fix or the reason for none, the run that covers it and what that run showed for the first cut. The first cut was then measured and reviewed again, and the cell was redesigned; those cases (RV-1 to RV-14) follow in their own table with what the redesigned schematic shows. Every figure comes from the schematic, from ``signoff run signoff/gmc_filter.toml`` or from ``signoff sim`` of the named bench, at tt unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,103 @@ The plan was reviewed against the requirements before design work, and a second 
      - vsd_step runs at both vtune ends and at the test-mode eighth, vs_step at both vtune ends, each reporting the worst.
      - vsd_step, vs_step
      - the case held: vs_step overshoots 11% to 20% at vtune = 0.02 V against under 1.1% at 0.40 V, vsd_step 16% to 148% (open)
+
+Review of the first cut
+-----------------------
+
+The cases below were raised from measurements of the first cut and from a second review of the revised plan. The last column gives what the redesigned schematic shows in the run named there (``signoff sim`` of one bench at one corner, or the whole ``signoff run`` of CI where it says so).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 22 22 12 32
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Now
+   * - RV-1
+     - high
+     - Three CMFBs on node A cross at 14 MHz, and the filter has a common-mode limit cycle at vtune = 0.40 V and in test mode.
+     - Each cell cancels the common mode of its inputs through a fast replica path, and its CMFB acts through the same fast diode with a gain set by width (``cmgain`` 1 on node B, an eighth on node A).
+     - cm_kick, cmfb
+     - RV1_NOW
+   * - RV-2
+     - high
+     - The cmfb bench read Bode margins of broken loops with right-half-plane poles and did not wrap them.
+     - Margins are wrapped into -180 to +180 degrees and printed only for a broken loop shown stable by a kick; the closed-loop damping is judged by cm_kick.
+     - cmfb, cm_kick, tests of the wrap and of the kick fit
+     - RV2_NOW
+   * - RV-3
+     - high
+     - The loads above node B lose saturation at the positive peak at ff_hot.
+     - vdd - vs from a replica of the load plus the swing in ``vs_reg``; the THD benches print the load margin against rows of the project's own.
+     - thd_250k, thd_500k, thd_1m (load_margin rows), crossings
+     - RV3_NOW
+   * - RV-4
+     - high
+     - F = 25.5 and 358 uVrms.
+     - Sinks split into a slow large sink and a small fast one, fold current from ``tune``, flicker by area, CB = 11 pF.
+     - noise with device groups, cell (F at 1 MHz)
+     - RV4_NOW
+   * - RV-5
+     - medium
+     - 742 uW, cells over their budget.
+     - Fold current from ``tune``, cell bias at half current, the large sinks' replica without a fixed floor through the loads.
+     - power with each block's current
+     - RV5_NOW
+   * - RV-6
+     - medium
+     - vs_step stepped ``iref``.
+     - A load current step on ``vs`` as large as the triode current moves across the range.
+     - vs_step
+     - RV6_NOW
+   * - RV-7
+     - medium
+     - An operating point solved from scratch can land in a latched state; one ramp rate only.
+     - Ramps of 1 us and 100 us and ``en`` raised with the supply up, each compared with a known-good start; the benches allow 1000 iterations for an operating point.
+     - startup
+     - RV7_NOW
+   * - RV-8
+     - medium
+     - ngspice's integrated per-device noise disagrees with its sources; a symmetric netlist hides the references.
+     - Device groups summed from the per-source entries.
+     - noise
+     - RV8_NOW
+   * - RV-9
+     - high
+     - A fold at 0.375 I1 starves at the 250 kHz setting.
+     - Fold and loads from a reference proportional to g in ``tune``.
+     - thd_250k (fold_250k row, smallest fold current)
+     - RV9_NOW
+   * - RV-10
+     - high
+     - F of 13 needs a sink overdrive the 1.08 V stack cannot give.
+     - Budget written device by device; the noise row is the one left open if both cannot hold.
+     - noise, power
+     - RV10_NOW
+   * - RV-11
+     - high
+     - A large sink for flicker puts the cancellation pole under the CMFB crossover.
+     - The cancellation takes a small fast path beside the large slow sink.
+     - cell (gcm against frequency at both vtune ends)
+     - RV11_NOW
+   * - RV-12
+     - high
+     - A clip in the damping cell cannot hold the test-mode amplitude.
+     - ``amp_ctl`` sets the damping cell's test-mode VSD from a peak detector.
+     - osc_250k, osc_1m (well forward bias, settling)
+     - RV12_NOW
+   * - RV-13
+     - medium
+     - A residual gcm of 0.1 g makes node B's broken loop unstable in test mode.
+     - gcm at most 0.08 g at DC; stability judged on the closed loop.
+     - cell, cm_kick, cmfb
+     - RV13_NOW
+   * - RV-14
+     - high
+     - The passband gain spans -1.41 dB to +0.58 dB over six mismatch samples.
+     - VSD references without the ladder's floor current; a project row holds the gain over mismatch.
+     - thd_500k over six samples (passband_gain_mismatch)
+     - RV14_NOW

@@ -34,9 +34,9 @@ xnd ni ni vss vss sg13_lv_nmos w=16u l=32u ng=8               $ strong inversion
 xpw nw it vdd vdd sg13_lv_pmos w=8u l=8u
 xnw nw nw vss vss sg13_lv_nmos w=24u l=1u ng=8                $ weak inversion for the gate sinks
 
-* drain references, vs - r2 - vd - sink, vsd = 0.45 vtune
+* drain references, vs - r2 - vd - sink, vsd = 0.33 vtune
 * in, int and fb share one ladder, so tune adds no offset between their vsd
-xr2_int vs vd_int vss rppd w=0.5u l=350u                      $ 180 kOhm, same width as r1 for ratio
+xr2_int vs vd_int vss rppd w=0.5u l=257u                      $ 132 kOhm, same width as r1 for ratio
 xsc_int vd_int nic sc_int vss sg13_lv_nmos w=4u l=2u
 xs_int sc_int ni vss vss sg13_lv_nmos w=16u l=32u ng=8        $ 512 um2, 0.5% at the 250 kHz setting
 xcd_int vd_int vs cap_cmim w=14u l=14u                        $ 0.3 pF, quiets the shared line
@@ -52,37 +52,37 @@ xirep sirep ni vss vss sg13_lv_nmos w=32u l=32u ng=16
 * gate references, vs - r2 - vdm - diode - vg - sink
 * the diode carries the ladder current and a 0.5 uA floor, so the drain-end overdrive of m1
 * moves little with vtune; the floor enters at vdm and leaves at vg, so it never sets vsd
-xr2g_in vs vdm_in vss rppd w=0.5u l=350u
+xr2g_in vs vdm_in vss rppd w=0.5u l=257u
 xf_in vdm_in ib vdd vdd sg13_lv_pmos w=8u l=4u ng=2
-xg_in vdm_in vg_in vg_in vs sg13_lv_pmos w=8u l=1.92u         $ one finger of m1
+xg_in vdm_in vg_in vg_in vs sg13_lv_pmos w=16u l=1.92u ng=2   $ two fingers of m1, at the density of the cell's own diode at the 1 MHz setting
 xsg_in vg_in nw vss vss sg13_lv_nmos w=24u l=1u ng=8          $ weak inversion, works with vg near 0.1 V
 xsf_in vg_in nf vss vss sg13_lv_nmos w=24u l=1u ng=8
 xsr_in vr_in vg_in vss rppd w=1u l=2u
 
-xr2g_int vs vdm_int vss rppd w=0.5u l=350u
+xr2g_int vs vdm_int vss rppd w=0.5u l=257u
 xf_int vdm_int ib vdd vdd sg13_lv_pmos w=8u l=4u ng=2
-xg_int vdm_int vg_int vg_int vs sg13_lv_pmos w=8u l=1.92u
+xg_int vdm_int vg_int vg_int vs sg13_lv_pmos w=16u l=1.92u ng=2
 xsg_int vg_int nw vss vss sg13_lv_nmos w=24u l=1u ng=8
 xsf_int vg_int nf vss vss sg13_lv_nmos w=24u l=1u ng=8
 xsr_int vr_int vg_int vss rppd w=1u l=2u
 
-xr2g_fb vs vdm_fb vss rppd w=0.5u l=350u
+xr2g_fb vs vdm_fb vss rppd w=0.5u l=257u
 xf_fb vdm_fb ib vdd vdd sg13_lv_pmos w=8u l=4u ng=2
-xg_fb vdm_fb vg_fb vg_fb vs sg13_lv_pmos w=8u l=1.92u
+xg_fb vdm_fb vg_fb vg_fb vs sg13_lv_pmos w=16u l=1.92u ng=2
 xsg_fb vg_fb nw vss vss sg13_lv_nmos w=24u l=1u ng=8
 xsf_fb vg_fb nf vss vss sg13_lv_nmos w=24u l=1u ng=8
 xsr_fb vr_fb vg_fb vss rppd w=1u l=2u
 
 * damping ladders, an eighth of them in test mode
-xr2_damp vs vd_damp vss rppd w=0.5u l=350u
+xr2_damp vs vd_damp vss rppd w=0.5u l=257u
 xcd_damp vd_damp vs cap_cmim w=14u l=14u
 xscr_damp vd_damp nic scr_damp vss sg13_lv_nmos w=4u l=2u
 xsr_damp scr_damp ni vss vss sg13_lv_nmos w=2u l=32u            $ one eighth, always on
 xswr_damp scr_damp ni sdr vss sg13_lv_nmos w=14u l=32u ng=7      $ the other seven eighths
 xcutr sdr testb vss vss sg13_lv_nmos w=4u l=0.13u              $ opens in test mode
-xr2g_damp vs vdm_damp vss rppd w=0.5u l=350u
+xr2g_damp vs vdm_damp vss rppd w=0.5u l=257u
 xf_damp vdm_damp ib vdd vdd sg13_lv_pmos w=8u l=4u ng=2
-xg_damp vdm_damp vg_damp vg_damp vs sg13_lv_pmos w=8u l=1.92u
+xg_damp vdm_damp vg_damp vg_damp vs sg13_lv_pmos w=16u l=1.92u ng=2
 xs_damp vg_damp nw vss vss sg13_lv_nmos w=3u l=1u               $ one eighth, always on
 xsw_damp vg_damp nw sd vss sg13_lv_nmos w=21u l=1u ng=7         $ the other seven eighths
 xcut sd testb vss vss sg13_lv_nmos w=4u l=0.13u                $ opens in test mode
@@ -90,7 +90,7 @@ xsf_damp vg_damp nf vss vss sg13_lv_nmos w=24u l=1u ng=8
 xsrr_damp vr_damp vg_damp vss rppd w=1u l=2u
 
 * fold reference, i_fold = 0.05 V times g
-* Two replicas of one 2 um finger of m1 sit at vs and vg with their wells 0.125 V below and
+* Two replicas of one 3 um finger of m1 sit at vs and vg with their wells 0.125 V below and
 * above vs. Their current difference is g dv / 32, so it follows beta, eta and vsd like the
 * cells' own g. Each drain is held at vd by its own amplifier and sink; the smaller current is
 * copied under the larger one, and the rest of it is the difference.
@@ -98,8 +98,8 @@ xpwh whi ib vdd vdd sg13_lv_pmos w=4u l=4u                    $ 0.25 uA through 
 xrwh whi vs vss rppd w=0.5u l=923u                             $ 475 kOhm, 0.119 V, centres i_fref over the corners
 xrwl vs wlo vss rppd w=0.5u l=923u
 xnwl wlo nb vss vss sg13_lv_nmos w=2u l=8u
-xra da vg_int vs wlo sg13_lv_pmos w=2u l=1.92u                 $ well 0.125 V forward, the larger current
-xrb db vg_int vs whi sg13_lv_pmos w=2u l=1.92u                 $ well 0.125 V reverse
+xra da vg_int vs wlo sg13_lv_pmos w=3u l=1.92u                 $ well 0.125 V forward, the larger current
+xrb db vg_int vs whi sg13_lv_pmos w=3u l=1.92u                 $ well 0.125 V reverse
 xnrb db gb vss vss sg13_lv_nmos w=4u l=16u                     $ the smaller current, 64 um2, long for less loop gain at the high end
 xnra da gb vss vss sg13_lv_nmos w=4u l=16u                     $ its copy, at the same drain voltage
 xne da ge vss vss sg13_lv_nmos w=1u l=12u                      $ the difference, one unit

@@ -18,7 +18,7 @@ xref0 mid top vss vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout0
 xref1 mid top vss vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout0
 xoff top enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; holds the gate line at vss when disabled
 
-* sinks, 5 uA unless noted
+* 5 uA sinks
 xcas0 ib0 cascode s0 vss sg13_lv_nmos w=8u l=2u ng=1 ; W/L 4 keeps 0.4 V compliance
 xout0 s0 top vss vss sg13_lv_nmos w=6u l=12u ng=1 ; 72 um2 at W/L 1/2 for 0.5% sigma and low vdsat
 xcas1 ib1 cascode s1 vss sg13_lv_nmos w=8u l=2u ng=1 ; as xcas0
@@ -27,17 +27,10 @@ xcas2 ib2 cascode s2 vss sg13_lv_nmos w=8u l=2u ng=1 ; as xcas0
 xout2 s2 top vss vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout0
 xcas3 ib3 cascode s3 vss sg13_lv_nmos w=8u l=2u ng=1 ; as xcas0
 xout3 s3 top vss vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout0
-xcas4 ib4 cascode s4 vss sg13_lv_nmos w=2u l=2u ng=1 ; a quarter of xcas0
-xout4 s4 top s4a vss sg13_lv_nmos w=6u l=12u ng=1 ; 1.25 uA for tune: four of xout0 in series, which keeps the ratio within 0.5% where a narrow device is 20% off
-xout4a s4a top s4b vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout4
-xout4b s4b top s4c vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout4
-xout4c s4c top vss vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout4
-xcas5 ib5 cascode s5 vss sg13_lv_nmos w=1.6u l=2u ng=1 ; a fifth of xcas0
-xout5 s5 top s5a vss sg13_lv_nmos w=6u l=12u ng=1 ; 1 uA for vs_reg, five of xout0 in series
-xout5a s5a top s5b vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout5
-xout5b s5b top s5c vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout5
-xout5c s5c top s5d vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout5
-xout5d s5d top vss vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout5
+xcas4 ib4 cascode s4 vss sg13_lv_nmos w=8u l=2u ng=1 ; as xcas0
+xout4 s4 top vss vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout0
+xcas5 ib5 cascode s5 vss sg13_lv_nmos w=8u l=2u ng=1 ; as xcas0
+xout5 s5 top vss vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout0
 xcas6 ib6 cascode s6 vss sg13_lv_nmos w=8u l=2u ng=1 ; as xcas0
 xout6 s6 top vss vss sg13_lv_nmos w=6u l=12u ng=1 ; as xout0
 xcas7 ib7 cascode s7 vss sg13_lv_nmos w=8u l=2u ng=1 ; as xcas0

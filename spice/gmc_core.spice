@@ -2,9 +2,9 @@
 
 * references
 xbias vdd vss iref en ib_in ib_int ib_fb ib_damp ib_tune ib_vs ib_cmp ib_spare bias
-xvs vdd vss ib_vs en vs irep vs_reg
-xtune vdd vss vtune ib_tune en test vs vd_in vg_in vr_in if_in vd_int vg_int vr_int if_int vd_fb vg_fb vr_fb if_fb vd_damp vg_damp vr_damp if_damp irep tune
-xspare ib_spare vss vss rppd w=1u l=4u                      $ parks the spare bias line at vss, where it draws nothing
+xvs vdd vss ib_vs en vs vs_reg
+xtune vdd vss vtune ib_tune en test vs vd_in vg_in vr_in if_in vd_int vg_int vr_int if_int vd_fb vg_fb vr_fb if_fb vd_damp vg_damp vr_damp if_damp tune
+xspare ib_spare ib_spare vdd vdd sg13_lv_pmos w=16u l=2u ng=2   $ parks the spare bias line
 
 * input mute
 xmute vdd vss inp inn vs test wp wn in_switch

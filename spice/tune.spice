@@ -1,4 +1,4 @@
-.subckt tune vdd vss vtune ib en test vs vd_in vg_in vr_in vd_int vg_int vr_int vd_fb vg_fb vr_fb vd_damp vg_damp vr_damp
+.subckt tune vdd vss vtune ib en test vs vd_in vg_in vr_in vd_int vg_int vr_int vd_fb vg_fb vr_fb vd_damp vg_damp vr_damp actl itest
 
 * bias
 xpb ib ib vdd vdd sg13_lv_pmos w=16u l=2u ng=2               $ 5 uA unit
@@ -73,6 +73,17 @@ xcut sd testb vss vss sg13_lv_nmos w=4u l=0.13u              $ opens in test mod
 xcutr sdr testb vss vss sg13_lv_nmos w=4u l=0.13u
 xsf_damp vg_damp nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 xsfr_damp vr_damp nf vss vss sg13_lv_nmos w=12u l=4u ng=3
+
+* test-mode amplitude hook
+* In test mode itest sinks a quarter of the tuning current, which amp_ctl steers, and
+* the current that amp_ctl sinks from actl is taken off both damping ladders. The
+* test-mode vsd is vsd (1 - 8 i(actl)/it)/8, which runs from vsd/8 down to -vsd/8.
+xit itest ni its vss sg13_lv_nmos w=2u l=4u ng=2              $ a quarter of it, fingers as xnd
+xits its test vss vss sg13_lv_nmos w=2u l=0.13u
+xpd actl actl vdd vdd sg13_lv_pmos w=1u l=2u                 $ small, so its pole stays above the oscillation
+xpdm vdm_damp actl vdd vdd sg13_lv_pmos w=1u l=2u
+xpdr vd_damp actl vdd vdd sg13_lv_pmos w=1u l=2u
+xpdoff actl test vdd vdd sg13_lv_pmos w=0.5u l=2u
 
 * 1 uA sink unit
 xpf nf ib vdd vdd sg13_lv_pmos w=8u l=10u                   $ unit width, a fifth by length

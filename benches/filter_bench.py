@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -86,8 +87,10 @@ RAMP = ("vdd vdd_src 0 pwl(0 0 10u {vdd})", "ven en_src 0 pwl(0 0 10u {vdd})")
 TEST = "vtest test_src 0 0"
 
 COSIM = """
-* controller in icarus, bench clock and start through real edges
-vclk clk_a 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+* controller in icarus, bench clock and start through real edges; the clock is a sine,
+* which sets no breakpoints, and the time step is held below half its period so that
+* every half cycle holds a time point
+vclk clk_a 0 sin({vdd/2} {vdd/2} 16meg)
 vrst rst_a 0 pwl(0 0 200n 0 201n {vdd})
 vstart start_a 0 pwl(0 0 1u 0 1.001u {vdd} 1.2u {vdd} 1.201u 0)
 vlow low 0 0
@@ -106,7 +109,28 @@ adut [clk rst_n start osc
 .model to_rail dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model to_unit dac_bridge out_low=0 out_high=1
 atest [test_d] [test_src] to_rail
-aflags [done pass c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
+* the count reaches the analog side once, when done latches it, and done a little later,
+* since the run halts on it
+.model hold d_dlatch
+.model late d_buffer(rise_delay=20n fall_delay=20n)
+adone done done_late late
+al15 c15 done NULL NULL l15 NULL hold
+al14 c14 done NULL NULL l14 NULL hold
+al13 c13 done NULL NULL l13 NULL hold
+al12 c12 done NULL NULL l12 NULL hold
+al11 c11 done NULL NULL l11 NULL hold
+al10 c10 done NULL NULL l10 NULL hold
+al9 c9 done NULL NULL l9 NULL hold
+al8 c8 done NULL NULL l8 NULL hold
+al7 c7 done NULL NULL l7 NULL hold
+al6 c6 done NULL NULL l6 NULL hold
+al5 c5 done NULL NULL l5 NULL hold
+al4 c4 done NULL NULL l4 NULL hold
+al3 c3 done NULL NULL l3 NULL hold
+al2 c2 done NULL NULL l2 NULL hold
+al1 c1 done NULL NULL l1 NULL hold
+al0 c0 done NULL NULL l0 NULL hold
+aflags [done_late pass l15 l14 l13 l12 l11 l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0]
 + [done_a pass_a b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] to_unit
 cosc osc_out 0 20f
 """
@@ -720,20 +744,52 @@ def startup_bench():
     emit("settle_us", worst * 1e6)
 
 
-def osc_run(folder, lines, saved, stop, name):
-    """One test-mode transient in the ngspice program; returns time and the saved vectors."""
-    control = [".save " + " ".join(saved), ".control", "set num_threads=1", f"tran 20n {stop} 0 40n",
+def small_reversal(line):
+    """True for the shim's report of a time reversal shorter than 1 ns."""
+    found = re.search(r"time reversal \(([-0-9.e+]+)->([-0-9.e+]+)\)", line)
+    return bool(found) and 0 <= float(found.group(1)) - float(found.group(2)) < 1e-9
+
+
+def osc_run(folder, lines, saved, stop, probe, period):
+    """The test-mode transient in the ngspice program, halted after probe to look at node b.
+
+    Returns time and the saved vectors, or None for a filter whose node b swings less than
+    20 mV or shrinks by more than a tenth over the last four periods of the probe.
+    """
+    name = "osc"
+    step = period / 50
+    # a halt stays set once its condition holds, so the probe's is deleted before resuming
+    control = [".save " + " ".join(saved), ".control", "set num_threads=1",
+               f"stop when time > {probe!r}", f"tran {step!r} {stop!r} 0 {min(step, 25e-9)!r}",
+               "let node_b = v(outp) - v(outn)",
+               f"meas tran probe_swing pp node_b from={probe - 2 * period!r} to={probe!r}",
+               f"meas tran probe_before pp node_b from={probe - 4 * period!r} to={probe - 2 * period!r}",
+               "echo probe_swing_mv = $&probe_swing",
+               "if probe_swing < 20m", "echo no oscillation", "else",
+               "if probe_swing < 0.9 * probe_before", "echo no oscillation", "else",
+               "delete all", "stop when v(done_a) > 0.5", "resume", "end", "end",
                f"wrdata {folder / (name + '.txt')} " + " ".join(saved), ".endc"]
     (folder / f"{name}.sp").write_text("\n".join(lines[:-1] + control + [".end"]) + "\n")
     run = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], capture_output=True, text=True)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or ngspice.error_lines((run.stdout + run.stderr).splitlines()):
+    # Icarus's shim reports a time reversal when ngspice takes back a time step after a clock
+    # edge, and then waits for ngspice; one of less than a nanosecond moves no edge of the
+    # 62.5 ns clock
+    errors = [line for line in ngspice.error_lines((run.stdout + run.stderr).splitlines())
+              if not small_reversal(line)]
+    if run.returncode != 0 or errors:
         raise SystemExit(f"the test-mode transient failed; see {name}.log")
+    swing = [line.split("=")[1] for line in run.stdout.splitlines() if line.startswith("probe_swing_mv =")]
+    if not swing:
+        raise SystemExit(f"the probe of node b printed no swing; see {name}.log")
+    emit("probe_swing_mv", float(swing[0]) * 1e3)
+    if "no oscillation" in run.stdout.splitlines():
+        return None
     data = np.loadtxt(folder / f"{name}.txt")
     return data[:, 0], data[:, 1::2]
 
 
-def osc_bench(target, stop, probe):
+def osc_bench(target, periods, probe_periods):
     vvp = ROOT / "build" / "osc_check.vvp"
     if not vvp.is_file():
         raise SystemExit(f"{vvp} is missing; run make first")
@@ -745,36 +801,40 @@ def osc_bench(target, stop, probe):
     # with the same header, seed and netlist as the trim
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     wells = ("xf.ap", "xf.an", "outp", "outn")
-    saved = ["v(done_a)"] + [f"v(b{bit})" for bit in range(16)] + ["v(xf.xcore.vs)"] + [f"v({node})" for node in wells]
-    # a 50 mV differential input before test mode gives the oscillation its start, which
-    # a symmetric netlist would otherwise never get
+    saved = ["v(done_a)", "v(test)"] + [f"v(b{bit})" for bit in range(16)] + ["v(xf.xcore.vs)"] + [f"v({node})" for node in wells]
+    # a 50 mV differential input before test mode gives the oscillation its start, which a
+    # symmetric netlist would otherwise never get; it sits in the offset of the sine, since
+    # the dc value of a source with a transient function holds only for the operating point
     lines = deck(FILTER, COSIM.replace("VVP", str(vvp)) + f"\n.param vt={vt!r}")
     offsets = {"vsp ": "0.025", "vsn ": "-0.025"}
-    lines = [line.replace("drvc dc 0 ac", f"drvc dc {offsets[line[:4]]} ac") if line[:4] in offsets else line
-             for line in lines]
+    lines = [line.replace("sin(0 ", f"sin({offsets[line[:4]]} ") if line[:4] in offsets else line for line in lines]
 
-    # a short run first, so a filter that does not oscillate costs little
-    time, values = osc_run(folder, lines, saved, probe, "osc_probe")
-    late = time > probe * 0.75
-    swing = float(np.ptp(values[late, 20] - values[late, 21]))
-    emit("probe_swing_mv", swing * 1e3)
-    if swing < 0.02:
-        raise SystemExit(f"no oscillation: node b swings {swing * 1e3:.3g} mV differential "
-                         f"{probe * 1e6:.0f} us after test mode starts")
-
-    time, values = osc_run(folder, lines, saved, stop, "osc")
+    # a short probe first, so a filter that does not oscillate costs little; the whole run
+    # halts when the controller is done
+    period = 1 / target
+    result = osc_run(folder, lines, saved, 1e-6 + periods * period, 1e-6 + probe_periods * period, period)
+    if result is None:
+        raise SystemExit(f"no oscillation: node b swings below 20 mV differential {probe_periods} periods "
+                         "after test mode starts")
+    time, values = result
     if values[-1, 0] < 0.5:
         raise SystemExit("the controller never finished: the oscillation did not reach the comparator")
-    count = sum(int(round(values[-1, 1 + bit])) << bit for bit in range(16))
+    count = sum(int(round(values[-1, 2 + bit])) << bit for bit in range(16))
     oscillation = osc.count_frequency(count, CLOCK)
-    counting = time > stop / 2
-    rail = values[counting, 17]
-    well = max(float(np.max(rail - values[counting, 18 + index])) for index in range(len(wells)))
+
+    # figures over the whole test-mode oscillation
+    test = values[:, 1] > 0.5 * float(os.environ["SIGNOFF_VDD"])
+    start = float(time[np.argmax(test)])
+    rail = values[test, 18]
+    well = max(float(np.max(rail - values[test, 19 + index])) for index in range(len(wells)))
+    node_b = values[:, 21] - values[:, 22]
     emit("vtune_v", vt)
     emit("fc_khz", fc / 1e3)
     emit("count", count)
     emit("osc_khz", oscillation / 1e3)
     emit("well_forward_mv", well * 1e3)
+    emit("amplitude_mv", osc.final_amplitude(time, node_b, start) * 1e3 / 2)
+    emit("settle_periods", osc.settling_periods(time, node_b, start))
     emit("error_pct", osc.frequency_error(oscillation, fc))
 
 
@@ -826,8 +886,8 @@ BENCHES = {
     "thd_cm": thd_cm_bench,
     "dc": dc_bench,
     "vsd_step": vsd_step_bench,
-    "osc_250k": lambda: osc_bench(250e3, 260e-6, 40e-6),
-    "osc_1m": lambda: osc_bench(1e6, 80e-6, 15e-6),
+    "osc_250k": lambda: osc_bench(250e3, 60, 12),
+    "osc_1m": lambda: osc_bench(1e6, 60, 12),
     "thd_250k": lambda: thd_bench(250e3),
     "thd_500k": lambda: thd_bench(500e3),
     "thd_1m": lambda: thd_bench(1e6),

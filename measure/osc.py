@@ -49,3 +49,49 @@ def crossing_frequency(time, value, periods, level=None):
     if rising.size < periods + 1:
         raise ValueError(f"{rising.size} rising crossings, {periods + 1} are needed for {periods} periods")
     return float(periods / (rising[-1] - rising[-1 - periods]))
+
+
+def cycle_amplitudes(time, value, start):
+    """Half the peak-to-peak value of each whole period after start, with the period's end time.
+
+    Periods run between rising crossings of the level halfway between the extremes after
+    start. Raises ValueError when fewer than two whole periods follow start.
+    """
+    time, value = record(time, value, minimum=3)
+    start = float(start)
+    if not math.isfinite(start):
+        raise ValueError(f"bad start {start}")
+    late = time >= start
+    if np.count_nonzero(late) < 3:
+        raise ValueError(f"the record holds fewer than 3 points after {start}")
+    time, value = time[late], value[late]
+    level = 0.5 * (np.min(value) + np.max(value))
+    rising = crossings(time, value, level, False)
+    if rising.size < 3:
+        raise ValueError(f"{max(rising.size - 1, 0)} whole periods after start, at least 2 are needed")
+    ends, amplitudes = [], []
+    for first, last in zip(rising[:-1], rising[1:]):
+        inside = (time >= first) & (time <= last)
+        amplitudes.append(0.5 * float(np.ptp(value[inside])))
+        ends.append(float(last))
+    return np.array(ends), np.array(amplitudes)
+
+
+def final_amplitude(time, value, start, periods=8):
+    """Mean amplitude over the last periods whole periods after start."""
+    _, amplitudes = cycle_amplitudes(time, value, start)
+    if isinstance(periods, bool) or not isinstance(periods, numbers.Integral) or periods < 1:
+        raise ValueError(f"periods must be a whole count of 1 or more, not {periods!r}")
+    if amplitudes.size < periods:
+        raise ValueError(f"{amplitudes.size} whole periods after start, {periods} are needed")
+    return float(np.mean(amplitudes[-periods:]))
+
+
+def settling_periods(time, value, start, tolerance=0.1, periods=8):
+    """Whole periods after start until every later period's amplitude stays within tolerance
+    (a fraction) of the final amplitude, the mean of the last periods periods."""
+    tolerance = _positive("tolerance", tolerance)
+    final = final_amplitude(time, value, start, periods)
+    _, amplitudes = cycle_amplitudes(time, value, start)
+    outside = np.nonzero(np.abs(amplitudes - final) > tolerance * final)[0]
+    return int(outside[-1] + 1) if outside.size else 0

@@ -17,7 +17,7 @@ xpt vsh pb vdd vdd sg13_lv_pmos w=0.8u l=2u
 * bias that follows the tuning current, it/4 into itest
 xpi itest itest vdd vdd sg13_lv_pmos w=2u l=4u ng=2
 xpo to itest vdd vdd sg13_lv_pmos w=2u l=4u ng=2
-xps ns itest vdd vdd sg13_lv_pmos w=1u l=4u
+xps ns itest vdd vdd sg13_lv_pmos w=1u l=10u
 xns ns ns vss vss sg13_lv_nmos w=5u l=4u ng=5
 xsoff ns testb vss vss sg13_lv_nmos w=0.5u l=2u
 
@@ -35,7 +35,7 @@ xchb pkb vss cap_cmim w=36u l=36u
 xcha pka vss cap_cmim w=36u l=36u
 xoffb pkb testb vss vss sg13_lv_nmos w=0.5u l=2u
 xoffa pka testb vss vss sg13_lv_nmos w=0.5u l=2u
-xrt vsh vs vss rppd w=0.5u l=250u
+xrt vsh vs vss rppd w=0.5u l=130u
 
 * gain, the two holds weighted equally
 xgb1 e1 pkb tgb tgb sg13_lv_pmos w=8u l=1u

@@ -3,8 +3,7 @@
 * references
 xbias vdd vss iref en ib_in ib_int ib_fb ib_damp ib_tune ib_vs ib_cmp ib_spare bias
 xvs vdd vss ib_vs en vs vs_reg
-xtune vdd vss vtune ib_tune en test vs vd_in vg_in vr_in if_in vd_int vg_int vr_int if_int vd_fb vg_fb vr_fb if_fb vd_damp vg_damp vr_damp if_damp tune
-xspare ib_spare ib_spare vdd vdd sg13_lv_pmos w=16u l=2u ng=2   $ parks the spare bias line
+xtune vdd vss vtune ib_tune en test vs vd_in vg_in vr_in if_in vd_int vg_int vr_int if_int vd_fb vg_fb vr_fb if_fb vd_damp vg_damp vr_damp if_damp actl itest tune
 
 * input mute
 xmute vdd vss inp inn vs test wp wn in_switch
@@ -34,6 +33,9 @@ xwvs vs vss cparasitic c=300f
 
 * test-mode comparator on node b
 xcmp vdd vss outp outn test ib_cmp osc_out osc_cmp
+
+* test-mode amplitude loop on both nodes, biased from the spare line
+xamp vdd vss outp outn ap an vs test ib_spare itest actl amp_ctl
 
 * common-mode level for the driver
 xwcm vcm vs vss rppd w=2u l=4u                               $ 0.5 kOhm strap, no dc load

@@ -58,7 +58,7 @@ xsr_fb vr_fb ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xsf_fb vg_fb nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 xsfr_fb vr_fb nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 
-* damping ladder, an eighth of it in test mode
+* damping ladder, an eighth of it and a fixed current in test mode, less what amp_ctl takes
 xr2_damp vs vdm_damp vss rppd w=1u l=127u
 xr2r_damp vs vd_damp vss rppd w=1u l=127u
 xg_damp vdm_damp vg_damp vg_damp vs sg13_lv_pmos w=64u l=1.92u ng=8
@@ -71,6 +71,12 @@ xsw_damp vg_damp ni sd vss sg13_lv_nmos w=7u l=4u ng=7         $ the other seven
 xswr_damp vr_damp ni sdr vss sg13_lv_nmos w=7u l=4u ng=7
 xcut sd testb vss vss sg13_lv_nmos w=4u l=0.13u              $ opens in test mode
 xcutr sdr testb vss vss sg13_lv_nmos w=4u l=0.13u
+* The cells lose more of g at the low end of the range, so the test-mode ladder also
+* takes a fixed current, which is a larger share of it there.
+xsx_damp vg_damp nf sx vss sg13_lv_nmos w=1u l=4u              $ a quarter of the 1 uA unit
+xsxr_damp vr_damp nf sxr vss sg13_lv_nmos w=1u l=4u
+xon sx test vss vss sg13_lv_nmos w=1u l=0.13u                $ closes in test mode
+xonr sxr test vss vss sg13_lv_nmos w=1u l=0.13u
 xsf_damp vg_damp nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 xsfr_damp vr_damp nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 
@@ -81,14 +87,14 @@ xif_fb if_fb ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xif_damp if_damp ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 
 * test-mode amplitude hook
-* In test mode itest sinks a quarter of the tuning current, which amp_ctl steers, and
-* the current that amp_ctl sinks from actl is taken off both damping ladders. The
-* test-mode vsd is vsd (1 - 8 i(actl)/it)/8, which runs from vsd/8 down to -vsd/8.
-xit itest ni its vss sg13_lv_nmos w=2u l=4u ng=2              $ a quarter of it, fingers as xnd
+* In test mode itest sinks five eighths of the tuning current, which amp_ctl steers,
+* and the current that amp_ctl sinks from actl is taken off both damping ladders, so
+* the test-mode vsd runs from vsd/8 plus the fixed part down by up to 5 vsd/8.
+xit itest ni its vss sg13_lv_nmos w=5u l=4u ng=5              $ five eighths of it, fingers as xnd
 xits its test vss vss sg13_lv_nmos w=2u l=0.13u
-xpd actl actl vdd vdd sg13_lv_pmos w=1u l=2u                 $ small, so its pole stays above the oscillation
-xpdm vdm_damp actl vdd vdd sg13_lv_pmos w=1u l=2u
-xpdr vd_damp actl vdd vdd sg13_lv_pmos w=1u l=2u
+xpd actl actl vdd vdd sg13_lv_pmos w=2u l=2u                 $ small, so its pole stays above the oscillation
+xpdm vdm_damp actl vdd vdd sg13_lv_pmos w=2u l=2u
+xpdr vd_damp actl vdd vdd sg13_lv_pmos w=2u l=2u
 xpdoff actl test vdd vdd sg13_lv_pmos w=0.5u l=2u
 
 * 1 uA sink unit

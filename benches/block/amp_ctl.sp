@@ -22,7 +22,7 @@ vmit itest itest_s 0
 
 * actl into a diode as in tune
 vmeas vdd actl_top 0
-xpd actl actl actl_top vdd sg13_lv_pmos w=1u l=2u
+xpd actl actl actl_top vdd sg13_lv_pmos w=2u l=2u
 
 * test low for one step, then node b at 0.05 V to 0.15 V peak per side in steps of
 * 25 mV and back to 0.05 V; node a swings sqrt(2) times node b, a quarter period ahead

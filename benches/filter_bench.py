@@ -58,22 +58,25 @@ FILTER = "xf vdd 0 inp inn outp outn vcm iref vtune en test osc_out gmc_filter\n
 
 CORE = """
 xf vdd 0 inp inn outp outn vcm iref vtune en test osc_out sap san sbp sbn ap an gmc_core
-* tian probes on the sense nets, then a hold: lh and ch vanish in the ac runs, and made large they
-* keep the sense net at its operating point through a transient, so the loop is broken there
+* tian probes on the sense nets, then a hold: bh joins the sense net to the node with a conductance
+* that follows vh, so it opens smoothly in a held transient, and ch, made large for such a transient,
+* then keeps the sense net where the closed loop left it
 vpa_p ap tap_p dc 0 ac {vac_a}
 vpa_n an tap_n dc 0 ac {vac_a}
-lha_p tap_p sap 1e-15
-lha_n tap_n san 1e-15
+bha_p tap_p sap i=(v(tap_p)-v(sap))*(1e-12+1e3*v(vha))
+bha_n tap_n san i=(v(tap_n)-v(san))*(1e-12+1e3*v(vha))
 cha_p sap 0 1e-18
 cha_n san 0 1e-18
+vha vha 0 dc 1 pulse(1 1 0 20n 20n 1 2)
 ipa_p 0 ap dc 0 ac {iac_a} pulse(0 0 0 10n 10n 50n 1)
 ipa_n 0 an dc 0 ac {iac_a} pulse(0 0 0 10n 10n 50n 1)
 vpb_p outp tbp dc 0 ac {vac_b}
 vpb_n outn tbn dc 0 ac {vac_b}
-lhb_p tbp sbp 1e-15
-lhb_n tbn sbn 1e-15
+bhb_p tbp sbp i=(v(tbp)-v(sbp))*(1e-12+1e3*v(vhb))
+bhb_n tbn sbn i=(v(tbn)-v(sbn))*(1e-12+1e3*v(vhb))
 chb_p sbp 0 1e-18
 chb_n sbn 0 1e-18
+vhb vhb 0 dc 1 pulse(1 1 0 20n 20n 1 2)
 ipb_p 0 outp dc 0 ac {iac_b} pulse(0 0 0 10n 10n 50n 1)
 ipb_n 0 outn dc 0 ac {iac_b} pulse(0 0 0 10n 10n 50n 1)
 """
@@ -485,9 +488,12 @@ def power_bench():
 
 NODES = {"a": ("ap", "an"), "b": ("outp", "outn")}
 CM_CASES = (("low", 0.02, False), ("high", 0.40, False), ("test", 0.40, True))
+HOLD_START = 0.1e-6
 KICK_START = 0.3e-6
 KICK_WIDTH = 50e-9
 KICK_LENGTH = 4e-6
+# the largest distance of a node's common mode from vs that counts as the working point
+WORKING_OFFSET = 0.1
 # about 10 mV of common mode on either node
 KICK_CURRENT = {"a": 1e-6, "b": 2e-6}
 
@@ -496,7 +502,7 @@ class CoreBench(Bench):
     def __init__(self):
         super().__init__(CORE, acin=0)
         probes = " ".join(f"v({net})" for pair in NODES.values() for net in pair)
-        self.spice.command(f"save {probes} i(vpa_p) i(vpb_p)")
+        self.spice.command(f"save {probes} v(vcm) i(vpa_p) i(vpb_p)")
         self.state = (None, False, None)
         self.references = {}
 
@@ -507,9 +513,14 @@ class CoreBench(Bench):
         self.state = (vt, test, None)
 
     def hold(self, node, held):
+        """Opens a node's sense net from the node before the kick of the next transient, or joins it again.
+
+        The transient starts from the closed loop's operating point, so that the hold keeps that point.
+        """
+        opening = HOLD_START if held else 1.0
+        self.spice.command(f"alter @vh{node}[pulse] = [ 1 {0 if held else 1} {opening!r} 20n 20n 1 2 ]")
         for side in ("p", "n"):
-            self.spice.command(f"alter lh{node}_{side} = {1e3 if held else 1e-15!r}")
-            self.spice.command(f"alter ch{node}_{side} = {1e-3 if held else 1e-18!r}")
+            self.spice.command(f"alter ch{node}_{side} = {10e-12 if held else 1e-18!r}")
         self.state = (self.state[0], self.state[1], node if held else None)
 
     def tian(self, node):
@@ -533,7 +544,17 @@ class CoreBench(Bench):
         for side in ("p", "n"):
             self.spice.command(f"alter @ip{node}_{side}[pulse] = [ 0 0 0 10n 10n {KICK_WIDTH!r} 1 ]")
         # the common mode alone, since in test mode the nodes may swing differentially
-        return time, {name: (self.v(pair[0]) + self.v(pair[1])) / 2 for name, pair in NODES.items()}
+        common = {name: (self.v(pair[0]) + self.v(pair[1])) / 2 for name, pair in NODES.items()}
+
+        # a latched filter has an equilibrium too, but not the one that matters
+        rest = time < KICK_START
+        level = float(np.mean(self.v("vcm")[rest]))
+        for name, value in common.items():
+            offset = float(np.mean(value[rest])) - level
+            if abs(offset) > WORKING_OFFSET:
+                raise ValueError(f"node {name.upper()} sits {offset * 1e3:.0f} mV from vs before the kick, "
+                                 "away from the working point")
+        return time, common
 
     def kick(self, node):
         """Common-mode current pulse on a node; returns the damping fit of the node's common mode."""

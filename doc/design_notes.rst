@@ -83,7 +83,7 @@ Supply ramp in the benches
    A PWL supply source made the operating point fail in ngspice even when flat. The benches use DC sources, and only the start-up bench ramps the supply, from zero with ``uic``.
 
 Phase margin of a broken loop
-   The cmfb bench once took 180 degrees plus the unwrapped phase at crossover, and one variant printed 341.8 deg as met. The margin is now wrapped into -180 to +180 degrees and printed only for a broken loop that a kick shows stable. The sense net is held at its operating point by 1 kH in series and 1 mF to ground (1 fH and 1 aF in the AC runs), and a 50 ns common-mode current pulse on the node must die out. On the first cut at tt with vtune = 0.40 V, node B's broken loop grew at 11 MHz because node A's loop, still closed, oscillated, so the 12.5 deg read there was no stability figure. On the new cell at ff_hot in test mode, node B's broken loop has a real right-half-plane pole near 7 kHz (loop gain -176 at DC), while the closed loop is stable in the kick bench, so ``pm_int_deg`` has no figure at that corner.
+   The cmfb bench once took 180 degrees plus the unwrapped phase at crossover, and one variant printed 341.8 deg as met. The margin is now wrapped into -180 to +180 degrees and printed only for a broken loop that a kick shows stable. The held transient starts from the closed loop's operating point, a behavioural conductance then opens the sense net from the node over 20 ns, 10 pF keeps the sense net where the loop left it, and a 50 ns common-mode current pulse on the node must die out. On the first cut at tt with vtune = 0.40 V, node B's broken loop grew at 11 MHz because node A's loop, still closed, oscillated, so the 12.5 deg read there was no stability figure. On the redesigned cell at ff_cold with vtune = 0.40 V, node A's broken loop grows near 0.42 MHz (damping -0.25) while the closed loop is stable in the kick bench, so node A's rows have no figure at that corner.
 
 Numerical damping in the kick transients
    With steps of 10 ns, gear damped the 11.6 MHz common-mode oscillation of the first cut (tt, vtune = 0.40 V) to a damping of -0.005, against -0.20 with steps of 3 ns. The kick benches step at 3 ns, about 20 steps a period at 15 MHz, and fit the slowest mode by the matrix pencil method.
@@ -92,7 +92,7 @@ Common mode from the test-mode oscillation
    In test mode the differential oscillation grows, and its even-order terms make common mode of their own. At ff_cold with vtune = 0.40 V this showed as a growing real mode (damping -1) on node A after the kick had died out. The kick benches now subtract the same test-mode run without the pulse, which gives a damping of 0.78 there.
 
 Operating point taken from a transient
-   In the cell bench at ss_cold, every gmin and source stepping failed and ngspice took the operating point from a transient, in which the 1 F capacitor that held the outputs at ``vs`` had not charged (outputs at 5 mV, gcm/g of 0.90). The outputs are now held by a controlled source that follows ``vs`` for the operating point and is then fixed at that level, which converges by gmin stepping. The whole filter at ss_cold with vtune = 0.40 V also needs a transient for its operating point. The cell bench and the transients of the THD, noise and power benches stop where ngspice reports one; the trim searches may pass through one, and the kick benches accept one only where the common mode stays within 1% of the kick's peak before the pulse, which it does at ss_cold.
+   In the cell bench at ss_cold, every gmin and source stepping failed and ngspice took the operating point from a transient, in which the 1 F capacitor that held the outputs at ``vs`` had not charged (outputs at 5 mV, gcm/g of 0.90). The first hold of the cmfb bench (1 kH in series and 1 mF to ground) failed the same way at ss_cold and left node A 0.36 V above ``vs``. The outputs of the cell bench are now held by a controlled source that follows ``vs`` for the operating point and is then fixed at that level, and the cmfb hold opens only after the transient has started. The whole filter at ss_cold with vtune = 0.40 V also needs a transient for its operating point. The cell bench and the transients of the THD, noise and power benches stop where ngspice reports one; the trim searches may pass through one. The kick benches accept a run only where each node's common mode sits within 0.1 V of ``vs`` and moves by less than 1% of the kick's peak before the pulse.
 
 Noise by source
    ngspice's per-device totals in the integrated noise plot disagree with their own sources for PSP and rppd devices, so the noise bench groups the per-source entries. PSP names two sources ``flicker`` (channel and edge device) and only the first can be read by name. At tt the groups add up to ``onoise_total`` within 0.02%, so the edge device carries no noise to speak of, and the bench stops where the two differ by more than 1%.

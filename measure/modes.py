@@ -95,21 +95,22 @@ def kick_response(time, value, kick_time, fit_start, early, baseline=None, rest=
     until it first passes growth times that peak, so that the fit sees the
     linear part. A decay without ringing gives a damping of 1, growth a
     negative damping. A baseline, the same run without the kick on the same
-    time points, is taken out of value first. Before the kick, value must stay
-    within rest times the peak, so that the run starts at an equilibrium.
+    time points, is taken out of value first. Before the kick, what remains
+    must stay within rest times the peak, so that the run starts at an
+    equilibrium or the baseline takes out its drift.
     Raises ValueError on a record that moves before the kick or has no
     response, or where the modes do not fit it.
     """
     time, value = record(time, value, minimum=8)
     if not time[0] <= kick_time < fit_start < time[-1]:
         raise ValueError(f"kick at {kick_time:g} s and fit from {fit_start:g} s do not lie in order inside the record")
-    before = time <= kick_time
-    drift = float(np.ptp(value[before]))
     if baseline is not None:
         baseline = finite_array("baseline", baseline)
         if baseline.size != value.size:
             raise ValueError("the baseline and the record differ in length")
         value = value - baseline
+    before = time <= kick_time
+    drift = float(np.ptp(value[before]))
     deviation = value - value[before][-1]
     later = time >= fit_start
     time, deviation = time[later], deviation[later]

@@ -123,5 +123,9 @@ def test_baseline_takes_out_what_the_kick_did_not_cause():
     value = 0.85 + ringing(time, 0.4, 1e6) + background
     assert kick_response(time, value, KICK, FIT, EARLY, baseline=0.85 + background).damping == pytest.approx(0.4, abs=0.01)
     assert kick_response(time, value, KICK, FIT, EARLY).damping < 0
+    # a drift before the kick that the baseline carries too is no reason to refuse
+    drift = 2e-3 * time / time[-1]
+    assert kick_response(time, value + drift, KICK, FIT, EARLY,
+                         baseline=0.85 + background + drift).damping == pytest.approx(0.4, abs=0.01)
     with pytest.raises(ValueError, match="length"):
         kick_response(time, value, KICK, FIT, EARLY, baseline=background[:-1])

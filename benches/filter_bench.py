@@ -149,7 +149,7 @@ CELL_BENCH = """
 * one transconductor with its own references; wells, outputs and sense ports sit on fix,
 * which follows vs for the operating point and is then held at that level
 xbias vdd 0 iref en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
-xvs vdd 0 ib5 en vs vs_reg
+REGULATOR
 TUNE
 CELL
 efix fix fixed vs 0 1
@@ -178,9 +178,12 @@ def cell_bench_body():
         "vdd": "vdd", "vss": "0", "inp": "wp", "inn": "wn", "outp": "cop", "outn": "con", "senp": "fix",
         "senn": "fix", "vs": "vs", "vd": "vd_in", "vg": "vg_in", "ib": "ib0", "ifold": "if_in",
         "en": "en"}, optional=["ifold"])
+    # ports left out, such as the load replica current between tune and vs_reg, keep their own names
     tune_line = netlist.instance("xtune", "tune", netlist.subckt_ports(text, "tune"), {
         "vdd": "vdd", "vss": "0", "vtune": "vtune", "ib": "ib4", "en": "en", "test": "test", "vs": "vs"})
-    return CELL_BENCH.replace("TUNE", tune_line).replace("CELL", cell_line)
+    regulator = netlist.instance("xvs", "vs_reg", netlist.subckt_ports(text, "vs_reg"), {
+        "vdd": "vdd", "vss": "0", "ib": "ib5", "en": "en", "vs": "vs"})
+    return CELL_BENCH.replace("REGULATOR", regulator).replace("TUNE", tune_line).replace("CELL", cell_line)
 
 
 def deck(body, extra="", supply=STEADY, core=ROOT / "spice" / "gmc_core.spice"):

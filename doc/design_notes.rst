@@ -94,6 +94,9 @@ Common mode from the test-mode oscillation
 Operating point taken from a transient
    In the cell bench at ss_cold, every gmin and source stepping failed and ngspice took the operating point from a transient, in which the 1 F capacitor that held the outputs at ``vs`` had not charged (outputs at 5 mV, gcm/g of 0.90). The first hold of the cmfb bench (1 kH in series and 1 mF to ground) failed the same way at ss_cold and left node A 0.36 V above ``vs``. The outputs of the cell bench are now held by a controlled source that follows ``vs`` for the operating point and is then fixed at that level, and the cmfb hold opens only after the transient has started. The whole filter at ss_cold with vtune = 0.40 V also needs a transient for its operating point. The cell bench and the transients of the THD, noise and power benches stop where ngspice reports one; the trim searches may pass through one. The kick benches accept a run only where each node's common mode sits within 0.1 V of ``vs`` and moves by less than 1% of the kick's peak before the pulse.
 
+Slow operating points of the whole filter
+   After the fold reference moved to two triode replicas, every operating point of the whole filter at tt needs source stepping: NR and both kinds of gmin stepping fail (with a singular matrix at ``xtune.az`` on the way), and with 1000 iterations allowed each point takes 10 s to 13 s. A trim to 1 MHz then takes over 2 minutes, so the noise and power benches timed out at 2 minutes and the minutes of the THD, noise, power, cmfb, cm_kick and cell benches were raised from runs on that netlist (tt for the trimmed benches, since at ss_cold their trims find no -3 dB crossing). On the same netlist at ss_cold the filter's operating point at vtune = 0.40 V has node A 270 mV above ``vs``, which the kick benches refuse as away from the working point.
+
 Noise by source
    ngspice's per-device totals in the integrated noise plot disagree with their own sources for PSP and rppd devices, so the noise bench groups the per-source entries. PSP names two sources ``flicker`` (channel and edge device) and only the first can be read by name. At tt the groups add up to ``onoise_total`` within 0.02%, so the edge device carries no noise to speak of, and the bench stops where the two differ by more than 1%.
 

@@ -3,7 +3,7 @@
 * references
 xbias vdd vss iref en ib_in ib_int ib_fb ib_damp ib_tune ib_vs ib_cmp ib_spare bias
 xvs vdd vss ib_vs en vs vs_reg
-xtune vdd vss vtune ib_tune en test vs vd_in vg_in vr_in if_in vd_int vg_int vr_int if_int vd_fb vg_fb vr_fb if_fb vd_damp vg_damp vr_damp if_damp actl itest tune
+xtune vdd vss vtune ib_tune en test vs vd_in vg_in if_in vd_int vg_int if_int vd_fb vg_fb if_fb vd_damp vg_damp if_damp actl itest tune
 
 * input mute
 xmute vdd vss inp inn vs test wp wn in_switch

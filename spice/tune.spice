@@ -1,4 +1,4 @@
-.subckt tune vdd vss vtune ib en test vs vd_in vg_in vr_in if_in vd_int vg_int vr_int if_int vd_fb vg_fb vr_fb if_fb vd_damp vg_damp vr_damp if_damp actl itest
+.subckt tune vdd vss vtune ib en test vs vd_in vg_in if_in vd_int vg_int if_int vd_fb vg_fb if_fb vd_damp vg_damp if_damp actl itest
 
 * bias
 xpb ib ib vdd vdd sg13_lv_pmos w=16u l=2u ng=2               $ 5 uA unit
@@ -22,63 +22,49 @@ xpt it it vdd vdd sg13_lv_pmos w=8u l=2u                     $ tuning current di
 xpn ni it vdd vdd sg13_lv_pmos w=8u l=2u                     $ into the nmos diode
 xnd ni ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 
-* ladders: vs - r2 - vd - diode - vg - sink, vsd = 0.45 vtune
-* each ladder has a twin whose diode biases the cell's replica, so the cmfb current
-* returned through vg never reaches the replica
+* ladders: vs - r2 - vdm - diode - vg - sink for the gate, vs - r2 - vd - sink for the drain
 xr2_in vs vdm_in vss rppd w=1u l=127u                         $ 33 kOhm, vsd = 0.33 vtune, same width as r1 for ratio
 xr2r_in vs vd_in vss rppd w=1u l=127u
 xg_in vdm_in vg_in vg_in vs sg13_lv_pmos w=64u l=1.92u ng=8    $ sets the drain-end overdrive of m1
-xgr_in vd_in vr_in vr_in vs sg13_lv_pmos w=64u l=1.92u ng=8
-xf_in vdm_in ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3             $ 3 uA floor, keeps the diode on under cmfb current
-xfr_in vd_in ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
+xf_in vdm_in ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3             $ 3 uA floor, holds the diode's density at the bottom of the range
 xs_in vg_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8           $ carries it
-xsr_in vr_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8
-xsf_in vg_in nf vss vss sg13_lv_nmos w=12u l=4u ng=3              $ carries the 3 uA
-xsfr_in vr_in nf vss vss sg13_lv_nmos w=12u l=4u ng=3
+xsr_in vd_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8
+xsf_in vg_in nf vss vss sg13_lv_nmos w=12u l=4u ng=3                   $ carries the 3 uA floor
 
 xr2_int vs vdm_int vss rppd w=1u l=127u
 xr2r_int vs vd_int vss rppd w=1u l=127u
 xg_int vdm_int vg_int vg_int vs sg13_lv_pmos w=64u l=1.92u ng=8
-xgr_int vd_int vr_int vr_int vs sg13_lv_pmos w=64u l=1.92u ng=8
 xf_int vdm_int ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
-xfr_int vd_int ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
 xs_int vg_int ni vss vss sg13_lv_nmos w=8u l=4u ng=8
-xsr_int vr_int ni vss vss sg13_lv_nmos w=8u l=4u ng=8
+xsr_int vd_int ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xsf_int vg_int nf vss vss sg13_lv_nmos w=12u l=4u ng=3
-xsfr_int vr_int nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 
 xr2_fb vs vdm_fb vss rppd w=1u l=127u
 xr2r_fb vs vd_fb vss rppd w=1u l=127u
 xg_fb vdm_fb vg_fb vg_fb vs sg13_lv_pmos w=64u l=1.92u ng=8
-xgr_fb vd_fb vr_fb vr_fb vs sg13_lv_pmos w=64u l=1.92u ng=8
 xf_fb vdm_fb ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
-xfr_fb vd_fb ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
 xs_fb vg_fb ni vss vss sg13_lv_nmos w=8u l=4u ng=8
-xsr_fb vr_fb ni vss vss sg13_lv_nmos w=8u l=4u ng=8
+xsr_fb vd_fb ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xsf_fb vg_fb nf vss vss sg13_lv_nmos w=12u l=4u ng=3
-xsfr_fb vr_fb nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 
 * damping ladder, an eighth of it and a fixed current in test mode, less what amp_ctl takes
 xr2_damp vs vdm_damp vss rppd w=1u l=127u
 xr2r_damp vs vd_damp vss rppd w=1u l=127u
 xg_damp vdm_damp vg_damp vg_damp vs sg13_lv_pmos w=64u l=1.92u ng=8
-xgr_damp vd_damp vr_damp vr_damp vs sg13_lv_pmos w=64u l=1.92u ng=8
 xf_damp vdm_damp ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
-xfr_damp vd_damp ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
 xs_damp vg_damp ni vss vss sg13_lv_nmos w=1u l=4u            $ one eighth, always on
-xsr_damp vr_damp ni vss vss sg13_lv_nmos w=1u l=4u
+xsr_damp vd_damp ni vss vss sg13_lv_nmos w=1u l=4u
 xsw_damp vg_damp ni sd vss sg13_lv_nmos w=7u l=4u ng=7         $ the other seven eighths
-xswr_damp vr_damp ni sdr vss sg13_lv_nmos w=7u l=4u ng=7
+xswr_damp vd_damp ni sdr vss sg13_lv_nmos w=7u l=4u ng=7
 xcut sd testb vss vss sg13_lv_nmos w=4u l=0.13u              $ opens in test mode
 xcutr sdr testb vss vss sg13_lv_nmos w=4u l=0.13u
 * The cells lose more of g at the low end of the range, so the test-mode ladder also
 * takes a fixed current, which is a larger share of it there.
 xsx_damp vg_damp nf sx vss sg13_lv_nmos w=1u l=4u              $ a quarter of the 1 uA unit
-xsxr_damp vr_damp nf sxr vss sg13_lv_nmos w=1u l=4u
+xsxr_damp vd_damp nf sxr vss sg13_lv_nmos w=1u l=4u
 xon sx test vss vss sg13_lv_nmos w=1u l=0.13u                $ closes in test mode
 xonr sxr test vss vss sg13_lv_nmos w=1u l=0.13u
 xsf_damp vg_damp nf vss vss sg13_lv_nmos w=12u l=4u ng=3
-xsfr_damp vr_damp nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 
 * fold references, one tuning current each
 xif_in if_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8           $ as the ladder sinks, near 0.05 V times g

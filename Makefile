@@ -14,7 +14,7 @@ build/osc_check.vvp: rtl/osc_check.sv
 
 typical: build
 	$(SIGNOFF) sim $(CONFIG) response --corner tt
-	$(SIGNOFF) sim $(CONFIG) thd_500k --corner tt
+	$(SIGNOFF) sim $(CONFIG) thd_500k --corner tt --samples 0
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

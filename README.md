@@ -2,7 +2,7 @@
 
 A fully differential second-order Butterworth Gm-C low-pass filter for IHP SG13G2, built from sg13_lv devices on the 1.2 V core rail. It is the anti-aliasing filter in front of a telemetry ADC. The cutoff is tuned from 250 kHz to 1 MHz by the pin `vtune`, which is the only trim. Four body-driven PMOS triode transconductors carry the signal on their n-wells, with the gate at a fixed bias and the drain-source voltage set by `vtune`. A test mode turns the biquad into an oscillator whose period a SystemVerilog controller counts against bounds on pins.
 
-This is the first cut: every block is transistors, the filter runs whole at every corner, and every figure of the specification has a testbench. Several figures are not met yet. They are listed, with their measured values, in `signoff/pending`.
+The transconductor has been redesigned so that each cell cancels the common mode of its own inputs: a replica pair with its wells on the inputs drives a fast diode whose mirrors sit beside a slow large sink, and the cell's CMFB current enters the same diode. The common-mode loops are stable at every corner in the schematic runs made so far, while several figures are still open. Every open item, with its latest measured figure and the run that made it, is in `signoff/pending`. The results table below is still that of the first cut's whole sign-off run and has not been remade for the redesigned cell.
 
 ## Block diagram
 
@@ -11,13 +11,14 @@ inp/inn --> in_switch --> gm_cell (in) ----> node A --> gm_cell (int) --> node B
                                              node A <-- xswitch <-- gm_cell (damp) <-- node A
                                              node A <-- gm_cell (fb) <-- node B
                                                                         node B --> osc_cmp --> osc_out
-vtune --> tune --> vd, vg, vgr per cell      iref --> bias --> every block      vs_reg --> vs = vcm
+vtune --> tune --> vd, vg, ifold per cell      iref --> bias --> every block      vs_reg --> vs = vcm
 ```
 
 | Block | File | Function |
 |---|---|---|
 | gm_cell | spice/gm_cell.spice | pseudo-differential body-driven triode transconductor with its drain regulation, tracking sink and load, fold and CMFB |
-| tune | spice/tune.spice | `vtune` to current, one ladder pair per cell, VSD = 0.45 vtune, the damping ladder at one eighth in test mode |
+| tune | spice/tune.spice | `vtune` to current, a gate and a drain ladder per cell, VSD = 0.33 vtune, the fold references, the damping ladder at one eighth in test mode less what `amp_ctl` takes |
+| amp_ctl | spice/amp_ctl.spice | test-mode amplitude loop: detectors on nodes A and B that reduce the damping cell's test-mode VSD |
 | bias | spice/bias.spice | cascoded NMOS mirrors from `iref`, off when `en` is low |
 | vs_reg | spice/vs_reg.spice | the rail `vs` = vdd - 0.34 V that sources every triode current |
 | in_switch | spice/in_switch.spice | connects the inputs, or holds the input wells at `vs` in test mode |
@@ -39,7 +40,7 @@ vtune --> tune --> vd, vg, vgr per cell      iref --> bias --> every block      
 | en, test | input | 1.2 V logic |
 | osc_out | output | comparator output in test mode |
 
-## Results
+## Results of the first cut
 
 Figures come from the schematic (no block is drawn yet), simulated by the benches of `benches/filter_bench.py` in the whole `signoff run signoff/gmc_filter.toml` that CI makes; the CI log and `build/signoff/gmc_filter/report.json` hold every corner. The worst corner is given where a row covers all five.
 

@@ -13,7 +13,7 @@ Output fold
    The triode current, the common-gate device and the sinks meet at a node ``x`` held near 0.40 V by an NMOS common-gate device (``xmcp``, ``xmcn``) whose drain is the output. Below 1.2 V there is no room for a diode-connected fold mirror under the drain. Each half is therefore inverting for its own well, and the outputs are crossed in the cell so that the cell is non-inverting as a whole.
 
 Sinks and common-mode cancellation
-   Three sinks share each fold node. The large sink (``xmsp``, ``xmsn``, 680 um2 each) takes 0.85 of the triode current from the quarter replica, whose well sits on ``vs``, so it carries no signal and can be slow. The fold sink (``xmkp``, ``xmkn``) takes four times the fold reference from ``tune``. The fast sinks (``xmfp``, ``xmfn``) are four copies of the fast diode ``xdf``. That diode carries the current of a replica pair whose wells sit on the cell's inputs (``xmcrp``, ``xmcrn``), less a copy of the quarter replica's current (``xnq``), plus a 0.5 uA bias. The fast sinks therefore carry the common-mode change of the triode current with a small bias, and the common mode of the inputs no longer reaches the fold. The replica pair shares ``vg`` with the triode pair, so the coupling of the wells into the gate line is cancelled with the rest. The replica devices are 9.5 um wide against the triode device's 8 um fingers, which makes up the 12% of signal current that the output conductances on the fast diode take.
+   Three sinks share each fold node. The large sink (``xmsp``, ``xmsn``, 680 um2 each) takes 0.88 of the triode current from a twelfth-size replica, whose well sits on ``vs``, so it carries no signal and can be slow. The fold sink (``xmkp``, ``xmkn``) takes four times the fold reference from ``tune``. The fast sinks (``xmfp``, ``xmfn``) are four copies of the fast diode ``xdf``. That diode carries the current of a replica pair whose wells sit on the cell's inputs (``xmcrp``, ``xmcrn``), less 2.5 copies of that replica's current (``xnq``), plus a 1 uA bias. The fast sinks therefore carry the common-mode change of the triode current with a small bias, and the common mode of the inputs no longer reaches the fold. The replica pair shares ``vg`` with the triode pair, so the coupling of the wells into the gate line is cancelled with the rest. The replica devices are 9.5 um wide against the triode device's 8 um fingers, which makes up the 12% of signal current that the output conductances on the fast diode take.
 
 Common-mode feedback
    Each cell's detector (two NMOS pairs on the sense net and ``vs``) steers a current into the fast diode, so the correction reaches both fold nodes through the fast sinks. The detector's noise is common mode there, and the loop gain does not follow the tuning, so each node's loop crosses near the same frequency at both ends of the range. The gain is the parameter ``cmgain``, which lengthens the detector's output mirror. The cell on node B takes 1 and each of the three cells on node A takes a third, so node A's loop crosses at about twice node B's. A sixth was tried first (see below).

@@ -56,7 +56,7 @@ xpq q ib vdd vdd sg13_lv_pmos w=2u l=12u                     $ 0.12 uA floor, ke
 
 * common-mode replica with its wells on the inputs
 * It shares vg with the triode pair, so the well coupling into the gate line is
-* replicated too. Its current less that of the quarter replica flows in the fast
+* replicated too. Its current less 2.5 copies of the twelfth replica flows in the fast
 * diode, so the fast sinks carry only the common-mode change, the cmfb current
 * and a small bias.
 xmcrp dc vg vs inp sg13_lv_pmos w=12u l=1.92u                $ an eighth of m1 on each input, a quarter in all

@@ -55,7 +55,10 @@ Distortion at the fast corners
    THD is -52 dB to -56 dB at tt and the ss corners but -37 dB to -43 dB at ff_cold and ff_hot, from third and fifth harmonics. At ff_hot and the 500 kHz setting the following were run: the gate-bias diode at half and at twice its width (-38.6 dB and -41.4 dB against -40.2 dB), twice the load width (-43.4 dB), the ff_hot models at 27 C (-47.1 dB) and at 1.2 V (-38.5 dB). None of them is the cause alone. The drain of the triode device, held only by the common-gate device, moves by 6 mV peak at ff_hot, which modulates VSD and is the next suspect.
 
 Offset of VSD
-   The 3 uA that keeps the ``vg`` diode on is fed by a PMOS and taken by an NMOS mirror; their mismatch flows through the ladder resistor and adds to VSD. Together with the tuning amplifier's offset, VSD at vtune = 0.02 V is 8 mV (ss_cold) to 33 mV (ff_hot) in the dc bench of the sign-off run (open item).
+   VSD is set by the tuning current in a drain-ladder resistor. The gate ladders also carry a 3 uA floor for the gate diode, but the drain ladders do not, so the floor's mismatch no longer reaches VSD. The dc bench of the first cut's sign-off run gave 8 mV (ss_cold) to 33 mV (ff_hot) of VSD at vtune = 0.02 V while the floor still flowed in the drain ladders. It has not been run on the present ``tune``.
+
+Passband gain over mismatch
+   The six mismatch samples of the thd_500k bench gave -0.82 dB to +0.81 dB of passband gain at tt, and -0.37 dB at the nominal corner. A plain AC deck of the filter at vtune = 0.12 V with six seeds printed each cell's mean drain voltage: the ladders of the input and feedback cells differed by up to 2.4 mV (4.8% of VSD), from their NMOS mirrors, and each cell's drain loop put its drains up to 1.7 mV away from ``vd``. The nominal loss comes from node B's output conductance, 0.82 uS per side against g = 31 uS (loads 0.54 uS, fold cascode 0.27 uS), which costs -0.13 dB at the 250 kHz setting, -0.34 dB at the 500 kHz setting and -0.20 dB at the 1 MHz setting. Three changes were run in the AC deck. A drain loop that senses the mean of the real drains instead of the replica, with a larger input pair and loads: the drains then sat within 0.8 mV of ``vd``, but with the big-sink replica on ``vc`` the cell bench's gcm at vtune = 0.02 V rose from 0.06 to 0.34, and 0.12 with the replica on a slow loop of its own; THD over the six samples of thd_500k fell to -36.8 dB, because a mismatched pair leaves the fundamental in the sensed mean, which the loop feeds back into VSD. A larger input pair alone (320 um2) and larger loads alone changed the spread by less than 0.1 dB, since the replica's mismatch against the drain holders dominates. The kept change gives the feedback cell its drain reference from a tap of the input ladder, 3% above the input cell's, so the two share one mirror and the gain ratio is set by two rppd pieces, and the 3% makes up the nominal loss. thd_500k at tt then gave -0.04 dB nominal and -0.36 dB to +0.37 dB over the six samples, with THD -49.8 dB to -50.7 dB against -46.1 dB to -51.9 dB before.
 
 Drain loop overshoot
    The drain loop overshot 98% after a 10 mV step at vtune = 0.40 V with a 0.1 pF Miller capacitor. It is now 0.4 pF with 20 kOhm of zero nulling, and the sign-off run of the first cut gave 16% to 28% overshoot, and 148% at ss_cold. Three attempts on the redesigned cell, each the vsd_step bench at one corner: drain holders twice as wide with their wells on their sources, with 1 pF and 10 kOhm of compensation and a 4 uA second stage (12% at ss_cold, 24% at tt, 30% at ff_cold, the worst at VSD = 0.174 V); the same with 2 pF (23% at tt, 32% at ff_cold), and with the second stage back at 2 uA (30% at tt, 11% at ss_cold); a plain deck of the cell with ideal ``vs`` and held outputs, which shows no overshoot for the same step at ss_cold. The overshoot therefore comes with the bench's ``vs`` and outputs, not the drain loop alone. Open.

@@ -24,7 +24,8 @@ xnd ni ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 
 * ladders: vs - r2 - vdm - diode - vg - sink for the gate, vs - r2 - vd - sink for the drain
 xr2_in vs vdm_in vss rppd w=1u l=127u                         $ 33 kOhm, vsd = 0.33 vtune, same width as r1 for ratio
-xr2r_in vs vd_in vss rppd w=1u l=127u
+xr2r_in vs vd_fb vss rppd w=1u l=127u
+xr2t_in vd_fb vd_in vss rppd w=1u l=3.8u                       $ input tap 3% lower, makes up the 0.25 dB that node b's output conductance costs mid-range
 xg_in vdm_in vg_in vg_in vs sg13_lv_pmos w=64u l=1.92u ng=8    $ sets the drain-end overdrive of m1
 xf_in vdm_in ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3             $ 3 uA floor, holds the diode's density at the bottom of the range
 xs_in vg_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8           $ carries it
@@ -39,12 +40,12 @@ xs_int vg_int ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xsr_int vd_int ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xsf_int vg_int nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 
+* the feedback cell's drain reference is a tap of the input ladder, so the passband
+* gain does not carry the mismatch of two ladders
 xr2_fb vs vdm_fb vss rppd w=1u l=127u
-xr2r_fb vs vd_fb vss rppd w=1u l=127u
 xg_fb vdm_fb vg_fb vg_fb vs sg13_lv_pmos w=64u l=1.92u ng=8
 xf_fb vdm_fb ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
 xs_fb vg_fb ni vss vss sg13_lv_nmos w=8u l=4u ng=8
-xsr_fb vd_fb ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xsf_fb vg_fb nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 
 * damping ladder, an eighth of it and a fixed current in test mode, less what amp_ctl takes

@@ -60,6 +60,9 @@ Offset of VSD
 Passband gain over mismatch
    The six mismatch samples of the thd_500k bench gave -0.82 dB to +0.81 dB of passband gain at tt, and -0.37 dB at the nominal corner. A plain AC deck of the filter at vtune = 0.12 V with six seeds printed each cell's mean drain voltage: the ladders of the input and feedback cells differed by up to 2.4 mV (4.8% of VSD), from their NMOS mirrors, and each cell's drain loop put its drains up to 1.7 mV away from ``vd``. The nominal loss comes from node B's output conductance, 0.82 uS per side against g = 31 uS (loads 0.54 uS, fold cascode 0.27 uS), which costs -0.13 dB at the 250 kHz setting, -0.34 dB at the 500 kHz setting and -0.20 dB at the 1 MHz setting. Three changes were run in the AC deck. A drain loop that senses the mean of the real drains instead of the replica, with a larger input pair and loads: the drains then sat within 0.8 mV of ``vd``, but with the big-sink replica on ``vc`` the cell bench's gcm at vtune = 0.02 V rose from 0.06 to 0.34, and 0.12 with the replica on a slow loop of its own; THD over the six samples of thd_500k fell to -36.8 dB, because a mismatched pair leaves the fundamental in the sensed mean, which the loop feeds back into VSD. A larger input pair alone (320 um2) and larger loads alone changed the spread by less than 0.1 dB, since the replica's mismatch against the drain holders dominates. The kept change gives the feedback cell its drain reference from a tap of the input ladder, 3% above the input cell's, so the two share one mirror and the gain ratio is set by two rppd pieces, and the 3% makes up the nominal loss. thd_500k at tt then gave -0.04 dB nominal and -0.36 dB to +0.37 dB over the six samples, with THD -49.8 dB to -50.7 dB against -46.1 dB to -51.9 dB before.
 
+Third harmonic at ss_cold
+   thd_500k at ss_cold gives -44.9 dB, all of it the third harmonic, with 140 mV of load margin, so the loads are not the cause. A run of ten periods gives the same figure in periods 3, 5 and 10, so it is not settling. Each attempt below is the same transient at ss_cold and the 500 kHz setting's vtune, on cell copies: gate diodes in ``tune`` at 40 um instead of 64 um, for a higher drain-end overdrive (-47.2 dB); the gate ladders' floor at 5 uA instead of 3 uA (-46.2 dB); both together (-46.9 dB); drain holders twice as wide with their replicas scaled with them (-47.2 dB), and half as wide (-42.0 dB). An ideal drain holder, which keeps the triode drains exactly at ``vd``, gives -38 dB, so the holder's movement is not the source and the third harmonic comes from the body-driven triode pair itself at the low drain-end overdrive of ss_cold. Open.
+
 Drain loop overshoot
    The drain loop overshot 98% after a 10 mV step at vtune = 0.40 V with a 0.1 pF Miller capacitor. It is now 0.4 pF with 20 kOhm of zero nulling, and the sign-off run of the first cut gave 16% to 28% overshoot, and 148% at ss_cold. Three attempts on the redesigned cell, each the vsd_step bench at one corner: drain holders twice as wide with their wells on their sources, with 1 pF and 10 kOhm of compensation and a 4 uA second stage (12% at ss_cold, 24% at tt, 30% at ff_cold, the worst at VSD = 0.174 V); the same with 2 pF (23% at tt, 32% at ff_cold), and with the second stage back at 2 uA (30% at tt, 11% at ss_cold); a plain deck of the cell with ideal ``vs`` and held outputs, which shows no overshoot for the same step at ss_cold. The overshoot therefore comes with the bench's ``vs`` and outputs, not the drain loop alone. Open.
 
@@ -111,3 +114,42 @@ Shared ngspice library
 
 Blocks from the supply and test-mode work
    The bias outputs needed cascodes (4.4% change over drain voltage at L = 16 um); rhigh in the cascode bias moved too far with temperature and was replaced by rppd. The comparator's first hysteresis was 5 mV with cross-coupled loads at 1.4 times the diode width, now twice the width. The input switch reached 15.8 kOhm at ss_cold with its wells on ``vdd``; its wells and those of ``xswitch`` are on ``vs``, so ``xswitch`` has a ``vs`` port. The d_cosim count doubled while the clock bridge had two thresholds, because Icarus counted 0 to x and x to 1 as two edges; the bridge uses one threshold at vdd/2.
+
+Runs at the crossings
+---------------------
+
+The corners of the specification pair slow transistors with slow passives and fast with fast. The crossings below pair them the other way, each with the supply that hurts most, and were run once outside the sign-off, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - Result
+   * - ss, rppd and MIM bcs, -40 C, 1.08 V
+     - one cell with ideal references and ``vs`` held 0.33 V below vdd, AC at VSD = 0.013 V and 0.12 V
+     - gcm at DC 0.054 and 0.106, against 0.08 for the cell_gcm_dc row, and at most 0.28 up to 10 MHz; ``vc`` 0.12 V at VSD = 0.12 V
+   * - ss, bcs, 105 C, 1.08 V
+     - the same cell deck
+     - gcm at DC 0.049 and 0.098, at most 0.33 up to 10 MHz; ``vc`` 0.23 V
+   * - ff, rppd and MIM wcs, 105 C, 1.08 V
+     - the same cell deck
+     - gcm at DC 0.024 and 0.049, at most 0.32 up to 10 MHz
+   * - ff, wcs, -40 C, 1.32 V
+     - the same cell deck
+     - gcm at DC 0.050 and 0.020, at most 0.29 up to 10 MHz
+   * - ss, bcs, -40 C, 1.08 V
+     - whole filter, operating point and AC at vtune = 0.02 V, 0.12 V and 0.40 V
+     - f at -90 deg from 47 kHz to 2.48 MHz; DC gain 0.995 at 0.12 V; vdd - vs 0.31 V; ``vc`` of the input cell 0.12 V at 0.40 V
+   * - ss, bcs, 105 C, 1.08 V
+     - the same filter deck
+     - f at -90 deg from 33 kHz to 1.32 MHz; DC gain 0.973 at 0.12 V; node A's common mode 96 mV above ``vs`` at vtune = 0.40 V
+   * - ff, wcs, 105 C, 1.08 V
+     - the same filter deck
+     - f at -90 deg from 53 kHz to 1.47 MHz; vdd - vs 0.39 V; node A's common mode 58 mV below ``vs`` at 0.40 V
+   * - ff, wcs, -40 C, 1.32 V
+     - the same filter deck
+     - f at -90 deg from 58 kHz to 2.72 MHz; DC gain 1.011 at 0.12 V
+
+The cell runs were repeated on the present cell. The tuning range covers 250 kHz to 1 MHz at every crossing run. Two findings stand: gcm at DC exceeds the cell_gcm_dc row at VSD = 0.12 V at the ss/bcs crossings, and node A's common mode moves 58 mV to 96 mV away from ``vs`` at the top of the vtune range at the hot crossings, because the three node-A cells each carry an eighth of the cmfb gain. Neither is kept as a row yet. The THD, test-mode, loop and start-up benches and the blocks' own benches were not run at the crossings.
+

@@ -61,7 +61,7 @@ Passband gain over mismatch
    The six mismatch samples of the thd_500k bench gave -0.82 dB to +0.81 dB of passband gain at tt, and -0.37 dB at the nominal corner. A plain AC deck of the filter at vtune = 0.12 V with six seeds printed each cell's mean drain voltage: the ladders of the input and feedback cells differed by up to 2.4 mV (4.8% of VSD), from their NMOS mirrors, and each cell's drain loop put its drains up to 1.7 mV away from ``vd``. The nominal loss comes from node B's output conductance, 0.82 uS per side against g = 31 uS (loads 0.54 uS, fold cascode 0.27 uS), which costs -0.13 dB at the 250 kHz setting, -0.34 dB at the 500 kHz setting and -0.20 dB at the 1 MHz setting. Three changes were run in the AC deck. A drain loop that senses the mean of the real drains instead of the replica, with a larger input pair and loads: the drains then sat within 0.8 mV of ``vd``, but with the big-sink replica on ``vc`` the cell bench's gcm at vtune = 0.02 V rose from 0.06 to 0.34, and 0.12 with the replica on a slow loop of its own; THD over the six samples of thd_500k fell to -36.8 dB, because a mismatched pair leaves the fundamental in the sensed mean, which the loop feeds back into VSD. A larger input pair alone (320 um2) and larger loads alone changed the spread by less than 0.1 dB, since the replica's mismatch against the drain holders dominates. The kept change gives the feedback cell its drain reference from a tap of the input ladder, 3% above the input cell's, so the two share one mirror and the gain ratio is set by two rppd pieces, and the 3% makes up the nominal loss. thd_500k at tt then gave -0.04 dB nominal and -0.36 dB to +0.37 dB over the six samples, with THD -49.8 dB to -50.7 dB against -46.1 dB to -51.9 dB before.
 
 Third harmonic at ss_cold
-   thd_500k at ss_cold gives -44.9 dB, all of it the third harmonic, with 140 mV of load margin, so the loads are not the cause. A run of ten periods gives the same figure in periods 3, 5 and 10, so it is not settling. Each attempt below is the same transient at ss_cold and the 500 kHz setting's vtune, on cell copies: gate diodes in ``tune`` at 40 um instead of 64 um, for a higher drain-end overdrive (-47.2 dB); the gate ladders' floor at 5 uA instead of 3 uA (-46.2 dB); both together (-46.9 dB); drain holders twice as wide with their replicas scaled with them (-47.2 dB), and half as wide (-42.0 dB). An ideal drain holder, which keeps the triode drains exactly at ``vd``, gives -38 dB, so the holder's movement is not the source and the third harmonic comes from the body-driven triode pair itself at the low drain-end overdrive of ss_cold. Open.
+   thd_500k at ss_cold gives -44.9 dB, all of it the third harmonic, with 140 mV of load margin, so the loads are not the cause. A run of ten periods gives the same figure in periods 3, 5 and 10, so it is not settling. Each attempt below is the same transient at ss_cold and the 500 kHz setting's vtune, on cell copies: gate diodes in ``tune`` at 40 um instead of 64 um, for a higher drain-end overdrive (-47.2 dB); the gate ladders' floor at 5 uA instead of 3 uA (-46.2 dB); both together (-46.9 dB); drain holders twice as wide with their replicas scaled with them (-47.2 dB), and half as wide (-42.0 dB). An ideal drain holder, which keeps the triode drains exactly at ``vd``, gives -38 dB, so the holder's movement is not the source and the third harmonic comes from the body-driven triode pair itself at the low drain-end overdrive of ss_cold. The same transient with probes shows node A carrying a third harmonic 35 dB below its 82 mV fundamental at ss_cold, against 40 dB at tt, so the input and feedback cells' distortion currents do not cancel at node A. Node B's common mode carries a 10 mV second harmonic at ss_cold (3.7 mV at tt); it comes from the cmfb detector pairs, whose 1 um devices and tails see their source node follow the larger input. Detector devices at 8/4 um with 4/8 um tails halved that ripple to 5.5 mV but left the output's third harmonic at 1.7 mV, so they were not kept. Open.
 
 Drain loop overshoot
    The drain loop overshot 98% after a 10 mV step at vtune = 0.40 V with a 0.1 pF Miller capacitor. It is now 0.4 pF with 20 kOhm of zero nulling, and the sign-off run of the first cut gave 16% to 28% overshoot, and 148% at ss_cold. Three attempts on the redesigned cell, each the vsd_step bench at one corner: drain holders twice as wide with their wells on their sources, with 1 pF and 10 kOhm of compensation and a 4 uA second stage (12% at ss_cold, 24% at tt, 30% at ff_cold, the worst at VSD = 0.174 V); the same with 2 pF (23% at tt, 32% at ff_cold), and with the second stage back at 2 uA (30% at tt, 11% at ss_cold); a plain deck of the cell with ideal ``vs`` and held outputs, which shows no overshoot for the same step at ss_cold. The overshoot therefore comes with the bench's ``vs`` and outputs, not the drain loop alone. Open.

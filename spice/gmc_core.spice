@@ -2,8 +2,8 @@
 
 * references
 xbias vdd vss iref en ib_in ib_int ib_fb ib_damp ib_tune ib_vs ib_cmp ib_spare bias
-xvs vdd vss ib_vs en vs vs_reg
-xtune vdd vss vtune ib_tune en test vs vd_in vg_in if_in vd_int vg_int if_int vd_fb vg_fb if_fb vd_damp vg_damp if_damp actl itest tune
+xvs vdd vss ib_vs en vs irep vs_reg
+xtune vdd vss vtune ib_tune en test vs vd_in vg_in if_in vd_int vg_int if_int vd_fb vg_fb if_fb vd_damp vg_damp if_damp actl itest irep tune
 
 * input mute
 xmute vdd vss inp inn vs test wp wn in_switch

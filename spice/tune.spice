@@ -1,4 +1,4 @@
-.subckt tune vdd vss vtune ib en test vs vd_in vg_in if_in vd_int vg_int if_int vd_fb vg_fb if_fb vd_damp vg_damp if_damp actl itest
+.subckt tune vdd vss vtune ib en test vs vd_in vg_in if_in vd_int vg_int if_int vd_fb vg_fb if_fb vd_damp vg_damp if_damp actl itest irep
 
 * bias
 xpb ib ib vdd vdd sg13_lv_pmos w=16u l=2u ng=2               $ 5 uA unit
@@ -71,6 +71,7 @@ xif_in if_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8           $ as the ladder si
 xif_int if_int ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xif_fb if_fb ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xif_damp if_damp ni vss vss sg13_lv_nmos w=8u l=4u ng=8
+xif_vs irep ni vss vss sg13_lv_nmos w=4u l=4u ng=4            $ half of it for the load replica in vs_reg
 
 * test-mode amplitude hook
 * In test mode itest sinks five eighths of the tuning current, which amp_ctl steers,

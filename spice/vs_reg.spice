@@ -1,32 +1,39 @@
-.subckt vs_reg vdd vss ib en vs
+.subckt vs_reg vdd vss ib en vs irep
 
 * bias from ib
-xp0 ib ib vdd vdd sg13_lv_pmos w=40u l=8u ng=4 ; W/L 5 keeps ib above 0.4 V at ss_cold
-xp1 nbias ib vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ; 0.5 uA, 32 um2 for 0.5% sigma
-xn0 nbias nbias vss vss sg13_lv_nmos w=2u l=16u ng=1 ; 0.5 uA diode, long for matching
-xnr0 ref nbias vss vss sg13_lv_nmos w=2u l=16u ng=1 ; 0.5 uA into the reference resistor
-xnr1 ref nbias vss vss sg13_lv_nmos w=2u l=16u ng=1 ; as xnr0, 1 uA in all
-xtail tail nbias vss vss sg13_lv_nmos w=2u l=16u ng=1 ; 0.5 uA amplifier tail
+xp0 ib ib vdd vdd sg13_lv_pmos w=40u l=8u ng=4               $ W/L 5 keeps ib above 0.4 V at ss_cold
+xp1 nbias ib vdd vdd sg13_lv_pmos w=4u l=8u                  $ 0.5 uA, 32 um2 for 0.5% sigma
+xn0 nbias nbias vss vss sg13_lv_nmos w=2u l=16u              $ 0.5 uA diode, long for matching
+xtail tail nbias vss vss sg13_lv_nmos w=2u l=16u             $ 0.5 uA amplifier tail
 
-* reference
-xrref vdd ref vss rppd w=0.5u l=633u ; 0.34 V at tt with ib at 4.8 uA (10 uA less the loss in the 1 Mohm source)
+* load replica
+* xrd is an eighth of an output load at an eighth of its current: half the tuning current
+* from tune and the 1 uA of the swing resistor stand for the load's quarter of the tuning
+* current and its fixed part. The follower xmf runs at a 21st of that density, so its vsg
+* is lower than xrd's by the load's saturation voltage at every corner.
+xrd irep irep vdd vdd sg13_lv_pmos w=24u l=6u ng=3
+xrs irep shift vss rppd w=0.5u l=440u                        $ 235 kOhm, the 0.15 V peak swing and the margin
+xsw0 shift nbias vss vss sg13_lv_nmos w=2u l=16u
+xsw1 shift nbias vss vss sg13_lv_nmos w=2u l=16u
+xmc p irep vdd vdd sg13_lv_pmos w=3u l=6u                    $ an eighth of xrd
+xmf vss shift p p sg13_lv_pmos w=64u l=6u ng=8
 
 * error amplifier
-xin1 d1 ref tail vss sg13_lv_nmos w=2u l=10u ng=1 ; narrow and long so vgs covers the load diode at vs = vdd - 0.34 V
-xin2 d2 vs tail vss sg13_lv_nmos w=2u l=10u ng=1 ; as xin1
-xld1 d1 d1 vdd vdd sg13_lv_pmos w=10u l=2u ng=1 ; wide for a low vsg, small for a fast mirror
-xld2 d2 d2 vdd vdd sg13_lv_pmos w=10u l=2u ng=1 ; as xld1
-xcp1 d3 d1 vdd vdd sg13_lv_pmos w=10u l=2u ng=1 ; as xld1
-xcp2 gate d2 vdd vdd sg13_lv_pmos w=10u l=2u ng=1 ; as xld1
-xmd d3 d3 vss vss sg13_lv_nmos w=2u l=8u ng=1 ; 0.25 uA mirror
-xmo gate d3 vss vss sg13_lv_nmos w=2u l=8u ng=1 ; as xmd
+xin1 d1 p tail vss sg13_lv_nmos w=2u l=10u                   $ narrow and long so vgs covers the load diode
+xin2 d2 vs tail vss sg13_lv_nmos w=2u l=10u
+xld1 d1 d1 vdd vdd sg13_lv_pmos w=10u l=2u
+xld2 d2 d2 vdd vdd sg13_lv_pmos w=10u l=2u
+xcp1 d3 d1 vdd vdd sg13_lv_pmos w=10u l=2u
+xcp2 gate d2 vdd vdd sg13_lv_pmos w=10u l=2u
+xmd d3 d3 vss vss sg13_lv_nmos w=2u l=8u
+xmo gate d3 vss vss sg13_lv_nmos w=2u l=8u
 
 * pass device and compensation
-xpass vs gate vdd vdd sg13_lv_pmos w=200u l=1u ng=20 ; L=1u cuts its ff_hot leakage to about 60 nA, 1 mA with the gate near 0.33 V at ss_cold
-xcc vs gate cap_cmim w=30u l=30u ; miller capacitor, 1.35 pF
+xpass vs gate vdd vdd sg13_lv_pmos w=200u l=1u ng=20         $ 1.4 mA with the gate near 0.3 V at ss_cold; L=1u for its leakage at ff_hot
+xcc vs gate cap_cmim w=30u l=30u                             $ 1.35 pF miller
 
 * disable
-xgoff gate en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; pass device off
-xboff ib en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; mirrors off
+xgoff gate en vdd vdd sg13_lv_pmos w=1u l=0.5u
+xboff ib en vdd vdd sg13_lv_pmos w=1u l=0.5u
 
 .ends vs_reg

@@ -84,7 +84,6 @@ ipb_n 0 outn dc 0 ac {iac_b} pulse(0 0 0 10n 10n 50n 1)
 
 
 STEADY = ("vdd vdd_src 0 {vdd}", "ven en_src 0 {vdd}")
-RAMP = ("vdd vdd_src 0 pwl(0 0 10u {vdd})", "ven en_src 0 pwl(0 0 10u {vdd})")
 
 
 TEST = "vtest test_src 0 0"
@@ -143,12 +142,13 @@ CELL = """
 * one transconductor with its own bias and vs rail, vd stepped by the bench
 .param vsd=0.1 vd_step=0.01
 xbias vdd 0 iref en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
-xvs vdd 0 ib5 en vs vs_reg
+xvs vdd 0 ib5 en vs irep vs_reg
 evd vd_b 0 vs 0 1
 vvsd vd_b vd_c pulse({vsd} {vsd+vd_step} {t_step} 20n 20n 1 2)
 rvd vd_c vd 1k
 xmg vd ib4 ib4 vs sg13_lv_pmos w=64u l=1.92u ng=8
 ifold ifold 0 {25u*vsd}
+irep irep 0 {12.5u*vsd}
 rwp vs wp 1k
 rwn vs wn 1k
 xcell vdd 0 wp wn cp cn cp cn vs vd ib4 ib0 ifold en gm_cell
@@ -743,30 +743,109 @@ def vti_step_bench():
     emit("overshoot_pct", step.overshoot(time, vsd, 5e-6, minimum_step=2e-3))
 
 
+VS_LOAD_START = 5e-6
+VS_LOAD_WIDTH = 10e-6
+VS_LOAD_EDGE = 100e-9
+
+
+def core_with_vs():
+    """gmc_core with vs brought out as its last port, for a load on the rail."""
+    ports, lines = netlist.subckt_body((ROOT / "spice" / "gmc_core.spice").read_text(), "gmc_core")
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "gmc_core_vs.spice"
+    path.write_text("\n".join([".subckt gmc_core " + " ".join(ports + ["vs"]), *lines, ".ends gmc_core"]) + "\n")
+    return path
+
+
 def vs_step_bench():
+    # the load steps by as much as the triode currents move from one end of vtune to the other
+    body = ("xf vdd 0 inp inn outp outn vcm iref vtune en test osc_out ap an outp outn ap an vs gmc_core\n"
+            "iload vs 0 dc 0 pulse(0 0 1 100n 100n 1 2)\n")
+    bench = Bench(body, core=core_with_vs(), vt=0.02)
+    bench.strict = True
+    ends = (("low", 0.02), ("high", 0.40))
+    drawn = {}
+    for label, vt in ends:
+        bench.tune(vt)
+        bench.run("op")
+        drawn[label] = abs(float(bench.spice.vector("@n.xf.xvs.xpass.nsg13_lv_pmos[ids]")[0]))
+    size = drawn["high"] - drawn["low"]
+    emit("load_low_ua", drawn["low"] * 1e6)
+    emit("load_step_ua", size * 1e6)
+    bench.spice.command(f"alter @iload[pulse] = [ 0 {size!r} {VS_LOAD_START!r} {VS_LOAD_EDGE!r} {VS_LOAD_EDGE!r} "
+                        f"{VS_LOAD_WIDTH!r} 1 ]")
+
+    release = VS_LOAD_START + VS_LOAD_EDGE + VS_LOAD_WIDTH
     worst = 0.0
-    for label, vt in (("low", 0.02), ("high", 0.40)):
-        bench = Bench(vt=vt, iref_step=0.5e-6, t_step=5e-6)
-        time = bench.tran(10e-9, 25e-6, 20e-9)
-        value = step.overshoot(time, bench.v("vcm"), 5e-6, minimum_step=5e-3)
-        emit(f"overshoot_{label}_pct", value)
-        worst = max(worst, value)
+    for label, vt in ends:
+        bench.tune(vt)
+        time = bench.tran(10e-9, release + VS_LOAD_WIDTH + 1e-6, 20e-9)
+        vs = bench.v("vs")
+        for edge, start, stop in (("on", VS_LOAD_START, release), ("off", release, release + VS_LOAD_WIDTH)):
+            before = float(np.interp(start, time, vs))
+            emit(f"dip_{label}_{edge}_mv", float(np.max(np.abs(vs[(time > start) & (time < stop)] - before))) * 1e3)
+            value = step.load_rebound(time, vs, start, stop, minimum_dip=1e-3)
+            emit(f"overshoot_{label}_{edge}_pct", value)
+            worst = max(worst, value)
     emit("overshoot_pct", worst)
 
 
+# each start: name, supply and enable sources, time of the last record
+STARTS = (
+    ("ramp_1us", ("vdd vdd_src 0 pwl(0 0 1u {vdd})", "ven en_src 0 pwl(0 0 1u {vdd})"), 40e-6),
+    ("ramp_100us", ("vdd vdd_src 0 pwl(0 0 100u {vdd})", "ven en_src 0 pwl(0 0 100u {vdd})"), 140e-6),
+    ("enable", ("vdd vdd_src 0 pwl(0 0 1u {vdd})", "ven en_src 0 pwl(0 0 10u 0 10.1u {vdd})"), 50e-6),
+)
+# a start that ends farther than this from the operating point has latched somewhere else
+LANDING = 10e-3
+
+
+def working_nodes():
+    nodes = {"vs": "xf.xcore.vs", "outp": "outp", "outn": "outn", "ap": "xf.ap", "an": "xf.an"}
+    for instance, name in CELLS.items():
+        nodes[f"vd_{name}"] = f"xf.xcore.vd_{name}"
+        nodes[f"vg_{name}"] = f"xf.xcore.vg_{name}"
+        nodes[f"vc_{name}"] = f"xf.xcore.{instance}.vc"
+    return nodes
+
+
 def startup_bench():
-    bench = Bench(supply=RAMP, vt=0.2)
-    time = bench.tran(10e-9, 60e-6, 50e-9, "uic")
-    supply = bench.v("vdd")
-    start = float(time[np.argmax(supply >= 0.9 * supply[-1])])
-    nodes = {"vs": "vcm", "out": "outp", "node_a": "xf.ap", "vd_in": "xf.xcore.vd_in",
-             "vg_in": "xf.xcore.vg_in", "vc_in": "xf.xcore.xgin.vc", "vc_int": "xf.xcore.xgint.vc"}
+    nodes = working_nodes()
+    bench = Bench(vt=0.2)
+    bench.strict = True
+    bench.run("op")
+    working = {name: float(bench.v(node)[0]) for name, node in nodes.items()}
+
     worst = 0.0
-    for name, node in nodes.items():
-        settle = step.settling_time(time, bench.v(node), start, 10e-3)
-        emit(f"{name}_settle_us", settle * 1e6)
+    landed = True
+    for label, supply, stop in STARTS:
+        bench = Bench(supply=supply, vt=0.2)
+        bench.spice.command("save " + " ".join(f"v({node})" for node in ["vdd", "en", *nodes.values()]))
+        time = bench.tran(10e-9, stop, 50e-9, "uic")
+        vdd, enable = bench.v("vdd"), bench.v("en")
+        level = float(os.environ["SIGNOFF_VDD"])
+        start = float(time[np.argmax((vdd >= 0.9 * level) & (enable >= 0.9 * level))])
+        settle = landing = 0.0
+        slowest = farthest = ""
+        for name, node in nodes.items():
+            value = bench.v(node)
+            error = abs(step.final_value(time, value) - working[name])
+            if error >= landing:
+                landing, farthest = error, name
+            try:
+                time_taken = step.settling_time(time, value, start, 10e-3)
+            except ValueError as error:
+                raise SystemExit(f"{label}: {name} has not settled ({error})")
+            if time_taken >= settle:
+                settle, slowest = time_taken, name
+        emit(f"{label}_settle_us", settle * 1e6)
+        emit(f"{label}_landing_mv", landing * 1e3)
+        print(f"{label}: slowest {slowest}, farthest from the operating point {farthest}", file=sys.stderr)
+        if landing > LANDING:
+            landed = False
+            refuse("settle_us", f"the {label} start lands {landing * 1e3:.1f} mV from the operating point at {farthest}")
         worst = max(worst, settle)
-    emit("settle_us", worst * 1e6)
+    if landed:
+        emit("settle_us", worst * 1e6)
 
 
 def small_reversal(line):

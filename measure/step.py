@@ -73,3 +73,36 @@ def settling_time(time, value, start_time, band, final=None):
     if exits.size == 0:
         return 0.0
     return float(exits[-1] - start_time)
+
+
+def load_rebound(time, value, step_time, end_time, minimum_dip):
+    """Rebound in percent of a rail after a load step between step_time and end_time.
+
+    The rail first moves away from its final value (the mean of the last 10 %
+    of the window) and then returns. The rebound is how far it passes the
+    final value on the other side after that first excursion, over the size
+    of the excursion. It is 0 for a rail that returns without crossing, and
+    for a second-order loop it equals the overshoot of its step response.
+    Raises ValueError when the excursion is below minimum_dip or the window
+    is too short.
+    """
+    time, value, later = _after(time, value, step_time)
+    if not end_time > step_time:
+        raise ValueError(f"the window ends at {end_time:g} s, before the step at {step_time:g} s")
+    if end_time > time[-1]:
+        raise ValueError(f"the window ends at {end_time:g} s, after the record")
+    if not (np.isfinite(minimum_dip) and minimum_dip > 0):
+        raise ValueError(f"the floor must be positive, not {minimum_dip}")
+    inside = later & (time <= end_time)
+    if np.count_nonzero(inside) < MINIMUM_SAMPLES:
+        raise ValueError(f"fewer than {MINIMUM_SAMPLES} samples in the window")
+    time, value = time[inside], value[inside]
+    final = final_value(time, value)
+
+    deviation = value - final
+    first = int(np.argmax(np.abs(deviation)))
+    dip = float(deviation[first])
+    if abs(dip) < minimum_dip:
+        raise ValueError(f"excursion of {abs(dip):g} is below the floor of {minimum_dip:g}")
+    rebound = np.max(-np.sign(dip) * deviation[first:])
+    return float(100 * max(rebound, 0.0) / abs(dip))

@@ -4,7 +4,7 @@
 xp0 ib ib vdd vdd sg13_lv_pmos w=40u l=8u ng=4               $ W/L 5 keeps ib above 0.4 V at ss_cold
 xp1 nbias ib vdd vdd sg13_lv_pmos w=4u l=8u                  $ 0.5 uA, 32 um2 for 0.5% sigma
 xn0 nbias nbias vss vss sg13_lv_nmos w=2u l=16u              $ 0.5 uA diode, long for matching
-xtail tail nbias vss vss sg13_lv_nmos w=2u l=16u             $ 0.5 uA amplifier tail
+xtail tail nbias vss vss sg13_lv_nmos w=8u l=16u ng=4            $ 2 uA amplifier tail
 
 * load replica
 * xrd is an eighth of an output load at an eighth of its current: half the tuning current

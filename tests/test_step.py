@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.step import final_value, overshoot, settling_time
+from measure.step import final_value, load_rebound, overshoot, settling_time
 
 STEP_TIME = 1e-6
 
@@ -115,3 +115,51 @@ def test_bad_band_raises():
     for band in (0.0, -0.01, math.nan):
         with pytest.raises(ValueError, match="band"):
             settling_time(time, value, STEP_TIME, band)
+
+
+def load_response(zeta, size=-0.05, natural=2 * np.pi * 1e6, length=20e-6, points=6000, seed=5):
+    """A rail at 0.8 V that answers a load step at STEP_TIME like a second-order loop's impulse response."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, points)
+    time = np.concatenate(([0.0], np.cumsum(steps))) * length / steps.sum()
+    elapsed = np.clip(time - STEP_TIME, 0, None)
+    damped = natural * math.sqrt(1 - zeta**2)
+    shape = np.exp(-zeta * natural * elapsed) * np.sin(damped * elapsed)
+    return time, 0.8 + size * shape / np.max(np.abs(shape))
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.5])
+@pytest.mark.parametrize("size", [-0.05, 0.05])
+def test_load_rebound_known_answer(zeta, size):
+    time, value = load_response(zeta, size)
+    assert load_rebound(time, value, STEP_TIME, 19.5e-6, 1e-3) == pytest.approx(expected_overshoot(zeta), abs=0.3)
+
+
+def test_load_rebound_of_a_plain_recovery_is_zero():
+    time = np.linspace(0, 20e-6, 20001)
+    elapsed = np.clip(time - STEP_TIME, 0, None)
+    value = 0.8 - 0.05 * (elapsed / 1e-7) * np.exp(1 - elapsed / 1e-7) - 0.002 * (time > STEP_TIME)
+    assert load_rebound(time, value, STEP_TIME, 19.5e-6, 1e-3) == 0.0
+
+
+def test_load_rebound_stays_in_its_window():
+    time, value = load_response(0.5)
+    # a second, larger step after the window must not count
+    late = time > 15e-6
+    value = value + np.where(late, 0.2 * np.sin(2 * np.pi * 2e6 * (time - 15e-6)), 0.0)
+    assert load_rebound(time, value, STEP_TIME, 14e-6, 1e-3) == pytest.approx(expected_overshoot(0.5), abs=0.3)
+
+
+def test_load_rebound_bad_inputs_raise():
+    time, value = load_response(0.5)
+    with pytest.raises(ValueError, match="floor"):
+        load_rebound(time, 0.8 + 1e-4 * (value - 0.8), STEP_TIME, 19.5e-6, 1e-3)
+    with pytest.raises(ValueError, match="floor"):
+        load_rebound(time, value, STEP_TIME, 19.5e-6, 0.0)
+    with pytest.raises(ValueError, match="before the step"):
+        load_rebound(time, value, STEP_TIME, 0.5e-6, 1e-3)
+    with pytest.raises(ValueError, match="after the record"):
+        load_rebound(time, value, STEP_TIME, 30e-6, 1e-3)
+    value[100] = math.nan
+    with pytest.raises(ValueError, match="NaN"):
+        load_rebound(time, value, STEP_TIME, 19.5e-6, 1e-3)

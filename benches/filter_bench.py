@@ -297,6 +297,8 @@ def refuse(figure, reason):
 
 
 HEADROOM = (("fold", ("xmcp", "xmcn"), "nmos", "ids"), ("load", ("xmlp", "xmln"), "pmos", "vsat"))
+# every net that carries wells of triode devices: the input cell's wells behind in_switch, node a and node b
+WELLS = ("xf.xcore.wp", "xf.xcore.wn", "xf.ap", "xf.an", "outp", "outn")
 
 
 def headroom_probes(bench):
@@ -316,12 +318,13 @@ def headroom_probes(bench):
         else:
             probes[kind] = names
     vectors = [name for names in probes.values() if isinstance(names, list) for name in names]
-    bench.spice.command("save " + " ".join(["v(outp)", "v(outn)"] + vectors))
+    wells = [f"v({node})" for node in ("xf.xcore.vs", *WELLS)]
+    bench.spice.command("save " + " ".join(dict.fromkeys(["v(outp)", "v(outn)", *wells, *vectors])))
     return probes
 
 
 def headroom_figures(bench, probes, time, fin):
-    """{figure: value or reason} of the last period: fold_min_ua, fold_ratio, load_margin_mv."""
+    """{figure: value or reason} of the last period: fold_min_ua, fold_ratio, load_margin_mv, well_forward_mv."""
     figures = {}
     fold = probes["fold"]
     if isinstance(fold, str):
@@ -335,6 +338,8 @@ def headroom_figures(bench, probes, time, fin):
         figures["load_margin_mv"] = load
     else:
         figures["load_margin_mv"] = headroom.smallest_margin(time, [bench.spice.vector(name).real for name in load], fin) * 1e3
+    vs = bench.v("xf.xcore.vs")
+    figures["well_forward_mv"] = -headroom.smallest_margin(time, [bench.v(node) - vs for node in WELLS], fin) * 1e3
     return figures
 
 

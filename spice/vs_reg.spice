@@ -24,13 +24,18 @@ xin2 d2 vs tail vss sg13_lv_nmos w=2u l=10u
 xld1 d1 d1 vdd vdd sg13_lv_pmos w=10u l=2u
 xld2 d2 d2 vdd vdd sg13_lv_pmos w=10u l=2u
 xcp1 d3 d1 vdd vdd sg13_lv_pmos w=10u l=2u
-xcp2 gate d2 vdd vdd sg13_lv_pmos w=10u l=2u
+xcp2 gate d2 vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 xmd d3 d3 vss vss sg13_lv_nmos w=2u l=8u
-xmo gate d3 vss vss sg13_lv_nmos w=2u l=8u
+xmo gate d3 vss vss sg13_lv_nmos w=8u l=8u ng=4
 
 * pass device and compensation
 xpass vs gate vdd vdd sg13_lv_pmos w=200u l=1u ng=20         $ 1.4 mA with the gate near 0.3 V at ss_cold; L=1u for its leakage at ff_hot
-xcc vs gate cap_cmim w=30u l=30u                             $ 1.35 pF miller
+xcc vs cz cap_cmim w=42u l=42u                               $ 2.7 pF miller
+xrz cz gate vss rppd w=0.5u l=40u                            $ 20 kOhm
+
+* least load, keeps the loop closed when every triode device is off
+xbl0 vs nbias vss vss sg13_lv_nmos w=2u l=16u
+xbl1 vs nbias vss vss sg13_lv_nmos w=2u l=16u
 
 * disable
 xgoff gate en vdd vdd sg13_lv_pmos w=1u l=0.5u

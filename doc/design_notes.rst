@@ -58,7 +58,7 @@ Offset of VSD
    The 3 uA that keeps the ``vg`` diode on is fed by a PMOS and taken by an NMOS mirror; their mismatch flows through the ladder resistor and adds to VSD. Together with the tuning amplifier's offset, VSD at vtune = 0.02 V is 8 mV (ss_cold) to 33 mV (ff_hot) in the dc bench of the sign-off run (open item).
 
 Drain loop overshoot
-   The drain loop overshot 98% after a 10 mV step at vtune = 0.40 V with a 0.1 pF Miller capacitor. It is now 0.4 pF with 20 kOhm of zero nulling, and the sign-off run of the first cut gave 16% to 28% overshoot, and 148% at ss_cold. Three attempts on the redesigned cell, each the vsd_step bench at one corner: drain holders twice as wide with their wells on their sources, with 1 pF and 10 kOhm of compensation and a 4 uA second stage (12% at ss_cold, 24% at tt, 30% at ff_cold, the worst at VSD = 0.174 V); the same with 2 pF (23% at tt, 32% at ff_cold), and with the second stage back at 2 uA (30% at tt, 11% at ss_cold); a plain deck of the cell with ideal ``vs`` and held outputs, which shows no overshoot for the same step at ss_cold. The overshoot therefore comes with the bench's ``vs`` and outputs, not the drain loop alone. Open.
+   The drain loop overshot 98% after a 10 mV step at vtune = 0.40 V with a 0.1 pF Miller capacitor. It is now 0.4 pF with 20 kOhm of zero nulling, and the sign-off run of the first cut gave 16% to 28% overshoot, and 148% at ss_cold. Three attempts on the redesigned cell, each the vsd_step bench at one corner: drain holders twice as wide with their wells on their sources, with 1 pF and 10 kOhm of compensation and a 4 uA second stage (12% at ss_cold, 24% at tt, 30% at ff_cold, the worst at VSD = 0.174 V); the same with 2 pF (23% at tt, 32% at ff_cold), and with the second stage back at 2 uA (30% at tt, 11% at ss_cold); a plain deck of the cell with ideal ``vs`` and held outputs, which shows no overshoot for the same step at ss_cold. The overshoot therefore comes with the bench's ``vs`` and outputs, not the drain loop alone. It was closed in ``vs_reg`` (see Bounce of vs under a drain step).
 
 Well coupling into the cmfb gate line
    The first redesign kept the common-mode feedback on the triode gates through 5 kOhm. The wells couple about 0.29 pF into that line, so a common-mode input moved the gates by 9 mV per volt at 1 MHz and 24 mV at 3 MHz, worth 0.11 g of uncancelled common mode at 3 MHz. The feedback moved to the fast diode and the triode gates went to ``vg`` with the replica pair, which cancels the coupled part with the rest.
@@ -108,3 +108,30 @@ Shared ngspice library
 
 Blocks from the supply and test-mode work
    The bias outputs needed cascodes (4.4% change over drain voltage at L = 16 um); rhigh in the cascode bias moved too far with temperature and was replaced by rppd. The comparator's first hysteresis was 5 mV with cross-coupled loads at 1.4 times the diode width, now twice the width. The input switch reached 15.8 kOhm at ss_cold with its wells on ``vdd``; its wells and those of ``xswitch`` are on ``vs``, so ``xswitch`` has a ``vs`` port. The d_cosim count doubled while the clock bridge had two thresholds, because Icarus counted 0 to x and x to 1 as two edges; the bridge uses one threshold at vdd/2.
+
+Output headroom at the fast corners
+   With ``vs`` a fixed rppd drop below ``vdd``, vdd - vs was 0.316 V to 0.323 V over the tuning range at ff_hot, while the saturation voltage of the output loads (``vdss`` of the kit's model) rose from 0.155 V to 0.189 V. thd_500k at ff_hot gave a load margin of 10.5 mV and -45.0 dB (one ``signoff sim`` run, schematic). ``vs_reg`` now derives vdd - vs from a replica of the load. ``xrd`` is an eighth of a load at an eighth of its current: half the tuning current from ``tune`` (port ``irep``, device ``xif_vs``) stands for the load's four copies of the fold reference, and the 1 uA of the swing resistor ``xrs`` for its fixed part. The follower ``xmf`` runs at a 21st of the replica's density, so the two gate-source voltages differ by the load's saturation voltage. A DC sweep of one load from 8 uA to 25 uA put that difference within 2 mV of ``vdss`` at every corner. ``xrs`` places the follower's gate 0.235 V (tt) under the replica's gate, which covers the 0.15 V peak swing, the node's common-mode error and the 50 mV margin, and the amplifier holds ``vs`` at the follower's source. The drop follows rppd, so it is 0.214 V at ff_hot and 0.25 V at ss_cold. vdd - vs now runs from 0.345 V (ss_cold, vtune = 0.02 V) to 0.405 V (ff_hot, vtune = 0.40 V), so ``vs`` sits 35 mV higher than before at ss_cold and the drain loop's ``vc`` keeps 73 mV there at vtune = 0.40 V (operating point at 1.08 V). The wells' peak forward bias in the THD benches is 150 mV at 105 C and 161 mV at ff_cold.
+
+   Load margin and THD of each ``signoff sim`` run on the final state (schematic):
+
+   ======== ================ ================ ================ ===================
+   Corner   thd_250k         thd_500k         thd_1m           Worst well forward
+   ======== ================ ================ ================ ===================
+   tt       96.8 mV, -50.3   95.2 mV, -50.9   94.5 mV, -53.7   152 mV
+   ff_hot   72.8 mV, -51.6   70.0 mV, -52.6   65.5 mV, -54.2   150 mV
+   ff_cold  86.4 mV, -49.9   85.6 mV, -49.9   85.5 mV, -53.8   161 mV
+   ss_cold  124.0 mV, -42.7  120.0 mV, -44.9  114.2 mV, -48.4  160 mV
+   ss_hot   115.7 mV, -47.6  113.2 mV, -49.0  109.8 mV, -49.0  150 mV
+   ======== ================ ================ ================ ===================
+
+Distortion at the slow corners
+   The slow corners miss the THD rows with at least 110 mV of load margin, so the loads are not the cause. thd_500k at ss_cold gave -45.1 dB with the fixed-drop ``vs_reg`` and -44.9 dB with the replica. At ss_cold and the 250 kHz setting (vtune = 0.084 V, plain runs of the bench's transient) the third harmonic alone gives -42.7 dB, and the drain of the int cell's triode device moves 5.2 mV peak to peak against a VSD of 33 mV, which modulates g. Three runs with ``vs_reg`` replaced by an ideal source show that ``vs`` is not the lever: 0.36 V below ``vdd`` gave -42.5 dB, 0.31 V gave -43.5 dB and 0.42 V gave -41.3 dB. The drain of the triode device has to be held more tightly at low VSD, which is a change to the cell. Open.
+
+Bounce of vs under a drain step
+   In the vsd_step bench a step on ``vd`` also moves the gate line, and the triode current of the cell falls by 13% within 100 ns. With the first replica regulator (0.5 uA tail, 0.25 uA output stage, 1.35 pF Miller capacitor) ``vs`` rose 12 mV in 200 ns, because the pass device's output conductance alone held it until the loop answered, and the drain followed late, so VSD overshot 23% at tt and 29% at ff_cold. A 5.4 pF MIM capacitor on ``vs`` left the tt waveform unchanged, since the bounce is set by the loop's speed, not by charge. A 2 uA tail gave 20% and 29%. Fourfold output mirrors rang (16% at tt, 34% at ff_cold). 20 kOhm in series with the Miller capacitor gave 11% and 17%, and a 2.7 pF capacitor with the 20 kOhm brought the high-VSD case to 1.5% and 6.1%. That left the test case at 19% and 25%, where the step takes VSD below zero, the cell turns off, the pass device loses its whole load and ``vs`` drifts 60 mV up. A 1 uA least load on ``vs`` (``xbl0``, ``xbl1``) keeps the loop closed there. vsd_loop is now 1.4% (tt), 0.006% (ss_cold), 0.3% (ss_hot), 5.9% (ff_cold) and 9.2% (ff_hot, high VSD). ``vs_reg`` draws 16 uA of its own against 7.5 uA before, the 5 uA bias line included.
+
+vs loop under a load step
+   vs_step stepped ``iref``, which moves the reference of ``vs`` together with every bias line. It now brings ``vs`` out of the core and steps a current on it as large as the triode currents move from vtune = 0.02 V to 0.40 V (657 uA at tt, 579 uA at ss_cold, 391 uA at ss_hot, 1030 uA at ff_cold, 528 uA at ff_hot), at both ends of ``vtune``, on for 10 us with 100 ns edges. Its figure is the rebound after each edge: how far ``vs`` passes its final value after the first excursion, over that excursion, which equals the step overshoot of a second-order loop. The first replica regulator rebounded 4.5% at tt and 6.0% at ff_cold, but ``vs`` fell 0.54 V to 0.62 V at the low end while the pass gate slewed on 0.25 uA. With the final amplifier (see Bounce of vs under a drain step) the worst rebound is 2.2% (tt), 0.6% (ss_cold), 0.6% (ss_hot), 6.5% (ff_cold) and 6.2% (ff_hot), and the excursion is 0.28 V to 0.34 V at the low end and under 0.12 V at the high end. A step that fast is harsher than ``tune`` can make, because the triode currents follow ``vtune`` through the tuning loop and the drain loops.
+
+Start-up from three sequences
+   The first start-up bench ramped the supply once, with ``en`` tied to it. The bench now runs three transients from zero (``uic``): the supply and ``en`` ramped together in 1 us and in 100 us, and a 1 us supply ramp with ``en`` raised 9 us later. Each node of the working state (``vs``, both outputs, node A, and ``vd``, ``vg`` and ``vc`` of every cell) must end within 10 mV of the operating point that ngspice solves with the supply and ``en`` steady, otherwise the bench prints no settling time. Every start lands within 0.2 uV of that point at every corner. The settling time is 9.2 us at worst (ff_cold, the 100 us ramp, whose supply still rises for 10 us after reaching 90%), and the 1 us starts settle in 2.0 us to 3.7 us.

@@ -22,7 +22,10 @@ rsrc refsrc 0 1meg
 vrefpin refsrc iref 0
 
 xbias vdd 0 iref en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
-xreg vddreg 0 ib5 en vs vs_reg
+xreg vddreg 0 ib5 en vs irep vs_reg
+
+* half the tuning current of tune at vtune = 0.2 V
+irep irep 0 1u
 
 * 5% reference step, down at 30 us and back at 50 us
 istep ib5 0 pulse(0 0.25u 30u 1n 1n 20u 200u)

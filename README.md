@@ -20,7 +20,7 @@ vtune --> tune --> vd, vg, ifold per cell      iref --> bias --> every block    
 | tune | spice/tune.spice | `vtune` to current, a gate and a drain ladder per cell, VSD = 0.33 vtune, the fold references, the damping ladder at one eighth in test mode less what `amp_ctl` takes |
 | amp_ctl | spice/amp_ctl.spice | test-mode amplitude loop: detectors on nodes A and B that reduce the damping cell's test-mode VSD |
 | bias | spice/bias.spice | cascoded NMOS mirrors from `iref`, off when `en` is low |
-| vs_reg | spice/vs_reg.spice | the rail `vs` = vdd - 0.34 V that sources every triode current |
+| vs_reg | spice/vs_reg.spice | the rail `vs` that sources every triode current, held below `vdd` by a load replica's saturation voltage plus the signal swing (0.345 V to 0.405 V) |
 | in_switch | spice/in_switch.spice | connects the inputs, or holds the input wells at `vs` in test mode |
 | xswitch | spice/xswitch.spice | crosses the damping outputs in test mode |
 | osc_cmp | spice/osc_cmp.spice | comparator with hysteresis on node B, on in test mode only |

@@ -31,7 +31,7 @@ xmo gate d3 vss vss sg13_lv_nmos w=8u l=8u ng=4
 * pass device and compensation
 xpass vs gate vdd vdd sg13_lv_pmos w=200u l=1u ng=20         $ 1.4 mA with the gate near 0.3 V at ss_cold; L=1u for its leakage at ff_hot
 xcc vs cz cap_cmim w=42u l=42u                               $ 2.7 pF miller
-xrz cz gate vss rppd w=0.5u l=40u                            $ 20 kOhm
+xrz cz gate vss rppd w=0.5u l=80u                            $ 40 kOhm, a zero near 1.5 MHz
 
 * least load, keeps the loop closed when every triode device is off
 xbl0 vs nbias vss vss sg13_lv_nmos w=2u l=16u

@@ -128,10 +128,10 @@ Distortion at the slow corners
    The slow corners miss the THD rows with at least 110 mV of load margin, so the loads are not the cause. thd_500k at ss_cold gave -45.1 dB with the fixed-drop ``vs_reg`` and -44.9 dB with the replica. At ss_cold and the 250 kHz setting (vtune = 0.084 V, plain runs of the bench's transient) the third harmonic alone gives -42.7 dB, and the drain of the int cell's triode device moves 5.2 mV peak to peak against a VSD of 33 mV, which modulates g. Three runs with ``vs_reg`` replaced by an ideal source show that ``vs`` is not the lever: 0.36 V below ``vdd`` gave -42.5 dB, 0.31 V gave -43.5 dB and 0.42 V gave -41.3 dB. The drain of the triode device has to be held more tightly at low VSD, which is a change to the cell. Open.
 
 Bounce of vs under a drain step
-   In the vsd_step bench a step on ``vd`` also moves the gate line, and the triode current of the cell falls by 13% within 100 ns. With the first replica regulator (0.5 uA tail, 0.25 uA output stage, 1.35 pF Miller capacitor) ``vs`` rose 12 mV in 200 ns, because the pass device's output conductance alone held it until the loop answered, and the drain followed late, so VSD overshot 23% at tt and 29% at ff_cold. A 5.4 pF MIM capacitor on ``vs`` left the tt waveform unchanged, since the bounce is set by the loop's speed, not by charge. A 2 uA tail gave 20% and 29%. Fourfold output mirrors rang (16% at tt, 34% at ff_cold). 20 kOhm in series with the Miller capacitor gave 11% and 17%, and a 2.7 pF capacitor with the 20 kOhm brought the high-VSD case to 1.5% and 6.1%. That left the test case at 19% and 25%, where the step takes VSD below zero, the cell turns off, the pass device loses its whole load and ``vs`` drifts 60 mV up. A 1 uA least load on ``vs`` (``xbl0``, ``xbl1``) keeps the loop closed there. vsd_loop is now 1.4% (tt), 0.006% (ss_cold), 0.3% (ss_hot), 5.9% (ff_cold) and 9.2% (ff_hot, high VSD). ``vs_reg`` draws 16 uA of its own against 7.5 uA before, the 5 uA bias line included.
+   In the vsd_step bench a step on ``vd`` also moves the gate line, and the triode current of the cell falls by 13% within 100 ns. With the first replica regulator (0.5 uA tail, 0.25 uA output stage, 1.35 pF Miller capacitor) ``vs`` rose 12 mV in 200 ns, because the pass device's output conductance alone held it until the loop answered, and the drain followed late, so VSD overshot 23% at tt and 29% at ff_cold. The attempts that followed, each the vsd_step bench at tt and ff_cold: a 5.4 pF MIM capacitor on ``vs`` left the tt waveform unchanged, since the bounce is set by the loop's speed and not by charge; a 2 uA tail gave 20% and 29%; fourfold output mirrors rang (16% and 34%); 20 kOhm in series with the Miller capacitor gave 11% and 17%; a 2.7 pF capacitor with the 20 kOhm brought the high-VSD case to 1.5% and 6.1%. That left the test case at 19% and 25%, where the step takes VSD below zero, the cell turns off, the pass device loses its whole load and ``vs`` drifts 60 mV up. A 1 uA least load on ``vs`` (``xbl0``, ``xbl1``) keeps the loop closed there. The series resistor was then raised to 40 kOhm (60 kOhm gave 3.1% at ff_hot but a 7.4% rebound in vs_step at tt), and a pass device of half the width gave 5.8% at ff_hot against 4.7%, so the 200 um device stays. vsd_loop is now 1.2% (tt), 0.05% (ss_cold), 0.3% (ss_hot), 1.8% (ff_cold) and 4.7% (ff_hot). ``vs_reg`` draws 16 uA of its own against 7.5 uA before, the 5 uA bias line included, and the power bench at tt reads 685 uW.
 
 vs loop under a load step
-   vs_step stepped ``iref``, which moves the reference of ``vs`` together with every bias line. It now brings ``vs`` out of the core and steps a current on it as large as the triode currents move from vtune = 0.02 V to 0.40 V (657 uA at tt, 579 uA at ss_cold, 391 uA at ss_hot, 1030 uA at ff_cold, 528 uA at ff_hot), at both ends of ``vtune``, on for 10 us with 100 ns edges. Its figure is the rebound after each edge: how far ``vs`` passes its final value after the first excursion, over that excursion, which equals the step overshoot of a second-order loop. The first replica regulator rebounded 4.5% at tt and 6.0% at ff_cold, but ``vs`` fell 0.54 V to 0.62 V at the low end while the pass gate slewed on 0.25 uA. With the final amplifier (see Bounce of vs under a drain step) the worst rebound is 2.2% (tt), 0.6% (ss_cold), 0.6% (ss_hot), 6.5% (ff_cold) and 6.2% (ff_hot), and the excursion is 0.28 V to 0.34 V at the low end and under 0.12 V at the high end. A step that fast is harsher than ``tune`` can make, because the triode currents follow ``vtune`` through the tuning loop and the drain loops.
+   vs_step stepped ``iref``, which moves the reference of ``vs`` together with every bias line. It now brings ``vs`` out of the core and steps a current on it as large as the triode currents move from vtune = 0.02 V to 0.40 V (657 uA at tt, 579 uA at ss_cold, 391 uA at ss_hot, 1030 uA at ff_cold, 528 uA at ff_hot), at both ends of ``vtune``, on for 10 us with 100 ns edges. Its figure is the rebound after each edge: how far ``vs`` passes its final value after the first excursion, over that excursion, which equals the step overshoot of a second-order loop. The first replica regulator rebounded 4.5% at tt and 6.0% at ff_cold, and ``vs`` fell 0.54 V to 0.62 V at the low end while the pass gate slewed on 0.25 uA. With the final amplifier (see Bounce of vs under a drain step) the worst rebound is 0.9% (tt), 1.1% (ss_cold), 0.4% (ss_hot), 3.0% (ff_cold) and 1.2% (ff_hot). The excursion is 0.40 V to 0.48 V after the step at the low end, where the pass device starts nearly off, and under 0.12 V at the high end. With 20 kOhm in place of 40 kOhm the low-end excursion was 0.28 V to 0.34 V, but the rebound reached 6.5% at ff_cold. A step that fast is harsher than ``tune`` can make, because the triode currents follow ``vtune`` through the tuning loop and the drain loops.
 
 Start-up from three sequences
-   The first start-up bench ramped the supply once, with ``en`` tied to it. The bench now runs three transients from zero (``uic``): the supply and ``en`` ramped together in 1 us and in 100 us, and a 1 us supply ramp with ``en`` raised 9 us later. Each node of the working state (``vs``, both outputs, node A, and ``vd``, ``vg`` and ``vc`` of every cell) must end within 10 mV of the operating point that ngspice solves with the supply and ``en`` steady, otherwise the bench prints no settling time. Every start lands within 0.2 uV of that point at every corner. The settling time is 9.2 us at worst (ff_cold, the 100 us ramp, whose supply still rises for 10 us after reaching 90%), and the 1 us starts settle in 2.0 us to 3.7 us.
+   The first start-up bench ramped the supply once, with ``en`` tied to it. The bench now runs three transients from zero (``uic``): the supply and ``en`` ramped together in 1 us and in 100 us, and a 1 us supply ramp with ``en`` raised 9 us later. Each node of the working state (``vs``, both outputs, node A, and ``vd``, ``vg`` and ``vc`` of every cell) must end within 10 mV of the operating point that ngspice solves with the supply and ``en`` steady, otherwise the bench prints no settling time. Every start lands within 0.2 uV of that point at every corner. The settling time is 9.2 us at worst (ff_cold, the 100 us ramp, whose supply still rises for 10 us after reaching 90%), and the 1 us starts settle in 2.1 us to 3.7 us.

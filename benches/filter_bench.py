@@ -750,7 +750,6 @@ def vti_step_bench():
 
 VS_LOAD_START = 5e-6
 VS_LOAD_WIDTH = 10e-6
-VS_LOAD_EDGE = 100e-9
 
 
 def core_with_vs():
@@ -776,21 +775,24 @@ def vs_step_bench():
     size = drawn["high"] - drawn["low"]
     emit("load_low_ua", drawn["low"] * 1e6)
     emit("load_step_ua", size * 1e6)
-    bench.spice.command(f"alter @iload[pulse] = [ 0 {size!r} {VS_LOAD_START!r} {VS_LOAD_EDGE!r} {VS_LOAD_EDGE!r} "
-                        f"{VS_LOAD_WIDTH!r} 1 ]")
 
-    release = VS_LOAD_START + VS_LOAD_EDGE + VS_LOAD_WIDTH
+    # the full step slews the pass gate, so a fast step of 2% of it shows the small-signal ringing as well
     worst = 0.0
-    for label, vt in ends:
-        bench.tune(vt)
-        time = bench.tran(10e-9, release + VS_LOAD_WIDTH + 1e-6, 20e-9)
-        vs = bench.v("vs")
-        for edge, start, stop in (("on", VS_LOAD_START, release), ("off", release, release + VS_LOAD_WIDTH)):
-            before = float(np.interp(start, time, vs))
-            emit(f"dip_{label}_{edge}_mv", float(np.max(np.abs(vs[(time > start) & (time < stop)] - before))) * 1e3)
-            value = step.load_rebound(time, vs, start, stop, minimum_dip=1e-3)
-            emit(f"overshoot_{label}_{edge}_pct", value)
-            worst = max(worst, value)
+    for kind, current, edge_time in (("full", size, 100e-9), ("small", 0.02 * size, 10e-9)):
+        release = VS_LOAD_START + edge_time + VS_LOAD_WIDTH
+        bench.spice.command(f"alter @iload[pulse] = [ 0 {current!r} {VS_LOAD_START!r} {edge_time!r} "
+                            f"{edge_time!r} {VS_LOAD_WIDTH!r} 1 ]")
+        for label, vt in ends:
+            bench.tune(vt)
+            time = bench.tran(5e-9, release + VS_LOAD_WIDTH + 1e-6, 10e-9)
+            vs = bench.v("vs")
+            for edge, start, stop in (("on", VS_LOAD_START, release), ("off", release, release + VS_LOAD_WIDTH)):
+                before = float(np.interp(start, time, vs))
+                name = f"{kind}_{label}_{edge}"
+                emit(f"dip_{name}_mv", float(np.max(np.abs(vs[(time > start) & (time < stop)] - before))) * 1e3)
+                value = step.load_rebound(time, vs, start, stop, minimum_dip=1e-3)
+                emit(f"overshoot_{name}_pct", value)
+                worst = max(worst, value)
     emit("overshoot_pct", worst)
 
 

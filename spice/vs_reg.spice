@@ -4,7 +4,7 @@
 xp0 ib ib vdd vdd sg13_lv_pmos w=40u l=8u ng=4               $ W/L 5 keeps ib above 0.4 V at ss_cold
 xp1 nbias ib vdd vdd sg13_lv_pmos w=4u l=8u                  $ 0.5 uA, 32 um2 for 0.5% sigma
 xn0 nbias nbias vss vss sg13_lv_nmos w=2u l=16u              $ 0.5 uA diode, long for matching
-xtail tail nbias vss vss sg13_lv_nmos w=8u l=16u ng=4        $ 2 uA tail, four units of xn0
+xtail tail nbias vss vss sg13_lv_nmos w=2u l=16u             $ 0.5 uA tail, as xn0
 
 * load replica
 * xrd carries half the tuning current from tune and the 1 uA of the swing resistor, which
@@ -23,18 +23,15 @@ xin2 d2 vs tail vss sg13_lv_nmos w=2u l=10u
 xld1 d1 d1 vdd vdd sg13_lv_pmos w=10u l=2u                   $ wide for a low vsg, small for a fast mirror
 xld2 d2 d2 vdd vdd sg13_lv_pmos w=10u l=2u
 xcp1 d3 d1 vdd vdd sg13_lv_pmos w=10u l=2u
-xcp2 gate d2 vdd vdd sg13_lv_pmos w=40u l=2u ng=4            $ four times xld2, 4 uA to slew the pass gate
-xmd d3 d3 vss vss sg13_lv_nmos w=2u l=8u                     $ 1 uA diode
-xmo gate d3 vss vss sg13_lv_nmos w=8u l=8u ng=4              $ four times xmd, as xcp2
+xcp2 gate d2 vdd vdd sg13_lv_pmos w=10u l=2u
+xmd d3 d3 vss vss sg13_lv_nmos w=2u l=8u                     $ 0.25 uA mirror
+xmo gate d3 vss vss sg13_lv_nmos w=2u l=8u
 
 * pass device and compensation
+* A faster loop holds vs better against a drain step but rings with node A's
+* common-mode loop near 12 MHz at the low end of vtune, so the crossover stays low.
 xpass vs gate vdd vdd sg13_lv_pmos w=200u l=1u ng=20         $ 1.4 mA with the gate near 0.3 V at ss_cold; L=1u for its leakage at ff_hot
-xcc vs cz cap_cmim w=42u l=42u                               $ 2.7 pF miller, sets the loop's crossover
-xrz cz gate vss rppd w=0.5u l=80u                            $ 40 kOhm, a zero near 1.5 MHz
-
-* least load, keeps the loop closed when every triode device is off
-xbl0 vs nbias vss vss sg13_lv_nmos w=2u l=16u                $ 0.5 uA each, copies of xn0
-xbl1 vs nbias vss vss sg13_lv_nmos w=2u l=16u
+xcc vs gate cap_cmim w=30u l=30u                             $ 1.35 pF miller, sets the loop's crossover
 
 * disable
 xgoff gate en vdd vdd sg13_lv_pmos w=1u l=0.5u               $ small switches, long enough to leak little at ff_hot

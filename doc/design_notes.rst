@@ -58,7 +58,7 @@ Offset of VSD
    The 3 uA that keeps the ``vg`` diode on is fed by a PMOS and taken by an NMOS mirror; their mismatch flows through the ladder resistor and adds to VSD. Together with the tuning amplifier's offset, VSD at vtune = 0.02 V is 8 mV (ss_cold) to 33 mV (ff_hot) in the dc bench of the sign-off run (open item).
 
 Drain loop overshoot
-   The drain loop overshot 98% after a 10 mV step at vtune = 0.40 V with a 0.1 pF Miller capacitor. It is now 0.4 pF with 20 kOhm of zero nulling, and the sign-off run of the first cut gave 16% to 28% overshoot, and 148% at ss_cold. Three attempts on the redesigned cell, each the vsd_step bench at one corner: drain holders twice as wide with their wells on their sources, with 1 pF and 10 kOhm of compensation and a 4 uA second stage (12% at ss_cold, 24% at tt, 30% at ff_cold, the worst at VSD = 0.174 V); the same with 2 pF (23% at tt, 32% at ff_cold), and with the second stage back at 2 uA (30% at tt, 11% at ss_cold); a plain deck of the cell with ideal ``vs`` and held outputs, which shows no overshoot for the same step at ss_cold. The overshoot therefore comes with the bench's ``vs`` and outputs, not the drain loop alone. It was closed in ``vs_reg`` (see Bounce of vs under a drain step).
+   The drain loop overshot 98% after a 10 mV step at vtune = 0.40 V with a 0.1 pF Miller capacitor. It is now 0.4 pF with 20 kOhm of zero nulling, and the sign-off run of the first cut gave 16% to 28% overshoot, and 148% at ss_cold. Three attempts on the redesigned cell, each the vsd_step bench at one corner: drain holders twice as wide with their wells on their sources, with 1 pF and 10 kOhm of compensation and a 4 uA second stage (12% at ss_cold, 24% at tt, 30% at ff_cold, the worst at VSD = 0.174 V); the same with 2 pF (23% at tt, 32% at ff_cold), and with the second stage back at 2 uA (30% at tt, 11% at ss_cold); a plain deck of the cell with ideal ``vs`` and held outputs, which shows no overshoot for the same step at ss_cold. The overshoot therefore comes with the bench's ``vs`` and outputs, not the drain loop alone (see Bounce of vs under a drain step). Open.
 
 Well coupling into the cmfb gate line
    The first redesign kept the common-mode feedback on the triode gates through 5 kOhm. The wells couple about 0.29 pF into that line, so a common-mode input moved the gates by 9 mV per volt at 1 MHz and 24 mV at 3 MHz, worth 0.11 g of uncancelled common mode at 3 MHz. The feedback moved to the fast diode and the triode gates went to ``vg`` with the replica pair, which cancels the coupled part with the rest.
@@ -117,21 +117,21 @@ Output headroom at the fast corners
    ======== ================ ================ ================ ===================
    Corner   thd_250k         thd_500k         thd_1m           Worst well forward
    ======== ================ ================ ================ ===================
-   tt       96.8 mV, -50.3   95.2 mV, -50.9   94.5 mV, -53.7   152 mV
-   ff_hot   72.8 mV, -51.6   70.0 mV, -52.6   65.5 mV, -54.2   150 mV
-   ff_cold  86.4 mV, -49.9   85.6 mV, -49.9   85.5 mV, -53.8   161 mV
-   ss_cold  124.0 mV, -42.7  120.0 mV, -44.9  114.2 mV, -48.4  160 mV
-   ss_hot   115.7 mV, -47.6  113.2 mV, -49.0  109.8 mV, -49.0  150 mV
+   tt       95.9 mV, -50.4   94.3 mV, -51.5   94.0 mV, -55.8   152 mV
+   ff_hot   71.4 mV, -51.6   68.5 mV, -53.4   64.6 mV, -55.3   150 mV
+   ff_cold  87.0 mV, -49.9   86.2 mV, -50.1   86.3 mV, -56.8   161 mV
+   ss_cold  123.1 mV, -42.7  119.2 mV, -45.3  113.7 mV, -50.0  160 mV
+   ss_hot   113.2 mV, -48.0  110.8 mV, -50.0  108.0 mV, -49.3  150 mV
    ======== ================ ================ ================ ===================
 
-Distortion at the slow corners
-   The slow corners miss the THD rows with at least 110 mV of load margin, so the loads are not the cause. thd_500k at ss_cold gave -45.1 dB with the fixed-drop ``vs_reg`` and -44.9 dB with the replica. At ss_cold and the 250 kHz setting (vtune = 0.084 V, plain runs of the bench's transient) the third harmonic alone gives -42.7 dB, and the drain of the int cell's triode device moves 5.2 mV peak to peak against a VSD of 33 mV, which modulates g. Three runs with ``vs_reg`` replaced by an ideal source show that ``vs`` is not the lever: 0.36 V below ``vdd`` gave -42.5 dB, 0.31 V gave -43.5 dB and 0.42 V gave -41.3 dB. The drain of the triode device has to be held more tightly at low VSD, which is a change to the cell. Open.
+Distortion at the slow corners and ff_cold
+   The slow corners miss the THD rows with at least 108 mV of load margin, and ff_cold misses thd_250k narrowly with 87 mV, so the loads are not the cause. thd_500k at ss_cold gave -45.1 dB with the fixed-drop ``vs_reg`` and -45.3 dB with the replica. At ss_cold and the 250 kHz setting (vtune = 0.084 V, plain runs of the bench's transient) the third harmonic alone gives -42.7 dB, and the drain of the int cell's triode device moves 5.2 mV peak to peak against a VSD of 33 mV, which modulates g. Three runs with ``vs_reg`` replaced by an ideal source show that ``vs`` is not the lever: 0.36 V below ``vdd`` gave -42.5 dB, 0.31 V gave -43.5 dB and 0.42 V gave -41.3 dB. At ff_cold and the 500 kHz setting (vtune = 0.088 V) the same runs gave -50.1 dB at 0.29 V and -49.3 dB at 0.38 V, against -49.9 dB with the regulator. The drain of the triode device has to be held more tightly at low VSD, which is a change to the cell. Open.
 
 Bounce of vs under a drain step
-   In the vsd_step bench a step on ``vd`` also moves the gate line, and the triode current of the cell falls by 13% within 100 ns. With the first replica regulator (0.5 uA tail, 0.25 uA output stage, 1.35 pF Miller capacitor) ``vs`` rose 12 mV in 200 ns, because the pass device's output conductance alone held it until the loop answered, and the drain followed late, so VSD overshot 23% at tt and 29% at ff_cold. The attempts that followed, each the vsd_step bench at tt and ff_cold: a 5.4 pF MIM capacitor on ``vs`` left the tt waveform unchanged, since the bounce is set by the loop's speed and not by charge; a 2 uA tail gave 20% and 29%; fourfold output mirrors rang (16% and 34%); 20 kOhm in series with the Miller capacitor gave 11% and 17%; a 2.7 pF capacitor with the 20 kOhm brought the high-VSD case to 1.5% and 6.1%. That left the test case at 19% and 25%, where the step takes VSD below zero, the cell turns off, the pass device loses its whole load and ``vs`` drifts 60 mV up. A 1 uA least load on ``vs`` (``xbl0``, ``xbl1``) keeps the loop closed there. The series resistor was then raised to 40 kOhm (60 kOhm gave 3.1% at ff_hot but a 7.4% rebound in vs_step at tt), and a pass device of half the width gave 5.8% at ff_hot against 4.7%, so the 200 um device stays. vsd_loop is now 1.2% (tt), 0.05% (ss_cold), 0.3% (ss_hot), 1.8% (ff_cold) and 4.7% (ff_hot). ``vs_reg`` draws 16 uA of its own against 7.5 uA before, the 5 uA bias line included, and the power bench at tt reads 685 uW.
+   In the vsd_step bench a step on ``vd`` also moves the gate line, and the triode current of the cell falls by 13% within 100 ns. ``vs`` then rises 12 mV in 200 ns, because the pass device's output conductance alone holds it until the regulator's loop answers, and the drain follows late. With the replica regulator (0.5 uA tail, 0.25 uA output stage, 1.35 pF Miller capacitor) VSD overshoots 23% at tt and 29% at ff_cold. The attempts below are each the vsd_step bench at tt and ff_cold, and cm_kick where named. A 5.4 pF MIM capacitor on ``vs`` left the tt waveform unchanged, since the bounce is set by the loop's speed and not by charge. A 2 uA tail gave 20% and 29%, and a 1 uA tail with a 1 uA least load on ``vs`` gave 23% and 30% while cm_kick fell to 0.67 (tt) and 0.49 (ff_cold). Fourfold output mirrors with a 2 uA tail, 2.7 pF in series with 40 kOhm and the least load met vsd_loop at every corner (1.2% at tt, 0.05% at ss_cold, 0.3% at ss_hot, 1.8% at ff_cold, 4.7% at ff_hot), but a fast small load step on ``vs`` then rang 23% (tt) and 31% (ff_cold) at vtune = 0.02 V, and cm_kick fell from 0.84 to 0.28 (tt) and from 0.60 to 0.19 (ff_cold), with a mode on node A near 9 MHz to 12 MHz. The same loop with an adaptive tail (0.25 uA and a hundredth of the pass current) gave 7.0% and 11%, and cm_kick 0.86 at tt but 0.20 at ff_cold. Adding 5.4 pF on ``vs`` to the fast loop gave cm_kick 0.30 and 0.24. A loop fast enough to hold ``vs`` against the bounce therefore rings with node A's common-mode loop, and the slow loop is kept. The drain loop has to reject ``vs`` itself, or node A's common-mode loop needs more margin near 12 MHz. Open.
 
 vs loop under a load step
-   vs_step stepped ``iref``, which moves the reference of ``vs`` together with every bias line. It now brings ``vs`` out of the core and steps a current on it as large as the triode currents move from vtune = 0.02 V to 0.40 V (657 uA at tt, 579 uA at ss_cold, 391 uA at ss_hot, 1030 uA at ff_cold, 528 uA at ff_hot), at both ends of ``vtune``, on for 10 us with 100 ns edges. Its figure is the rebound after each edge: how far ``vs`` passes its final value after the first excursion, over that excursion, which equals the step overshoot of a second-order loop. The first replica regulator rebounded 4.5% at tt and 6.0% at ff_cold, and ``vs`` fell 0.54 V to 0.62 V at the low end while the pass gate slewed on 0.25 uA. With the final amplifier (see Bounce of vs under a drain step) the worst rebound is 0.9% (tt), 1.1% (ss_cold), 0.4% (ss_hot), 3.0% (ff_cold) and 1.2% (ff_hot). The excursion is 0.40 V to 0.48 V after the step at the low end, where the pass device starts nearly off, and under 0.12 V at the high end. With 20 kOhm in place of 40 kOhm the low-end excursion was 0.28 V to 0.34 V, but the rebound reached 6.5% at ff_cold. A step that fast is harsher than ``tune`` can make, because the triode currents follow ``vtune`` through the tuning loop and the drain loops.
+   vs_step stepped ``iref``, which moves the reference of ``vs`` together with every bias line. It now brings ``vs`` out of the core and steps a current on it as large as the triode currents move from vtune = 0.02 V to 0.40 V (658 uA at tt, 580 uA at ss_cold, 394 uA at ss_hot, 1031 uA at ff_cold, 529 uA at ff_hot), on for 10 us with 100 ns edges, and then a step of 2% of that with 10 ns edges, each at both ends of ``vtune``. The full step slews the pass gate and hides any small-signal ringing, which the small step shows. The figure is the rebound after each edge: how far ``vs`` passes its final value after the first excursion, over that excursion, which equals the step overshoot of a second-order loop. The worst rebound is 5.4% (tt), 5.0% (ss_cold), 4.1% (ss_hot), 8.3% (ff_cold) and 6.5% (ff_hot), each on the release of the small step at vtune = 0.02 V. ``vs`` falls 0.43 V to 0.62 V after the full step at the low end, where the pass device starts nearly off and its gate slews on 0.25 uA, 0.12 V to 0.18 V at the high end, and 22 mV to 30 mV after the small step at the low end. A step that fast is harsher than ``tune`` can make, because the triode currents follow ``vtune`` through the tuning loop and the drain loops. The faster loops of the attempts under Bounce of vs under a drain step cut the full-step excursion to 0.28 V to 0.34 V, but the small step then rang by up to 31%.
 
 Start-up from three sequences
-   The first start-up bench ramped the supply once, with ``en`` tied to it. The bench now runs three transients from zero (``uic``): the supply and ``en`` ramped together in 1 us and in 100 us, and a 1 us supply ramp with ``en`` raised 9 us later. Each node of the working state (``vs``, both outputs, node A, and ``vd``, ``vg`` and ``vc`` of every cell) must end within 10 mV of the operating point that ngspice solves with the supply and ``en`` steady, otherwise the bench prints no settling time. Every start lands within 0.2 uV of that point at every corner. The settling time is 9.2 us at worst (ff_cold, the 100 us ramp, whose supply still rises for 10 us after reaching 90%), and the 1 us starts settle in 2.1 us to 3.7 us.
+   The first start-up bench ramped the supply once, with ``en`` tied to it. The bench now runs three transients from zero (``uic``): the supply and ``en`` ramped together in 1 us and in 100 us, and a 1 us supply ramp with ``en`` raised 9 us later. Each node of the working state (``vs``, both outputs, node A, and ``vd``, ``vg`` and ``vc`` of every cell) must end within 10 mV of the operating point that ngspice solves with the supply and ``en`` steady, otherwise the bench prints no settling time. Every start lands within 0.2 uV of that point at every corner. The settling time is 9.3 us at worst (ff_cold, the 100 us ramp, whose supply still rises for 10 us after reaching 90%), the 1 us ramps settle in 2.6 us to 4.9 us, and the late ``en`` in 3.1 us to 5.4 us.

@@ -25,7 +25,7 @@ IREF = 10e-6
 CLOCK = 16e6
 
 TESTBENCH = """
-.param vt=0.2 amp=0 fin=100k vac_a=0 iac_a=0 vac_b=0 iac_b=0 acin=1 cm=0 iref_step=0
+.param vt=0.2 amp=0 fin=100k vac_a=0 iac_a=0 vac_b=0 iac_b=0 acin=1 cm=0
 .param vt_step=0 t_step=1
 .option method=gear reltol=1e-4 itl1=1000
 
@@ -33,7 +33,6 @@ TESTBENCH = """
 SUPPLY
 rdd vdd_src vdd 0.5
 iref 0 iref 10u
-istep 0 iref pulse(0 {iref_step} {t_step} 20n 20n 1 2)
 rref iref 0 10meg
 vtu vt_src 0 dc {vt} pulse({vt} {vt+vt_step} {t_step} 20n 20n 1 2)
 rvt vt_src vtune 1k
@@ -830,14 +829,17 @@ def startup_bench():
         time = bench.tran(10e-9, stop, 50e-9, "uic")
         vdd, enable = bench.v("vdd"), bench.v("en")
         level = float(os.environ["SIGNOFF_VDD"])
-        start = float(time[np.argmax((vdd >= 0.9 * level) & (enable >= 0.9 * level))])
+        up = (vdd >= 0.9 * level) & (enable >= 0.9 * level)
+        if not up.any():
+            raise SystemExit(f"{label}: the supply and en never reach 90% of {level} V")
+        start = float(time[np.argmax(up)])
         settle = landing = 0.0
         slowest = farthest = ""
         for name, node in nodes.items():
             value = bench.v(node)
-            error = abs(step.final_value(time, value) - working[name])
-            if error >= landing:
-                landing, farthest = error, name
+            offset = abs(step.final_value(time, value) - working[name])
+            if offset >= landing:
+                landing, farthest = offset, name
             try:
                 time_taken = step.settling_time(time, value, start, 10e-3)
             except ValueError as error:

@@ -128,7 +128,7 @@ Distortion at the slow corners and ff_cold
    The slow corners miss the THD rows with at least 108 mV of load margin, and ff_cold misses thd_250k narrowly with 87 mV, so the loads are not the cause. thd_500k at ss_cold gave -45.1 dB with the fixed-drop ``vs_reg`` and -45.3 dB with the replica. At ss_cold and the 250 kHz setting (vtune = 0.084 V, plain runs of the bench's transient) the third harmonic alone gives -42.7 dB, and the drain of the int cell's triode device moves 5.2 mV peak to peak against a VSD of 33 mV, which modulates g. Three runs with ``vs_reg`` replaced by an ideal source show that ``vs`` is not the lever: 0.36 V below ``vdd`` gave -42.5 dB, 0.31 V gave -43.5 dB and 0.42 V gave -41.3 dB. At ff_cold and the 500 kHz setting (vtune = 0.088 V) the same runs gave -50.1 dB at 0.29 V and -49.3 dB at 0.38 V, against -49.9 dB with the regulator. The drain of the triode device has to be held more tightly at low VSD, which is a change to the cell. Open.
 
 Bounce of vs under a drain step
-   In the vsd_step bench a step on ``vd`` also moves the gate line, and the triode current of the cell falls by 13% within 100 ns. ``vs`` then rises 12 mV in 200 ns, because the pass device's output conductance alone holds it until the regulator's loop answers, and the drain follows late. With the replica regulator (0.5 uA tail, 0.25 uA output stage, 1.35 pF Miller capacitor) VSD overshoots 23% at tt and 29% at ff_cold. The attempts below are each the vsd_step bench at tt and ff_cold, and cm_kick where named. A 5.4 pF MIM capacitor on ``vs`` left the tt waveform unchanged, since the bounce is set by the loop's speed and not by charge. A 2 uA tail gave 20% and 29%, and a 1 uA tail with a 1 uA least load on ``vs`` gave 23% and 30% while cm_kick fell to 0.67 (tt) and 0.49 (ff_cold). Fourfold output mirrors with a 2 uA tail, 2.7 pF in series with 40 kOhm and the least load met vsd_loop at every corner (1.2% at tt, 0.05% at ss_cold, 0.3% at ss_hot, 1.8% at ff_cold, 4.7% at ff_hot), but a fast small load step on ``vs`` then rang 23% (tt) and 31% (ff_cold) at vtune = 0.02 V, and cm_kick fell from 0.84 to 0.28 (tt) and from 0.60 to 0.19 (ff_cold), with a mode on node A near 9 MHz to 12 MHz. The same loop with an adaptive tail (0.25 uA and a hundredth of the pass current) gave 7.0% and 11%, and cm_kick 0.86 at tt but 0.20 at ff_cold. Adding 5.4 pF on ``vs`` to the fast loop gave cm_kick 0.30 and 0.24. A loop fast enough to hold ``vs`` against the bounce therefore rings with node A's common-mode loop, and the slow loop is kept. The drain loop has to reject ``vs`` itself, or node A's common-mode loop needs more margin near 12 MHz. Open.
+   In the vsd_step bench a step on ``vd`` also moves the gate line, and the triode current of the cell falls by 13% within 100 ns. ``vs`` then rises 12 mV in 200 ns, because the pass device's output conductance alone holds it until the regulator's loop answers, and the drain follows late. With the replica regulator (0.5 uA tail, 0.25 uA output stage, 1.35 pF Miller capacitor) VSD overshoots 23% at tt and 29% at ff_cold. The attempts below are each the vsd_step bench at tt and ff_cold, and cm_kick where named. A 5.4 pF MIM capacitor on ``vs`` left the tt waveform unchanged, since the bounce is set by the loop's speed and not by charge. A 2 uA tail gave 20% and 29%, and a 1 uA tail with a 1 uA least load on ``vs`` gave 23% and 30% while cm_kick fell to 0.67 (tt) and 0.49 (ff_cold). Fourfold output mirrors with a 2 uA tail, 2.7 pF in series with 40 kOhm and the least load met vsd_loop at every corner (1.2% at tt, 0.05% at ss_cold, 0.3% at ss_hot, 1.8% at ff_cold, 4.7% at ff_hot), but a fast small load step on ``vs`` then rang 23% (tt) and 31% (ff_cold) at vtune = 0.02 V, and cm_kick fell from 0.84 to 0.28 (tt) and from 0.60 to 0.19 (ff_cold), with a mode on node A near 9 MHz to 12 MHz. The same loop with an adaptive tail (0.25 uA and a hundredth of the pass current) gave 7.0% and 11%, and cm_kick 0.86 at tt but 0.20 at ff_cold. Adding 5.4 pF on ``vs`` to the fast loop gave cm_kick 0.30 and 0.24. The 40 kOhm in series with the Miller capacitor leaves ``vs`` soft near 12 MHz, so a direct capacitor from ``vs`` to the pass gate was added beside it. With 0.5 pF, 1.35 pF and 2 pF cm_kick at ff_cold was 0.35, 0.47 and 0.51, while vsd_loop at ff_cold was 2.1%, 9.9% and 12.8%. With 1.35 pF and a 3 uA tail vsd_loop was 3.2% but cm_kick 0.45, and with 2 pF and a 2.5 uA tail cm_kick was 0.49 and vsd_loop 9.8%. A 3 uA or 4 uA tail with 2 pF or 2.7 pF made the test case of vsd_step overshoot 65% to 80%. No setting met both rows with any margin. A loop fast enough to hold ``vs`` against the bounce therefore rings with node A's common-mode loop, and the slow loop is kept. The drain loop has to reject ``vs`` itself, or node A's common-mode loop needs more margin near 12 MHz. Open.
 
 vs loop under a load step
    vs_step stepped ``iref``, which moves the reference of ``vs`` together with every bias line. It now brings ``vs`` out of the core and steps a current on it as large as the triode currents move from vtune = 0.02 V to 0.40 V (658 uA at tt, 580 uA at ss_cold, 394 uA at ss_hot, 1031 uA at ff_cold, 529 uA at ff_hot), on for 10 us with 100 ns edges, and then a step of 2% of that with 10 ns edges, each at both ends of ``vtune``. The full step slews the pass gate and hides any small-signal ringing, which the small step shows. The figure is the rebound after each edge: how far ``vs`` passes its final value after the first excursion, over that excursion, which equals the step overshoot of a second-order loop. The worst rebound is 5.4% (tt), 5.0% (ss_cold), 4.1% (ss_hot), 8.3% (ff_cold) and 6.5% (ff_hot), each on the release of the small step at vtune = 0.02 V. ``vs`` falls 0.43 V to 0.62 V after the full step at the low end, where the pass device starts nearly off and its gate slews on 0.25 uA, 0.12 V to 0.18 V at the high end, and 22 mV to 30 mV after the small step at the low end. A step that fast is harsher than ``tune`` can make, because the triode currents follow ``vtune`` through the tuning loop and the drain loops. The faster loops of the attempts under Bounce of vs under a drain step cut the full-step excursion to 0.28 V to 0.34 V, but the small step then rang by up to 31%.

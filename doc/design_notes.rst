@@ -64,7 +64,7 @@ Third harmonic at ss_cold
    thd_500k at ss_cold gives -44.9 dB, all of it the third harmonic, with 140 mV of load margin, so the loads are not the cause. A run of ten periods gives the same figure in periods 3, 5 and 10, so it is not settling. Each attempt below is the same transient at ss_cold and the 500 kHz setting's vtune, on cell copies: gate diodes in ``tune`` at 40 um instead of 64 um, for a higher drain-end overdrive (-47.2 dB); the gate ladders' floor at 5 uA instead of 3 uA (-46.2 dB); both together (-46.9 dB); drain holders twice as wide with their replicas scaled with them (-47.2 dB), and half as wide (-42.0 dB). An ideal drain holder, which keeps the triode drains exactly at ``vd``, gives -38 dB, so the holder's movement is not the source and the third harmonic comes from the body-driven triode pair itself at the low drain-end overdrive of ss_cold. The same transient with probes shows node A carrying a third harmonic 35 dB below its 82 mV fundamental at ss_cold, against 40 dB at tt, so the input and feedback cells' distortion currents do not cancel at node A. Node B's common mode carries a 10 mV second harmonic at ss_cold (3.7 mV at tt); it comes from the cmfb detector pairs, whose 1 um devices and tails see their source node follow the larger input. Detector devices at 8/4 um with 4/8 um tails halved that ripple to 5.5 mV but left the output's third harmonic at 1.7 mV, so they were not kept. Open.
 
 Drain loop overshoot
-   The drain loop overshot 98% after a 10 mV step at vtune = 0.40 V with a 0.1 pF Miller capacitor. It is now 0.4 pF with 20 kOhm of zero nulling, and the sign-off run of the first cut gave 16% to 28% overshoot, and 148% at ss_cold. Three attempts on the redesigned cell, each the vsd_step bench at one corner: drain holders twice as wide with their wells on their sources, with 1 pF and 10 kOhm of compensation and a 4 uA second stage (12% at ss_cold, 24% at tt, 30% at ff_cold, the worst at VSD = 0.174 V); the same with 2 pF (23% at tt, 32% at ff_cold), and with the second stage back at 2 uA (30% at tt, 11% at ss_cold); a plain deck of the cell with ideal ``vs`` and held outputs, which shows no overshoot for the same step at ss_cold. The overshoot therefore comes with the bench's ``vs`` and outputs, not the drain loop alone. Open.
+   The drain loop overshot 98% after a 10 mV step at vtune = 0.40 V with a 0.1 pF Miller capacitor. It is now 0.4 pF with 20 kOhm of zero nulling, and the sign-off run of the first cut gave 16% to 28% overshoot, and 148% at ss_cold. Three attempts on the redesigned cell, each the vsd_step bench at one corner: drain holders twice as wide with their wells on their sources, with 1 pF and 10 kOhm of compensation and a 4 uA second stage (12% at ss_cold, 24% at tt, 30% at ff_cold, the worst at VSD = 0.174 V); the same with 2 pF (23% at tt, 32% at ff_cold), and with the second stage back at 2 uA (30% at tt, 11% at ss_cold); a plain deck of the cell with ideal ``vs`` and held outputs, which shows no overshoot for the same step at ss_cold. The overshoot therefore comes with the bench's ``vs`` and outputs, not the drain loop alone (see Bounce of vs under a drain step). Open.
 
 Well coupling into the cmfb gate line
    The first redesign kept the common-mode feedback on the triode gates through 5 kOhm. The wells couple about 0.29 pF into that line, so a common-mode input moved the gates by 9 mV per volt at 1 MHz and 24 mV at 3 MHz, worth 0.11 g of uncancelled common mode at 3 MHz. The feedback moved to the fast diode and the triode gates went to ``vg`` with the replica pair, which cancels the coupled part with the rest.
@@ -115,6 +115,33 @@ Shared ngspice library
 Blocks from the supply and test-mode work
    The bias outputs needed cascodes (4.4% change over drain voltage at L = 16 um); rhigh in the cascode bias moved too far with temperature and was replaced by rppd. The comparator's first hysteresis was 5 mV with cross-coupled loads at 1.4 times the diode width, now twice the width. The input switch reached 15.8 kOhm at ss_cold with its wells on ``vdd``; its wells and those of ``xswitch`` are on ``vs``, so ``xswitch`` has a ``vs`` port. The d_cosim count doubled while the clock bridge had two thresholds, because Icarus counted 0 to x and x to 1 as two edges; the bridge uses one threshold at vdd/2.
 
+Output headroom at the fast corners
+   With ``vs`` a fixed rppd drop below ``vdd``, vdd - vs was 0.316 V to 0.323 V over the tuning range at ff_hot, while the saturation voltage of the output loads (``vdss`` of the kit's model) rose from 0.155 V to 0.189 V. thd_500k at ff_hot gave a load margin of 10.5 mV and -45.0 dB (one ``signoff sim`` run, schematic). ``vs_reg`` now derives vdd - vs from a replica of the load. ``xrd`` is an eighth of a load at an eighth of its current: half the tuning current from ``tune`` (port ``irep``, device ``xif_vs``) stands for the load's four copies of the fold reference, and the 1 uA of the swing resistor ``xrs`` for its fixed part. The follower ``xmf`` runs at a 21st of the replica's density, so the two gate-source voltages differ by the load's saturation voltage. A DC sweep of one load from 8 uA to 25 uA put that difference within 2 mV of ``vdss`` at every corner. ``xrs`` places the follower's gate 0.235 V (tt) under the replica's gate, which covers the 0.15 V peak swing, the node's common-mode error and the 50 mV margin, and the amplifier holds ``vs`` at the follower's source. The drop follows rppd, so it is 0.214 V at ff_hot and 0.25 V at ss_cold. vdd - vs now runs from 0.345 V (ss_cold, vtune = 0.02 V) to 0.405 V (ff_hot, vtune = 0.40 V), so ``vs`` sits 35 mV higher than before at ss_cold and the drain loop's ``vc`` keeps 73 mV there at vtune = 0.40 V (operating point at 1.08 V). The wells' peak forward bias in the THD benches is 150 mV at 105 C and 161 mV at ff_cold.
+
+   Load margin and THD of each ``signoff sim`` run on the final state (schematic):
+
+   ======== ================ ================ ================ ===================
+   Corner   thd_250k         thd_500k         thd_1m           Worst well forward
+   ======== ================ ================ ================ ===================
+   tt       95.9 mV, -50.4   94.3 mV, -51.5   94.0 mV, -55.8   152 mV
+   ff_hot   71.4 mV, -51.6   68.5 mV, -53.4   64.6 mV, -55.3   150 mV
+   ff_cold  87.0 mV, -49.9   86.2 mV, -50.1   86.3 mV, -56.8   161 mV
+   ss_cold  123.1 mV, -42.7  119.2 mV, -45.3  113.7 mV, -50.0  160 mV
+   ss_hot   113.2 mV, -48.0  110.8 mV, -50.0  108.0 mV, -49.3  150 mV
+   ======== ================ ================ ================ ===================
+
+Distortion at the slow corners and ff_cold
+   The slow corners miss the THD rows with at least 108 mV of load margin, and ff_cold misses thd_250k narrowly with 87 mV, so the loads are not the cause. thd_500k at ss_cold gave -45.1 dB with the fixed-drop ``vs_reg`` and -45.3 dB with the replica. At ss_cold and the 250 kHz setting (vtune = 0.084 V, plain runs of the bench's transient) the third harmonic alone gives -42.7 dB, and the drain of the int cell's triode device moves 5.2 mV peak to peak against a VSD of 33 mV, which modulates g. Three runs with ``vs_reg`` replaced by an ideal source show that ``vs`` is not the lever: 0.36 V below ``vdd`` gave -42.5 dB, 0.31 V gave -43.5 dB and 0.42 V gave -41.3 dB. At ff_cold and the 500 kHz setting (vtune = 0.088 V) the same runs gave -50.1 dB at 0.29 V and -49.3 dB at 0.38 V, against -49.9 dB with the regulator. The drain of the triode device has to be held more tightly at low VSD, which is a change to the cell. Open.
+
+Bounce of vs under a drain step
+   In the vsd_step bench a step on ``vd`` also moves the gate line, and the triode current of the cell falls by 13% within 100 ns. ``vs`` then rises 12 mV in 200 ns, because the pass device's output conductance alone holds it until the regulator's loop answers, and the drain follows late. With the replica regulator (0.5 uA tail, 0.25 uA output stage, 1.35 pF Miller capacitor) VSD overshoots 23% at tt and 29% at ff_cold. The attempts below are each the vsd_step bench at tt and ff_cold, and cm_kick where named. A 5.4 pF MIM capacitor on ``vs`` left the tt waveform unchanged, since the bounce is set by the loop's speed and not by charge. A 2 uA tail gave 20% and 29%, and a 1 uA tail with a 1 uA least load on ``vs`` gave 23% and 30% while cm_kick fell to 0.67 (tt) and 0.49 (ff_cold). Fourfold output mirrors with a 2 uA tail, 2.7 pF in series with 40 kOhm and the least load met vsd_loop at every corner (1.2% at tt, 0.05% at ss_cold, 0.3% at ss_hot, 1.8% at ff_cold, 4.7% at ff_hot), but a fast small load step on ``vs`` then rang 23% (tt) and 31% (ff_cold) at vtune = 0.02 V, and cm_kick fell from 0.84 to 0.28 (tt) and from 0.60 to 0.19 (ff_cold), with a mode on node A near 9 MHz to 12 MHz. The same loop with an adaptive tail (0.25 uA and a hundredth of the pass current) gave 7.0% and 11%, and cm_kick 0.86 at tt but 0.20 at ff_cold. Adding 5.4 pF on ``vs`` to the fast loop gave cm_kick 0.30 and 0.24. The 40 kOhm in series with the Miller capacitor leaves ``vs`` soft near 12 MHz, so a direct capacitor from ``vs`` to the pass gate was added beside it. With 0.5 pF, 1.35 pF and 2 pF cm_kick at ff_cold was 0.35, 0.47 and 0.51, while vsd_loop at ff_cold was 2.1%, 9.9% and 12.8%. With 1.35 pF and a 3 uA tail vsd_loop was 3.2% but cm_kick 0.45, and with 2 pF and a 2.5 uA tail cm_kick was 0.49 and vsd_loop 9.8%. A 3 uA or 4 uA tail with 2 pF or 2.7 pF made the test case of vsd_step overshoot 65% to 80%. No setting met both rows with any margin. A loop fast enough to hold ``vs`` against the bounce therefore rings with node A's common-mode loop, and the slow loop is kept. The drain loop has to reject ``vs`` itself, or node A's common-mode loop needs more margin near 12 MHz. Open.
+
+vs loop under a load step
+   vs_step stepped ``iref``, which moves the reference of ``vs`` together with every bias line. It now brings ``vs`` out of the core and steps a current on it as large as the triode currents move from vtune = 0.02 V to 0.40 V (658 uA at tt, 580 uA at ss_cold, 394 uA at ss_hot, 1031 uA at ff_cold, 529 uA at ff_hot), on for 10 us with 100 ns edges, and then a step of 2% of that with 10 ns edges, each at both ends of ``vtune``. The full step slews the pass gate and hides any small-signal ringing, which the small step shows. The figure is the rebound after each edge: how far ``vs`` passes its final value after the first excursion, over that excursion, which equals the step overshoot of a second-order loop. The worst rebound is 5.4% (tt), 5.0% (ss_cold), 4.1% (ss_hot), 8.3% (ff_cold) and 6.5% (ff_hot), each on the release of the small step at vtune = 0.02 V. ``vs`` falls 0.43 V to 0.62 V after the full step at the low end, where the pass device starts nearly off and its gate slews on 0.25 uA, 0.12 V to 0.18 V at the high end, and 22 mV to 30 mV after the small step at the low end. A step that fast is harsher than ``tune`` can make, because the triode currents follow ``vtune`` through the tuning loop and the drain loops. The faster loops of the attempts under Bounce of vs under a drain step cut the full-step excursion to 0.28 V to 0.34 V, but the small step then rang by up to 31%.
+
+Start-up from three sequences
+   The first start-up bench ramped the supply once, with ``en`` tied to it. The bench now runs three transients from zero (``uic``): the supply and ``en`` ramped together in 1 us and in 100 us, and a 1 us supply ramp with ``en`` raised 9 us later. Each node of the working state (``vs``, both outputs, node A, and ``vd``, ``vg`` and ``vc`` of every cell) must end within 10 mV of the operating point that ngspice solves with the supply and ``en`` steady, otherwise the bench prints no settling time. Every start lands within 0.2 uV of that point at every corner. The settling time is 9.3 us at worst (ff_cold, the 100 us ramp, whose supply still rises for 10 us after reaching 90%), the 1 us ramps settle in 2.6 us to 4.9 us, and the late ``en`` in 3.1 us to 5.4 us.
+
 Runs at the crossings
 ---------------------
 
@@ -152,4 +179,3 @@ The corners of the specification pair slow transistors with slow passives and fa
      - f at -90 deg from 58 kHz to 2.72 MHz; DC gain 1.011 at 0.12 V
 
 The cell runs were repeated on the present cell. The tuning range covers 250 kHz to 1 MHz at every crossing run. Two findings stand: gcm at DC exceeds the cell_gcm_dc row at VSD = 0.12 V at the ss/bcs crossings, and node A's common mode moves 58 mV to 96 mV away from ``vs`` at the top of the vtune range at the hot crossings, because the three node-A cells each carry an eighth of the cmfb gain. Neither is kept as a row yet. The THD, test-mode, loop and start-up benches and the blocks' own benches were not run at the crossings.
-

@@ -167,15 +167,15 @@ The corners of the specification pair slow transistors with slow passives and fa
      - gcm at DC 0.050 and 0.020, at most 0.29 up to 10 MHz
    * - ss, bcs, -40 C, 1.08 V
      - whole filter, operating point and AC at vtune = 0.02 V, 0.12 V and 0.40 V
-     - f at -90 deg from 47 kHz to 2.48 MHz; DC gain 0.995 at 0.12 V; vdd - vs 0.31 V; ``vc`` of the input cell 0.12 V at 0.40 V
+     - f at -90 deg from 48 kHz to 2.45 MHz; DC gain 0.995 at 0.12 V; vdd - vs 0.30 V to 0.34 V; ``vc`` of the input cell 0.10 V at 0.40 V
    * - ss, bcs, 105 C, 1.08 V
      - the same filter deck
-     - f at -90 deg from 33 kHz to 1.32 MHz; DC gain 0.973 at 0.12 V; node A's common mode 96 mV above ``vs`` at vtune = 0.40 V
+     - f at -90 deg from 30 kHz to 1.29 MHz; DC gain 0.981 at 0.12 V; node A's common mode 113 mV above ``vs`` at vtune = 0.40 V
    * - ff, wcs, 105 C, 1.08 V
      - the same filter deck
-     - f at -90 deg from 53 kHz to 1.47 MHz; vdd - vs 0.39 V; node A's common mode 58 mV below ``vs`` at 0.40 V
+     - f at -90 deg from 51 kHz to 1.39 MHz; vdd - vs 0.41 V to 0.45 V; node A's common mode 57 mV below ``vs`` at 0.40 V
    * - ff, wcs, -40 C, 1.32 V
      - the same filter deck
-     - f at -90 deg from 58 kHz to 2.72 MHz; DC gain 1.011 at 0.12 V
+     - f at -90 deg from 60 kHz to 2.73 MHz; DC gain 1.010 at 0.12 V
 
-The cell runs were repeated on the present cell. The tuning range covers 250 kHz to 1 MHz at every crossing run. Two findings stand: gcm at DC exceeds the cell_gcm_dc row at VSD = 0.12 V at the ss/bcs crossings, and node A's common mode moves 58 mV to 96 mV away from ``vs`` at the top of the vtune range at the hot crossings, because the three node-A cells each carry an eighth of the cmfb gain. Neither is kept as a row yet. The THD, test-mode, loop and start-up benches and the blocks' own benches were not run at the crossings.
+The cell runs were repeated on the present cell and the filter runs on the load-replica ``vs_reg``. The tuning range covers 250 kHz to 1 MHz at every crossing run. Two findings stand: gcm at DC exceeds the cell_gcm_dc row at VSD = 0.12 V at the ss/bcs crossings, and node A's common mode moves 57 mV to 113 mV away from ``vs`` at the top of the vtune range at the hot crossings, because the three node-A cells each carry an eighth of the cmfb gain. Neither is kept as a row yet. The THD, test-mode, loop and start-up benches and the blocks' own benches were not run at the crossings.

@@ -827,11 +827,12 @@ def osc_bench(target, periods, probe_periods):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     wells = ("xf.ap", "xf.an", "outp", "outn")
     saved = ["v(done_a)", "v(test)"] + [f"v(b{bit})" for bit in range(16)] + ["v(xf.xcore.vs)"] + [f"v({node})" for node in wells]
-    # a 50 mV differential input before test mode gives the oscillation its start, which a
+    # a 10 mV differential input before test mode gives the oscillation its start, which a
     # symmetric netlist would otherwise never get; it sits in the offset of the sine, since
-    # the dc value of a source with a transient function holds only for the operating point
+    # the dc value of a source with a transient function holds only for the operating point.
+    # A larger start overshoots the amplitude loop at the 1 MHz setting.
     lines = deck(FILTER, COSIM.replace("VVP", str(vvp)) + f"\n.param vt={vt!r}")
-    offsets = {"vsp ": "0.025", "vsn ": "-0.025"}
+    offsets = {"vsp ": "0.005", "vsn ": "-0.005"}
     lines = [line.replace("sin(0 ", f"sin({offsets[line[:4]]} ") if line[:4] in offsets else line for line in lines]
 
     # a short probe first, so a filter that does not oscillate costs little; the whole run

@@ -34,8 +34,8 @@ xwvs vs vss cparasitic c=300f
 * test-mode comparator on node b
 xcmp vdd vss outp outn test ib_cmp osc_out osc_cmp
 
-* test-mode amplitude loop on both nodes, biased from the spare line
-xamp vdd vss outp outn ap an vs test ib_spare itest actl amp_ctl
+* test-mode amplitude loop on node b, biased from the spare line
+xamp vdd vss outp outn vs test ib_spare itest actl amp_ctl
 
 * common-mode level for the driver
 xwcm vcm vs vss rppd w=2u l=4u                               $ 0.5 kOhm strap, no dc load

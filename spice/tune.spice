@@ -47,21 +47,23 @@ xs_fb vg_fb ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xsr_fb vd_fb ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 xsf_fb vg_fb nf vss vss sg13_lv_nmos w=12u l=4u ng=3
 
-* damping ladder, an eighth of it and a fixed current in test mode, less what amp_ctl takes
+* damping ladder, a quarter of it and a fixed current in test mode, less what amp_ctl takes
 xr2_damp vs vdm_damp vss rppd w=1u l=127u
 xr2r_damp vs vd_damp vss rppd w=1u l=127u
 xg_damp vdm_damp vg_damp vg_damp vs sg13_lv_pmos w=64u l=1.92u ng=8
 xf_damp vdm_damp ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3
-xs_damp vg_damp ni vss vss sg13_lv_nmos w=1u l=4u            $ one eighth, always on
-xsr_damp vd_damp ni vss vss sg13_lv_nmos w=1u l=4u
-xsw_damp vg_damp ni sd vss sg13_lv_nmos w=7u l=4u ng=7         $ the other seven eighths
-xswr_damp vd_damp ni sdr vss sg13_lv_nmos w=7u l=4u ng=7
+xs_damp vg_damp ni vss vss sg13_lv_nmos w=2u l=4u ng=2       $ a quarter, always on
+xsr_damp vd_damp ni vss vss sg13_lv_nmos w=2u l=4u ng=2
+xsw_damp vg_damp ni sd vss sg13_lv_nmos w=6u l=4u ng=6         $ the other three quarters
+xswr_damp vd_damp ni sdr vss sg13_lv_nmos w=6u l=4u ng=6
 xcut sd testb vss vss sg13_lv_nmos w=4u l=0.13u              $ opens in test mode
 xcutr sdr testb vss vss sg13_lv_nmos w=4u l=0.13u
-* The cells lose more of g at the low end of the range, so the test-mode ladder also
-* takes a fixed current, which is a larger share of it there.
-xsx_damp vg_damp nf sx vss sg13_lv_nmos w=1u l=4u              $ a quarter of the 1 uA unit
-xsxr_damp vd_damp nf sxr vss sg13_lv_nmos w=1u l=4u
+* At low VSD the damping cell's g falls faster than VSD, because the drain holder's gm
+* falls with the triode current while the triode device's channel conductance does not.
+* The cells' losses are also a larger share of g at the low end of the range and when
+* hot. The test-mode ladder therefore takes a quarter of it and a fixed current.
+xsx_damp vg_damp nf sx vss sg13_lv_nmos w=3u l=4u ng=3         $ three quarters of the unit, about 12 mV of vsd
+xsxr_damp vd_damp nf sxr vss sg13_lv_nmos w=3u l=4u ng=3
 xon sx test vss vss sg13_lv_nmos w=1u l=0.13u                $ closes in test mode
 xonr sxr test vss vss sg13_lv_nmos w=1u l=0.13u
 xsf_damp vg_damp nf vss vss sg13_lv_nmos w=12u l=4u ng=3
@@ -75,7 +77,7 @@ xif_damp if_damp ni vss vss sg13_lv_nmos w=8u l=4u ng=8
 * test-mode amplitude hook
 * In test mode itest sinks five eighths of the tuning current, which amp_ctl steers,
 * and the current that amp_ctl sinks from actl is taken off both damping ladders, so
-* the test-mode vsd runs from vsd/8 plus the fixed part down by up to 5 vsd/8.
+* the test-mode vsd runs from vsd/4 plus the fixed part down by up to 5 vsd/8.
 xit itest ni its vss sg13_lv_nmos w=5u l=4u ng=5              $ five eighths of it, fingers as xnd
 xits its test vss vss sg13_lv_nmos w=2u l=0.13u
 xpd actl actl vdd vdd sg13_lv_pmos w=2u l=2u                 $ small, so its pole stays above the oscillation

@@ -25,20 +25,16 @@ vmeas vdd actl_top 0
 xpd actl actl actl_top vdd sg13_lv_pmos w=2u l=2u
 
 * test low for one step, then node b at 0.05 V to 0.15 V peak per side in steps of
-* 25 mV and back to 0.05 V; node a swings sqrt(2) times node b, a quarter period ahead
+* 25 mV and back to 0.05 V
 vtest test 0 pwl(0 0 {tstep} 0 {tstep+1n} {vdd})
 vamp amp 0 pwl(0 0.05 {2*tstep} 0.05 {2*tstep+1n} 0.075 {3*tstep} 0.075 {3*tstep+1n} 0.1
 + {4*tstep} 0.1 {4*tstep+1n} 0.125 {5*tstep} 0.125 {5*tstep+1n} 0.15 {6*tstep} 0.15 {6*tstep+1n} 0.05)
 bbp bp_s 0 v = v(vs) + v(amp) * sin(2 * pi * fosc * time)
 bbn bn_s 0 v = v(vs) - v(amp) * sin(2 * pi * fosc * time)
-bap ap_s 0 v = v(vs) + 1.414 * v(amp) * cos(2 * pi * fosc * time)
-ban an_s 0 v = v(vs) - 1.414 * v(amp) * cos(2 * pi * fosc * time)
 rbp bp_s bp 1k
 rbn bn_s bn 1k
-rap ap_s ap 1k
-ran an_s an 1k
 
-xdut vdd 0 bp bn ap an vs test ib itest actl amp_ctl
+xdut vdd 0 bp bn vs test ib itest actl amp_ctl
 
 .tran 5n {7*tstep} 0 10n
 

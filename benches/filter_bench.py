@@ -776,23 +776,25 @@ def small_reversal(line):
 
 
 def osc_run(folder, lines, saved, stop, probe, period):
-    """The test-mode transient in the ngspice program, halted after probe to look at node b.
+    """The test-mode transient in the ngspice program, halted when the controller is done.
 
     Returns time and the saved vectors, or None for a filter whose node b swings less than
-    20 mV or shrinks by more than a tenth over the last four periods of the probe.
+    20 mV or shrinks by more than a tenth over the four periods before probe.
     """
     name = "osc"
     step = period / 50
-    # a halt stays set once its condition holds, so the probe's is deleted before resuming
+    # One transient, judged at the probe afterwards. A halt at the probe and a resume
+    # broke the transient at the 250 kHz setting (timestep too small 16 us later), and
+    # Icarus can't run a second transient in one process. A filter that does not
+    # oscillate runs the whole stop time, which the bench minutes allow.
     control = [".save " + " ".join(saved), ".control", "set num_threads=1",
-               f"stop when time > {probe!r}", f"tran {step!r} {stop!r} 0 {min(step, 25e-9)!r}",
+               "stop when v(done_a) > 0.5", f"tran {step!r} {stop!r} 0 {min(step, 25e-9)!r}",
                "let node_b = v(outp) - v(outn)",
                f"meas tran probe_swing pp node_b from={probe - 2 * period!r} to={probe!r}",
                f"meas tran probe_before pp node_b from={probe - 4 * period!r} to={probe - 2 * period!r}",
                "echo probe_swing_mv = $&probe_swing",
                "if probe_swing < 20m", "echo no oscillation", "else",
-               "if probe_swing < 0.9 * probe_before", "echo no oscillation", "else",
-               "delete all", "stop when v(done_a) > 0.5", "resume", "end", "end",
+               "if probe_swing < 0.9 * probe_before", "echo no oscillation", "end", "end",
                f"wrdata {folder / (name + '.txt')} " + " ".join(saved), ".endc"]
     (folder / f"{name}.sp").write_text("\n".join(lines[:-1] + control + [".end"]) + "\n")
     run = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], capture_output=True, text=True)
@@ -835,8 +837,7 @@ def osc_bench(target, periods, probe_periods):
     offsets = {"vsp ": "0.005", "vsn ": "-0.005"}
     lines = [line.replace("sin(0 ", f"sin({offsets[line[:4]]} ") if line[:4] in offsets else line for line in lines]
 
-    # a short probe first, so a filter that does not oscillate costs little; the whole run
-    # halts when the controller is done
+    # the run halts when the controller is done, and node b is judged at the probe
     period = 1 / target
     result = osc_run(folder, lines, saved, 1e-6 + periods * period, 1e-6 + probe_periods * period, period)
     if result is None:

@@ -782,13 +782,15 @@ def osc_run(folder, lines, saved, stop, probe, period):
     20 mV or shrinks by more than a tenth over the four periods before probe.
     """
     name = "osc"
-    step = period / 50
+    # At the 250 kHz setting a print step of period / 50 with a 25 ns ceiling stopped on
+    # timestep too small at three corners; the 20 ns step of the 1 MHz setting did not.
+    step = min(period / 50, 20e-9)
     # One transient, judged at the probe afterwards. A halt at the probe and a resume
     # broke the transient at the 250 kHz setting (timestep too small 16 us later), and
     # Icarus can't run a second transient in one process. A filter that does not
     # oscillate runs the whole stop time, which the bench minutes allow.
     control = [".save " + " ".join(saved), ".control", "set num_threads=1",
-               "stop when v(done_a) > 0.5", f"tran {step!r} {stop!r} 0 {min(step, 25e-9)!r}",
+               "stop when v(done_a) > 0.5", f"tran {step!r} {stop!r} 0 {step!r}",
                "let node_b = v(outp) - v(outn)",
                f"meas tran probe_swing pp node_b from={probe - 2 * period!r} to={probe!r}",
                f"meas tran probe_before pp node_b from={probe - 4 * period!r} to={probe - 2 * period!r}",

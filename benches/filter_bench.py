@@ -784,12 +784,13 @@ def osc_run(folder, lines, saved, stop, probe, period):
     name = "osc"
     # At the 250 kHz setting a print step of period / 50 with a 25 ns ceiling stopped on
     # timestep too small at three corners; the 20 ns step of the 1 MHz setting did not.
+    # ff_cold still stopped at 20 ns until every node got 1 pS to ground (rshunt).
     step = min(period / 50, 20e-9)
     # One transient, judged at the probe afterwards. A halt at the probe and a resume
     # broke the transient at the 250 kHz setting (timestep too small 16 us later), and
     # Icarus can't run a second transient in one process. A filter that does not
     # oscillate runs the whole stop time, which the bench minutes allow.
-    control = [".save " + " ".join(saved), ".control", "set num_threads=1",
+    control = [".save " + " ".join(saved), ".control", "set num_threads=1", "option rshunt=1e12",
                "stop when v(done_a) > 0.5", f"tran {step!r} {stop!r} 0 {step!r}",
                "let node_b = v(outp) - v(outn)",
                f"meas tran probe_swing pp node_b from={probe - 2 * period!r} to={probe!r}",

@@ -108,3 +108,15 @@ Shared ngspice library
 
 Blocks from the supply and test-mode work
    The bias outputs needed cascodes (4.4% change over drain voltage at L = 16 um); rhigh in the cascode bias moved too far with temperature and was replaced by rppd. The comparator's first hysteresis was 5 mV with cross-coupled loads at 1.4 times the diode width, now twice the width. The input switch reached 15.8 kOhm at ss_cold with its wells on ``vdd``; its wells and those of ``xswitch`` are on ``vs``, so ``xswitch`` has a ``vs`` port. The d_cosim count doubled while the clock bridge had two thresholds, because Icarus counted 0 to x and x to 1 as two edges; the bridge uses one threshold at vdd/2.
+
+No oscillation in test mode on the redesigned cell
+   The test-mode ladder of the first cut (an eighth of VSD and a fixed quarter of the 1 uA unit) left node A with positive net damping. A plain ngspice AC run of the whole filter at tt, with a differential current into node A, gives the real part of node A's admittance where its imaginary part crosses zero, with ``amp_ctl`` at its idle point. With the damping cell's VSD at zero it is 0.149 g at the 250 kHz setting and 0.029 g at the 1 MHz setting (the losses of both nodes, referred to node A). With that ladder (test-mode VSD 8.5 mV and 13.9 mV against 37.5 mV and 85 mV) it is +0.081 g and -0.018 g, so the damping cell gave only 0.068 g and 0.047 g instead of the 0.2 g that its share of VSD would suggest. At low VSD the drain holder's gm falls with the triode current while the triode device's channel conductance does not, so less of the signal current reaches the fold. The test-mode ladder now takes a quarter of the tuning current and three quarters of the fixed unit (about 12 mV of VSD). With an eighth and a whole unit the same runs gave -0.07 g at ss_hot and +0.02 g at ff_hot at the 1 MHz setting, which is too little margin. The cell would keep its g at low VSD with a drain holder that carries a standing current of its own.
+
+Amplitude loop off its threshold at ff_hot
+   In test mode node A's common mode sits 20 mV above ``vs`` at ff_hot and 12 mV below it at tt, which is most of the 34 mV threshold of the peak detectors. With a detector on node A the loop took current at rest at ff_hot and held node B near 28 mV peak per side, barely twice the comparator's hysteresis. ``amp_ctl`` now watches node B alone, whose common mode stays within 2 mV of ``vs``, and both gain pairs sit on its hold. Node A then swings 1.35 times node B.
+
+Start of the oscillation overshoots the well limit
+   With 50 mV of differential input before test mode, node A reached 181 mV peak per side 1 us after test mode at tt and the 1 MHz setting, its common mode fell 59 mV, and the wells were forward biased by 259 mV (osc_1m bench). The amplitude loop then drove the damping ladder's reference below zero, the damping cell's drain loop railed and took about a period to recover, and the amplitude rang for 15 periods. A loop limited to a quarter of the tuning current plus half a unit, so that the reference stays above zero, was tried: the loop gain fell with its tail current and the wells reached 264 mV, so it was taken back. The osc benches now start from 10 mV of differential input, which gives 139 mV and settles within 4 periods at tt.
+
+Halted test-mode transient at the 250 kHz setting
+   The osc benches halted the transient after the probe periods and resumed it when node B swung. At the 250 kHz setting the resumed run stopped on timestep too small 16 us later at tt, and the same transient run without the halt reached the controller's done. The bench now runs one transient halted by ``done`` and judges node B at the probe afterwards, so a filter that does not oscillate runs the whole stop time. The 250 kHz transient, with a print step of period/50 and a 25 ns ceiling, still stopped on timestep too small at ss_cold, ss_hot and ff_cold, so both settings step at 20 ns, as the 1 MHz setting already did.

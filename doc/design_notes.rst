@@ -119,4 +119,4 @@ Start of the oscillation overshoots the well limit
    With 50 mV of differential input before test mode, node A reached 181 mV peak per side 1 us after test mode at tt and the 1 MHz setting, its common mode fell 59 mV, and the wells were forward biased by 259 mV (osc_1m bench). The amplitude loop then drove the damping ladder's reference below zero, the damping cell's drain loop railed and took about a period to recover, and the amplitude rang for 15 periods. A loop limited to a quarter of the tuning current plus half a unit, so that the reference stays above zero, was tried: the loop gain fell with its tail current and the wells reached 264 mV, so it was taken back. The osc benches now start from 10 mV of differential input, which gives 139 mV and settles within 4 periods at tt.
 
 Halted test-mode transient at the 250 kHz setting
-   The osc benches halted the transient after the probe periods and resumed it when node B swung. At the 250 kHz setting the resumed run stopped on timestep too small 16 us later at tt, and the same transient run without the halt reached the controller's done. The bench now runs one transient halted by ``done`` and judges node B at the probe afterwards, so a filter that does not oscillate runs the whole stop time. The 250 kHz transient, with a print step of period/50 and a 25 ns ceiling, still stopped on timestep too small at ss_cold, ss_hot and ff_cold, so both settings step at 20 ns, as the 1 MHz setting already did. At ff_cold it still stopped near 31 us, while a plain deck of the same circuit ran on with a steady 60 mV peak per side on node B. With 1 pS from every node to ground (``rshunt``) the osc_250k bench command reached ``done`` at ff_cold, run outside signoff with that corner's models.
+   The osc benches halted the transient after the probe periods and resumed it when node B swung. At the 250 kHz setting the resumed run stopped on timestep too small 16 us later at tt, and the same transient run without the halt reached the controller's done. The bench now runs one transient halted by ``done`` and judges node B at the probe afterwards, so a filter that does not oscillate runs the whole stop time. The 250 kHz transient, with a print step of period/50 and a 25 ns ceiling, still stopped on timestep too small at ss_cold, ss_hot and ff_cold, so both settings step at 20 ns, as the 1 MHz setting already did. At ff_cold it still stopped near 31 us, while a plain deck of the same circuit ran on with a steady 60 mV peak per side on node B. With 1 pS from every node to ground (``rshunt``) the osc_250k bench reached ``done`` at ff_cold, but then stopped the same way at tt (104 us) and ss_cold (16 us), which had passed without it. The failure moves with the step settings and the trimmed ``vtune`` rather than with the circuit, and Icarus's shim reports time reversals of under 1 us before some of them. Open.

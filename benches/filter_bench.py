@@ -864,23 +864,28 @@ def small_reversal(line):
 
 
 def osc_run(folder, lines, saved, stop, probe, period):
-    """The test-mode transient in the ngspice program, halted after probe to look at node b.
+    """The test-mode transient in the ngspice program, halted when the controller is done.
 
     Returns time and the saved vectors, or None for a filter whose node b swings less than
-    20 mV or shrinks by more than a tenth over the last four periods of the probe.
+    20 mV or shrinks by more than a tenth over the four periods before probe.
     """
     name = "osc"
-    step = period / 50
-    # a halt stays set once its condition holds, so the probe's is deleted before resuming
-    control = [".save " + " ".join(saved), ".control", "set num_threads=1",
-               f"stop when time > {probe!r}", f"tran {step!r} {stop!r} 0 {min(step, 25e-9)!r}",
+    # At the 250 kHz setting a print step of period / 50 with a 25 ns ceiling stopped on
+    # timestep too small at three corners; the 20 ns step of the 1 MHz setting did not.
+    # ff_cold still stopped at 20 ns until every node got 1 pS to ground (rshunt).
+    step = min(period / 50, 20e-9)
+    # One transient, judged at the probe afterwards. A halt at the probe and a resume
+    # broke the transient at the 250 kHz setting (timestep too small 16 us later), and
+    # Icarus can't run a second transient in one process. A filter that does not
+    # oscillate runs the whole stop time, which the bench minutes allow.
+    control = [".save " + " ".join(saved), ".control", "set num_threads=1", "option rshunt=1e12",
+               "stop when v(done_a) > 0.5", f"tran {step!r} {stop!r} 0 {step!r}",
                "let node_b = v(outp) - v(outn)",
                f"meas tran probe_swing pp node_b from={probe - 2 * period!r} to={probe!r}",
                f"meas tran probe_before pp node_b from={probe - 4 * period!r} to={probe - 2 * period!r}",
                "echo probe_swing_mv = $&probe_swing",
                "if probe_swing < 20m", "echo no oscillation", "else",
-               "if probe_swing < 0.9 * probe_before", "echo no oscillation", "else",
-               "delete all", "stop when v(done_a) > 0.5", "resume", "end", "end",
+               "if probe_swing < 0.9 * probe_before", "echo no oscillation", "end", "end",
                f"wrdata {folder / (name + '.txt')} " + " ".join(saved), ".endc"]
     (folder / f"{name}.sp").write_text("\n".join(lines[:-1] + control + [".end"]) + "\n")
     run = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], capture_output=True, text=True)
@@ -915,15 +920,15 @@ def osc_bench(target, periods, probe_periods):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     wells = ("xf.ap", "xf.an", "outp", "outn")
     saved = ["v(done_a)", "v(test)"] + [f"v(b{bit})" for bit in range(16)] + ["v(xf.xcore.vs)"] + [f"v({node})" for node in wells]
-    # a 50 mV differential input before test mode gives the oscillation its start, which a
+    # a 10 mV differential input before test mode gives the oscillation its start, which a
     # symmetric netlist would otherwise never get; it sits in the offset of the sine, since
-    # the dc value of a source with a transient function holds only for the operating point
+    # the dc value of a source with a transient function holds only for the operating point.
+    # A larger start overshoots the amplitude loop at the 1 MHz setting.
     lines = deck(FILTER, COSIM.replace("VVP", str(vvp)) + f"\n.param vt={vt!r}")
-    offsets = {"vsp ": "0.025", "vsn ": "-0.025"}
+    offsets = {"vsp ": "0.005", "vsn ": "-0.005"}
     lines = [line.replace("sin(0 ", f"sin({offsets[line[:4]]} ") if line[:4] in offsets else line for line in lines]
 
-    # a short probe first, so a filter that does not oscillate costs little; the whole run
-    # halts when the controller is done
+    # the run halts when the controller is done, and node b is judged at the probe
     period = 1 / target
     result = osc_run(folder, lines, saved, 1e-6 + periods * period, 1e-6 + probe_periods * period, period)
     if result is None:

@@ -44,4 +44,13 @@ xmnandp2 gated en vdd vdd sg13_lv_pmos w=1u l=0.13u $ equal rise and fall agains
 xmdrvn out gated vss vss sg13_lv_nmos w=1u l=0.13u $ drives 20 fF in well under 1 ns
 xmdrvp out gated vdd vdd sg13_lv_pmos w=2u l=0.3u $ long to cut leakage when off, still fast into 20 fF
 
+* estimated wiring of the internal nodes
+* Without it the regenerative nodes switch in a single solver step and the transient
+* stops on a too-small timestep.
+xwleft left vss cparasitic c=5f
+xwright right vss cparasitic c=5f
+xwmirror mirror vss cparasitic c=5f
+xwstage stage vss cparasitic c=5f
+xwgated gated vss cparasitic c=5f
+
 .ends

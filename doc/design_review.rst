@@ -118,43 +118,43 @@ The cases below were raised from measurements of the first cut and from a second
      - Three CMFBs on node A cross at 14 MHz, and the filter has a common-mode limit cycle at vtune = 0.40 V and in test mode.
      - Each cell cancels the common mode of its inputs through a fast replica path, and its CMFB acts through the same fast diode with a gain set by width (``cmgain`` 1 on node B, an eighth on node A).
      - cm_kick, cmfb
-     - cm_kick damping at least 0.54 at every corner on the state before the last tune change (ff_cold, vtune = 0.02 V, the lowest); plain-deck kicks decay at every corner
+     - cm_kick damping 0.54 (ff_hot) to 1 at both vtune ends at every corner and in test mode at four corners; at ff_cold the test-mode kicks give no fit now that the filter oscillates (open)
    * - RV-2
      - high
      - The cmfb bench read Bode margins of broken loops with right-half-plane poles and did not wrap them.
      - Margins are wrapped into -180 to +180 degrees and printed only for a broken loop shown stable by a kick; the closed-loop damping is judged by cm_kick.
      - cmfb, cm_kick, tests of the wrap and of the kick fit
-     - margins wrapped; 72 deg to 75 deg at tt, ff_cold and ss_cold on the final state
+     - margins wrapped; node A 72 deg to 79 deg wherever printed, with no test-mode figure at ff_cold; node B 72 deg to 76 deg in normal mode, and in test mode its broken loop is not stable, so no margin is printed (open)
    * - RV-3
      - high
      - The loads above node B lose saturation at the positive peak at ff_hot.
      - vdd - vs from a replica of the load plus the swing in ``vs_reg``; the THD benches print the load margin against rows of the project's own.
      - thd_250k, thd_500k, thd_1m (load_margin rows), crossings
-     - not fixed: vs is still a fixed rppd drop; the load margin was 7.6 mV to -10 mV at ff_hot on an earlier state
+     - fixed: load margin at least 59 mV at every corner and setting; well forward bias at most 168 mV in the THD runs
    * - RV-4
      - high
      - F = 25.5 and 358 uVrms.
      - Sinks split into a slow large sink and a small fast one, fold current from ``tune``, flicker by area, CB = 11 pF.
      - noise with device groups, cell (F at 1 MHz)
-     - open: about 316 uVrms at tt; F near 25 in the cell bench
+     - open: 319 uVrms at tt; F near 25 in the cell bench
    * - RV-5
      - medium
      - 742 uW, cells over their budget.
      - Fold current from ``tune``, cell bias at half current, the large sinks' replica without a fixed floor through the loads.
      - power with each block's current
-     - open: 677 uW at tt
+     - open: 674 uW at tt
    * - RV-6
      - medium
      - vs_step stepped ``iref``.
      - A load current step on ``vs`` as large as the triode current moves across the range.
      - vs_step
-     - not built on the final state
+     - built; rebound 4.3% to 8.5% (ff_cold)
    * - RV-7
      - medium
      - An operating point solved from scratch can land in a latched state; one ramp rate only.
      - Ramps of 1 us and 100 us and ``en`` raised with the supply up, each compared with a known-good start; the benches allow 1000 iterations for an operating point.
      - startup
-     - ramps not built; the 1000-iteration limit fixed a failed operating point at ss_cold
+     - built: three starts from zero at every corner, each landing on the operating point; settling 9.1 us to 9.3 us
    * - RV-8
      - medium
      - ngspice's integrated per-device noise disagrees with its sources; a symmetric netlist hides the references.
@@ -166,7 +166,7 @@ The cases below were raised from measurements of the first cut and from a second
      - A fold at 0.375 I1 starves at the 250 kHz setting.
      - Fold and loads from a reference proportional to g in ``tune``.
      - thd_250k (fold_250k row, smallest fold current)
-     - fold current 5.5 times the peak signal current at the 250 kHz setting at tt, smallest 9.5 uA (placeholder reference from the tuning current)
+     - fold current at least 4.1 times the peak signal current at the 250 kHz setting at every corner (ss_cold the lowest); the reference is the tuning current, not a replica of g
    * - RV-10
      - high
      - F of 13 needs a sink overdrive the 1.08 V stack cannot give.
@@ -178,22 +178,22 @@ The cases below were raised from measurements of the first cut and from a second
      - A large sink for flicker puts the cancellation pole under the CMFB crossover.
      - The cancellation takes a small fast path beside the large slow sink.
      - cell (gcm against frequency at both vtune ends)
-     - with vs held, gcm 0.07 g at 1 MHz; with the cell bench own vs_reg, 0.58 g (see the open items)
+     - with vs held, gcm 0.07 g at 1 MHz; with the cell bench's own vs_reg, 0.46 g to 0.68 g at the 1 MHz setting (open)
    * - RV-12
      - high
      - A clip in the damping cell cannot hold the test-mode amplitude.
      - ``amp_ctl`` sets the damping cell's test-mode VSD from a peak detector.
      - osc_250k, osc_1m (well forward bias, settling)
-     - amp_ctl built; the filter does not oscillate in the osc bench probe on the final state
+     - osc_250k within 5.0% of fc with wells at most 130 mV at every corner; osc_1m within 4.5% and 173 mV at four corners, and its transient stops at ff_cold (open)
    * - RV-13
      - medium
      - A residual gcm of 0.1 g makes node B's broken loop unstable in test mode.
      - gcm at most 0.08 g at DC; stability judged on the closed loop.
      - cell, cm_kick, cmfb
-     - gcm at DC 0.041 to 0.081; closed-loop damping as above
+     - gcm at DC 0.047 to 0.105 (ss_hot, vtune = 0.40 V, open); closed-loop damping as above
    * - RV-14
      - high
      - The passband gain spans -1.41 dB to +0.58 dB over six mismatch samples.
-     - VSD references without the ladder's floor current; a project row holds the gain over mismatch.
+     - The input and feedback cells share one drain ladder, the feedback cell's reference a 3% tap above the input cell's; a project row holds the gain over mismatch.
      - thd_500k over six samples (passband_gain_mismatch)
-     - open: -0.53 dB to +0.60 dB over six samples on an earlier state
+     - fixed: the feedback cell's drain reference is a tap of the input ladder; -0.43 dB to +0.10 dB over the six samples

@@ -2,7 +2,7 @@
 
 A fully differential second-order Butterworth Gm-C low-pass filter for IHP SG13G2, built from sg13_lv devices on the 1.2 V core rail. It is the anti-aliasing filter in front of a telemetry ADC. The cutoff is tuned from 250 kHz to 1 MHz by the pin `vtune`, which is the only trim. Four body-driven PMOS triode transconductors carry the signal on their n-wells, with the gate at a fixed bias and the drain-source voltage set by `vtune`. A test mode turns the biquad into an oscillator whose period a SystemVerilog controller counts against bounds on pins.
 
-The transconductor has been redesigned so that each cell cancels the common mode of its own inputs: a replica pair with its wells on the inputs drives a fast diode whose mirrors sit beside a slow large sink, and the cell's CMFB current enters the same diode. The common-mode loops are stable at every corner in the schematic runs made so far, while several figures are still open. Every open item, with its latest measured figure and the run that made it, is in `signoff/pending`. The results table below is still that of the first cut's whole sign-off run and has not been remade for the redesigned cell.
+Each transconductor cancels the common mode of its own inputs: a replica pair with its wells on the inputs drives a fast diode whose mirrors sit beside a slow large sink, and the cell's CMFB current enters the same diode. The rail `vs` sits below `vdd` by a load replica's saturation voltage plus the signal swing, the feedback cell's drain reference is a tap of the input cell's ladder, and in test mode an amplitude loop on node B sets the damping cell's VSD. The response, tuning range, passband gain, start-up and the test-mode oscillation at 250 kHz are met at every corner on the schematic; THD at the slow corners, noise, power and the drain loop are not, and every open item is in `signoff/pending` with its latest figure.
 
 ## Block diagram
 
@@ -17,8 +17,8 @@ vtune --> tune --> vd, vg, ifold per cell      iref --> bias --> every block    
 | Block | File | Function |
 |---|---|---|
 | gm_cell | spice/gm_cell.spice | pseudo-differential body-driven triode transconductor with its drain regulation, tracking sink and load, fold and CMFB |
-| tune | spice/tune.spice | `vtune` to current, a gate and a drain ladder per cell, VSD = 0.33 vtune, the fold references, the damping ladder at one eighth in test mode less what `amp_ctl` takes |
-| amp_ctl | spice/amp_ctl.spice | test-mode amplitude loop: detectors on nodes A and B that reduce the damping cell's test-mode VSD |
+| tune | spice/tune.spice | `vtune` to current, a gate ladder per cell and drain ladders with VSD = 0.33 vtune (the feedback cell's a 3% tap of the input cell's), the fold references, half the tuning current for `vs_reg`, and in test mode a damping ladder at a quarter of the tuning current plus a fixed part, less what `amp_ctl` takes |
+| amp_ctl | spice/amp_ctl.spice | test-mode amplitude loop: a peak detector on node B that reduces the damping cell's test-mode VSD |
 | bias | spice/bias.spice | cascoded NMOS mirrors from `iref`, off when `en` is low |
 | vs_reg | spice/vs_reg.spice | the rail `vs` that sources every triode current, held below `vdd` by a load replica's saturation voltage plus the signal swing (0.345 V to 0.405 V) |
 | in_switch | spice/in_switch.spice | connects the inputs, or holds the input wells at `vs` in test mode |
@@ -40,31 +40,46 @@ vtune --> tune --> vd, vg, ifold per cell      iref --> bias --> every block    
 | en, test | input | 1.2 V logic |
 | osc_out | output | comparator output in test mode |
 
-## Results of the first cut
+## Results
 
-Figures come from the schematic (no block is drawn yet), simulated by the benches of `benches/filter_bench.py` in the whole `signoff run signoff/gmc_filter.toml` that CI makes; the CI log and `build/signoff/gmc_filter/report.json` hold every corner. The worst corner is given where a row covers all five.
+Figures come from the schematic (no block is drawn yet). Each is from a `signoff sim signoff/gmc_filter.toml BENCH --corner C` run of the present state, one bench at one corner, and the worst of the five corners is given where a row covers all five. The whole `signoff run` that CI makes prints the same rows for every corner; `signoff/pending` lists every row that is still open, with its figure.
 
 | Row | Limit | Figure, worst corner | Status |
 |---|---|---|---|
-| THD, 250 kHz setting | at most -50 dB | -40.3 dB (ff_hot); -51.7 dB at tt | open |
-| THD, 500 kHz setting | at most -50 dB | -40.2 dB (ff_hot); -54.2 dB at tt | open |
-| THD, 1 MHz setting | at most -50 dB | -37.2 dB (ff_hot); -53.0 dB at tt | open |
-| THD, 500 kHz, six mismatch samples | at most -50 dB | -46.1 dB (tt) | open |
-| Passband gain at fc/5, 500 kHz setting | -0.5 dB to 0.5 dB | -0.505 dB (ff_hot); -0.34 dB at tt | open |
-| Q at the 500 kHz setting, tt | 0.65 to 0.76 | 0.71 | met |
-| fc at vtune = 0.02 V | at most 250 kHz | 214 kHz (ff_cold) | met |
-| fc at vtune = 0.40 V | at least 1000 kHz | 1074 kHz (ss_hot) | met |
-| Integrated noise, 1 MHz setting, tt | at most 250 uVrms | 358 uVrms | open |
-| Supply power, 1 MHz setting, tt | at most 600 uW | 742 uW | open |
-| CMFB phase margin, node A and node B | at least 55 deg | -13.5 deg (node A, tt); no figure at the ss corners | open |
-| Drain loop overshoot | at most 10% | 148% (ss_cold) | open |
-| Tuning loop overshoot | at most 10% | 2.0% (ff_cold) | met |
-| vs loop overshoot | at most 10% | 19.7% (ff_cold, vtune = 0.02 V) | open |
-| Start-up settling | at most 20 us | 1.7 us (ss_cold) | met |
-| Test-mode oscillation, 250 kHz and 1 MHz | within 10% of fc | no figure at the corners: test mode does not oscillate; one ff_cold mismatch sample oscillates 4.98% from fc | open |
+| THD, 250 kHz setting | at most -50 dB | -41.9 dB (ss_cold); -49.7 dB at tt, -51.0 dB at ff_hot | open |
+| THD, 500 kHz setting | at most -50 dB | -45.1 dB (ss_cold); -51.1 dB at tt | open |
+| THD, 1 MHz setting | at most -50 dB | -48.9 dB (ss_hot); -56.1 dB at tt | open |
+| THD, 500 kHz, six mismatch samples | at most -50 dB | -44.3 dB (tt) | open |
+| Passband gain at fc/5, 500 kHz setting | -0.5 dB to 0.5 dB | -0.08 dB (ff_hot); -0.03 dB at tt | met |
+| Q at the 500 kHz setting, tt | 0.65 to 0.76 | 0.711 | met |
+| fc at vtune = 0.02 V | at most 250 kHz | 48 kHz (ff_cold) | met |
+| fc at vtune = 0.40 V | at least 1000 kHz | 1250 kHz (ss_hot) | met |
+| Integrated noise, 1 MHz setting, tt | at most 250 uVrms | 319 uVrms | open |
+| Supply power, 1 MHz setting, tt | at most 600 uW | 674 uW | open |
+| CMFB phase margin, node A | at least 55 deg | 72.1 deg (ff_cold, normal mode); no test-mode figure at ff_cold | open |
+| CMFB phase margin, node B | at least 55 deg | 71.8 deg in normal mode; no test-mode figure, the broken loop is not stable there | open |
+| Drain loop overshoot | at most 10% | 29% (ff_cold) | open |
+| Tuning loop overshoot | at most 10% | 0.67% (ff_cold) | met |
+| vs loop overshoot | at most 10% | 8.5% (ff_cold) | met |
+| Start-up settling | at most 20 us | 9.3 us (ff_cold) | met |
+| Test-mode oscillation, 250 kHz setting | within 10% of fc | 4.97% (ff_hot) | met |
+| Test-mode oscillation, 1 MHz setting | within 10% of fc | 4.48% (ss_hot); the transient stops at ff_cold | open |
+| Test-mode oscillation, 250 kHz, six mismatch samples | within 10% of fc | four of six transients stop on a too-small timestep | open |
 | Model fc, logic bench, reset test, flow | see `signoff/pending` | not built | open |
 
-The project adds three rows of its own: THD at the 1 MHz setting with the input common mode 50 mV off `vcm` (-36.6 dB at ff_hot, open), the recovery of VSD after `vtune` is driven to `vdd` (met at every corner) and the peak forward bias of the wells in test mode (90 mV in the one sample that oscillates, no figure at the corners).
+Rows of the project's own:
+
+| Row | Limit | Figure, worst corner | Status |
+|---|---|---|---|
+| THD at the 1 MHz setting, input common mode 50 mV off `vcm` | at most -50 dB | -48.9 dB (ss_cold, ss_hot) | open |
+| Passband gain over six mismatch samples, 500 kHz setting, tt | -0.5 dB to 0.5 dB | -0.43 dB to +0.10 dB | met |
+| Load margin of the output loads, each setting | at least 50 mV | 59 mV (ff_hot, 1 MHz setting) | met |
+| Fold current over its largest excursion, 250 kHz setting | at least 1.3 | 4.1 (ss_cold) | met |
+| VSD recovery after `vtune` is driven to `vdd` | at most 10 mV | met at every corner | met |
+| Common-mode damping after a kick | at least 0.5 | 0.54 (ff_hot); no test-mode figure at ff_cold | open |
+| Peak forward bias of the wells in test mode | at most 200 mV | 130 mV (250 kHz, ss_cold), 173 mV (1 MHz, ss_cold); none at ff_cold at 1 MHz | open |
+| Common mode over differential transconductance of one cell, DC | at most 0.08 | 0.105 (ss_hot, vtune = 0.40 V) | open |
+| The same up to 12 MHz | at most 0.2 | above 10 at vtune = 0.02 V, where g is near 1 uS | open |
 
 ## Set-up and use
 

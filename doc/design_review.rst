@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work, and a second set of cases was raised later from the plan and the requirements alone. Each case keeps its failing case, the fix or the reason for none, the run that covers it and what that run showed for the first cut. The first cut was then measured and reviewed again, and the cell was redesigned; those cases (RV-1 to RV-14) follow in their own table with what the redesigned schematic shows. Every figure comes from the schematic, from ``signoff run signoff/gmc_filter.toml`` or from ``signoff sim`` of the named bench, at tt unless a corner is named.
+The plan was reviewed against the requirements before design work, and a second set of cases was raised later from the plan and the requirements alone. Each case keeps its failing case, the fix or the reason for none, the run that covers it and what that run showed for the first cut. The first cut was then measured and reviewed again, and the cell was redesigned; those cases (RV-1 to RV-14) follow in their own table with what the redesigned schematic shows. Every figure comes from the schematic, from ``signoff run signoff/gmc_filter.toml`` or from ``signoff sim`` of the named bench, at tt unless a corner is named. Their last column gives single ``signoff sim`` runs of the present state, one bench at one corner, on the schematic.
 
 .. list-table::
    :header-rows: 1

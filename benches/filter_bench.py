@@ -150,7 +150,7 @@ ifold ifold 0 {25u*vsd}
 irep irep 0 {12.5u*vsd}
 rwp vs wp 1k
 rwn vs wn 1k
-xcell vdd 0 wp wn cp cn cp cn vs vd ib4 ib0 ifold en gm_cell
+xcell vdd 0 wp wn cp cn cp cn vs vd ib4 ib0 ifold en vdd gm_cell
 cp cp 0 5p
 cn cn 0 5p
 vparkn ib1 0 0
@@ -200,7 +200,7 @@ def cell_bench_body():
     cell_line = netlist.instance("xcell", "gm_cell", netlist.subckt_ports(text, "gm_cell"), {
         "vdd": "vdd", "vss": "0", "inp": "wp", "inn": "wn", "outp": "cop", "outn": "con", "senp": "fix",
         "senn": "fix", "vs": "vs", "vd": "vd_in", "vg": "vg_in", "ib": "ib0", "ifold": "if_in",
-        "en": "en"}, optional=["ifold"])
+        "en": "en", "cmfull": "vdd"}, optional=["ifold", "cmfull"])
     # ports left out, such as the load replica current between tune and vs_reg, keep their own names
     tune_line = netlist.instance("xtune", "tune", netlist.subckt_ports(text, "tune"), {
         "vdd": "vdd", "vss": "0", "vtune": "vtune", "ib": "ib4", "en": "en", "test": "test", "vs": "vs"})
@@ -337,8 +337,9 @@ def headroom_figures(bench, probes, time, fin):
         figures["load_margin_mv"] = load
     else:
         figures["load_margin_mv"] = headroom.smallest_margin(time, [bench.spice.vector(name).real for name in load], fin) * 1e3
-    vs = bench.v("xf.xcore.vs")
-    figures["well_forward_mv"] = -headroom.smallest_margin(time, [bench.v(node) - vs for node in WELLS], fin) * 1e3
+    vs = headroom.last_period(time, bench.v("xf.xcore.vs"), fin)
+    wells = [headroom.last_period(time, bench.v(node), fin) for node in WELLS]
+    figures["well_forward_mv"] = headroom.peak_forward(vs, wells) * 1e3
     return figures
 
 
@@ -424,7 +425,7 @@ NOISE_GROUPS = {
     "fold": ("xmcp", "xmcn", "xpcb", "xncb", "xrx"),
     "loads": ("xmlp", "xmln"),
     "fold_reference": ("xfd", "xfx", "xkx", "xfc", "xkd", "xlf"),
-    "cmfb": ("xk1", "xk2", "xk3", "xk4", "xkt1", "xkt2", "xkp1", "xkp2", "xkm1", "xkm2", "xkn1", "xkn2"),
+    "cmfb": ("xk1", "xk2", "xk3", "xk4", "xkt1", "xkt2", "xkp1", "xkp2", "xkm1", "xkm1x", "xkm2", "xkm2x", "xkn1", "xkn2"),
     "replicas": ("xmrep", "xm2rep", "xnd", "xncr", "xpq", "xmcrp", "xmcrn", "xm2c", "xnq", "xpf", "xdf", "xfast"),
 }
 
@@ -918,8 +919,8 @@ def osc_bench(target, periods, probe_periods):
     # icarus runs once in a process, so the test-mode transient goes to the ngspice program,
     # with the same header, seed and netlist as the trim
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    wells = ("xf.ap", "xf.an", "outp", "outn")
-    saved = ["v(done_a)", "v(test)"] + [f"v(b{bit})" for bit in range(16)] + ["v(xf.xcore.vs)"] + [f"v({node})" for node in wells]
+    saved = (["v(done_a)", "v(test)"] + [f"v(b{bit})" for bit in range(16)] + ["v(xf.xcore.vs)"]
+             + [f"v({node})" for node in dict.fromkeys(("outp", "outn", *WELLS))])
     # a 10 mV differential input before test mode gives the oscillation its start, which a
     # symmetric netlist would otherwise never get; it sits in the offset of the sine, since
     # the dc value of a source with a transient function holds only for the operating point.
@@ -935,17 +936,19 @@ def osc_bench(target, periods, probe_periods):
         raise SystemExit(f"no oscillation: node b swings below 20 mV differential {probe_periods} periods "
                          "after test mode starts")
     time, values = result
-    if values[-1, 0] < 0.5:
+    if values.shape[1] != len(saved):
+        raise SystemExit(f"the test-mode record holds {values.shape[1]} vectors against the {len(saved)} saved")
+    column = {name: values[:, index] for index, name in enumerate(saved)}
+    if column["v(done_a)"][-1] < 0.5:
         raise SystemExit("the controller never finished: the oscillation did not reach the comparator")
-    count = sum(int(round(values[-1, 2 + bit])) << bit for bit in range(16))
+    count = sum(int(round(column[f"v(b{bit})"][-1])) << bit for bit in range(16))
     oscillation = osc.count_frequency(count, CLOCK)
 
     # figures over the whole test-mode oscillation
-    test = values[:, 1] > 0.5 * float(os.environ["SIGNOFF_VDD"])
+    test = column["v(test)"] > 0.5 * float(os.environ["SIGNOFF_VDD"])
     start = float(time[np.argmax(test)])
-    rail = values[test, 18]
-    well = max(float(np.max(rail - values[test, 19 + index])) for index in range(len(wells)))
-    node_b = values[:, 21] - values[:, 22]
+    well = headroom.peak_forward(column["v(xf.xcore.vs)"][test], [column[f"v({node})"][test] for node in WELLS])
+    node_b = column["v(outp)"] - column["v(outn)"]
     emit("vtune_v", vt)
     emit("fc_khz", fc / 1e3)
     emit("count", count)

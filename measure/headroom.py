@@ -54,3 +54,23 @@ def smallest_margin(time, margins, frequency):
     if not margins:
         raise ValueError("no margins given")
     return min(float(np.min(last_period(time, margin, frequency))) for margin in margins)
+
+
+def peak_forward(source, wells):
+    """The largest forward bias of any well below its devices' sources: max(source - well).
+
+    source and every well record hold the same samples; the caller picks the span judged.
+    """
+    source = np.asarray(source, dtype=float)
+    wells = [np.asarray(well, dtype=float) for well in wells]
+    if not wells:
+        raise ValueError("no well records given")
+    if source.ndim != 1 or source.size == 0:
+        raise ValueError("the source record is empty or not a single record")
+    for well in wells:
+        if well.shape != source.shape:
+            raise ValueError(f"a well record of {well.shape} samples against {source.shape}")
+    values = [float(np.max(source - well)) for well in wells]
+    if not all(np.isfinite(values)):
+        raise ValueError("a well or source record is not finite")
+    return max(values)

@@ -1,4 +1,4 @@
-.subckt gm_cell vdd vss inp inn outp outn senp senn vs vd vg ib ifold en cmgain=1
+.subckt gm_cell vdd vss inp inn outp outn senp senn vs vd vg ib ifold en cmfull
 
 * bias from ib
 xpb ib ib vdd vdd sg13_lv_pmos w=16u l=2u ng=2               $ 5 uA unit, fingers of 8 um everywhere
@@ -89,8 +89,13 @@ xkt1 tk1 nb vss vss sg13_lv_nmos w=2u l=4u                   $ 2.5 uA, the autho
 xkt2 tk2 nb vss vss sg13_lv_nmos w=2u l=4u
 xkp1 s1 s1 vdd vdd sg13_lv_pmos w=4u l=1u
 xkp2 s2 s2 vdd vdd sg13_lv_pmos w=4u l=1u
-xkm1 dfast s1 vdd vdd sg13_lv_pmos w={4.8u*cmgain} l=1u     $ sense side into the fast diode, the loop gain is set here by width, so node a keeps its speed
-xkm2 kn s2 vdd vdd sg13_lv_pmos w={4.8u*cmgain} l=1u
+* The per-node gain is set by the cmfull port: on vdd all eight output units conduct (node b,
+* one cell); on vss the seven on cmfull are off, so each node-a cell carries an eighth of
+* the gain and the three together stay fast. One drawn cell serves both.
+xkm1 dfast s1 vdd vdd sg13_lv_pmos w=0.6u l=1u               $ sense side into the fast diode, one unit, the gain of a node-a cell
+xkm1x dfast s1 cmfull vdd sg13_lv_pmos w=4.2u l=1u           $ seven units more for node b's single cell, off with cmfull on vss
+xkm2 kn s2 vdd vdd sg13_lv_pmos w=0.6u l=1u                  $ reference side, as xkm1
+xkm2x kn s2 cmfull vdd sg13_lv_pmos w=4.2u l=1u              $ as xkm1x
 xkn1 kn kn vss vss sg13_lv_nmos w=8u l=2u
 xkn2 dfast kn vss vss sg13_lv_nmos w=8u l=2u                 $ reference side out of it, long to load the fast diode less
 

@@ -10,10 +10,10 @@ xmute vdd vss inp inn vs test wp wn in_switch
 
 * biquad, node a carries in, fb and damp, node b carries int
 * node a's three cells share the capacitance of half of node b, so each takes an eighth of the cmfb gain
-xgin vdd vss wp wn ap an sap san vs vd_in vg_in ib_in if_in en gm_cell cmgain=0.125
-xgint vdd vss ap an outp outn sbp sbn vs vd_int vg_int ib_int if_int en gm_cell cmgain=1
-xgfb vdd vss outp outn an ap sap san vs vd_fb vg_fb ib_fb if_fb en gm_cell cmgain=0.125
-xgdamp vdd vss ap an dp dn sap san vs vd_damp vg_damp ib_damp if_damp en gm_cell cmgain=0.125
+xgin vdd vss wp wn ap an sap san vs vd_in vg_in ib_in if_in en vss gm_cell
+xgint vdd vss ap an outp outn sbp sbn vs vd_int vg_int ib_int if_int en vdd gm_cell
+xgfb vdd vss outp outn an ap sap san vs vd_fb vg_fb ib_fb if_fb en vss gm_cell
+xgdamp vdd vss ap an dp dn sap san vs vd_damp vg_damp ib_damp if_damp en vss gm_cell
 xcross vdd vss dp dn an ap test vs xswitch
 
 * integrating capacitors, node totals 5.25 pF and 10.5 pF with the adc load

@@ -34,6 +34,11 @@ xmoutref mirror right vdd vdd sg13_lv_pmos w=1u l=0.5u $ copies the right load
 xmoutsink mirror mirror vss vss sg13_lv_nmos w=1u l=1u $ mirror diode
 xmoutup stage left vdd vdd sg13_lv_pmos w=1u l=0.5u $ copies the left load, pulls up when inp wins
 xmoutdown stage mirror vss vss sg13_lv_nmos w=1u l=1u $ matched to xmoutsink
+* A standing 0.6 uA into the mirror diode and the same into the stage keeps current in both
+* nodes while the latch leaves one side of the pair without it; the two are equal, so the
+* stage still switches where the pair does.
+xmstandm mirror pbias vdd vdd sg13_lv_pmos w=0.5u l=1u $ an eighth of the 5 uA diode, keeps the mirror diode on
+xmstands stage pbias vdd vdd sg13_lv_pmos w=0.5u l=1u $ matched to xmstandm, balances the stage
 xmstageoff stage enb vss vss sg13_lv_nmos w=0.5u l=0.13u $ no floating gate when off
 
 * gating and drive

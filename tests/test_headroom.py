@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.headroom import fold, last_period, smallest_margin
+from measure.headroom import fold, last_period, peak_forward, smallest_margin
 
 FREQUENCY = 50e3
 
@@ -57,3 +57,28 @@ def test_garbled_inputs_raise():
         smallest_margin(time, [np.full(time.size, np.nan)], FREQUENCY)
     with pytest.raises(ValueError, match="no margins"):
         smallest_margin(time, [], FREQUENCY)
+
+
+def test_peak_forward_known_answer_and_sign():
+    time = record()
+    phase = 2 * math.pi * FREQUENCY * time
+    source = np.full(time.size, 0.7)
+    # one well dips 0.13 V below the source, the other stays 0.02 V above it
+    low = 0.7 - 0.13 * np.sin(phase) ** 2
+    high = np.full(time.size, 0.72)
+    assert peak_forward(source, [low, high]) == pytest.approx(0.13, rel=1e-3)
+    assert peak_forward(source, [high, low]) == pytest.approx(0.13, rel=1e-3)
+    # a well held above its source is reverse biased: the figure is negative
+    assert peak_forward(source, [high]) == pytest.approx(-0.02, rel=1e-3)
+
+
+def test_peak_forward_garbled_inputs_raise():
+    source = np.full(10, 0.7)
+    with pytest.raises(ValueError, match="no well"):
+        peak_forward(source, [])
+    with pytest.raises(ValueError, match="samples"):
+        peak_forward(source, [np.ones(9)])
+    with pytest.raises(ValueError, match="empty"):
+        peak_forward(np.array([]), [np.array([])])
+    with pytest.raises(ValueError, match="finite"):
+        peak_forward(source, [np.full(10, np.nan)])

@@ -155,7 +155,7 @@ Halted test-mode transient at the 250 kHz setting
    The osc benches halted the transient after the probe periods and resumed it when node B swung. At the 250 kHz setting the resumed run stopped on timestep too small 16 us later at tt, and the same transient run without the halt reached the controller's done. The bench now runs one transient halted by ``done`` and judges node B at the probe afterwards, so a filter that does not oscillate runs the whole stop time. The 250 kHz transient, with a print step of period/50 and a 25 ns ceiling, still stopped on timestep too small at ss_cold, ss_hot and ff_cold, so both settings step at 20 ns, as the 1 MHz setting already did. At ff_cold it still stopped near 31 us, while a plain deck of the same circuit ran on with a steady 60 mV peak per side on node B. With 1 pS from every node to ground (``rshunt``) the osc_250k bench reached ``done`` at ff_cold, but then stopped the same way at tt (104 us) and ss_cold (16 us), which had passed without it. The failure moves with the step settings and the trimmed ``vtune`` rather than with the circuit, and Icarus's shim reports time reversals of under 1 us before some of them. Open.
 
 Comparator switching in the test-mode transients
-   Once the filter oscillated in test mode, osc_1m stopped on a too-small timestep at ss_cold and ff_cold, and cm_kick at ff_cold, each at the comparator's ``mirror`` node, which carries no current while the latch is switched. 5 fF of estimated wiring on each internal node of ``osc_cmp`` let osc_1m at ss_cold and cm_kick at ff_cold run through; osc_1m at ff_cold still stops at 10.2 us. Open.
+   Once the filter oscillated in test mode, osc_1m stopped on a too-small timestep at ss_cold and ff_cold, and cm_kick at ff_cold, each at the comparator's ``mirror`` node, which carries no current while the latch is switched. 5 fF of estimated wiring on each internal node of ``osc_cmp`` let osc_1m at ss_cold and cm_kick at ff_cold run through; osc_1m at ff_cold still stopped at 10.2 us. The comparator now feeds 0.6 uA from its bias diode into the mirror diode and the same into the output stage, so neither node is left without current while the latch switches, and the two cancel at the stage. With it osc_1m at ff_cold ran to the controller's done (3.6%, wells 126 mV, one signoff sim run at ff_cold). osc_250k_mismatch at ff_cold still stops on a too-small timestep in four of six samples (2, 3, 5 and 6, at 7.5 us to 110 us), now without a node named; the other two give 4.3% and 0.4%. The same four decks run again with the integration method set to gear stopped at the same instants, since the header already selects gear. Open.
 
 Common-mode kicks on an oscillating filter
    cm_kick and the cmfb bench kick the common mode in test mode as well, and subtract the same run without the kick. Now that the filter oscillates in test mode, the kick also moves the amplitude loop and the phase of the oscillation, so the difference no longer holds the kick's response alone. At ff_cold the fits leave 29% (node A) and 14% (node B) of the response unfitted, and the benches print no test-mode damping or margin there. Open.

@@ -184,7 +184,7 @@ The cases below were raised from measurements of the first cut and from a second
      - A clip in the damping cell cannot hold the test-mode amplitude.
      - ``amp_ctl`` sets the damping cell's test-mode VSD from a peak detector.
      - osc_250k, osc_1m (well forward bias, settling)
-     - osc_250k within 5.0% of fc with wells at most 130 mV at every corner; osc_1m within 4.5% and 173 mV at four corners, and its transient stops at ff_cold (open)
+     - osc_250k within 5.0% of fc with wells at most 130 mV at every corner; osc_1m within 4.5% and 173 mV at four corners before the standing current in the comparator, and 3.6% with 126 mV at ff_cold after it
    * - RV-13
      - medium
      - A residual gcm of 0.1 g makes node B's broken loop unstable in test mode.

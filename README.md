@@ -63,8 +63,8 @@ Figures come from the schematic (no block is drawn yet). Each is from a `signoff
 | vs loop overshoot | at most 10% | 8.5% (ff_cold) | met |
 | Start-up settling | at most 20 us | 9.3 us (ff_cold) | met |
 | Test-mode oscillation, 250 kHz setting | within 10% of fc | 4.97% (ff_hot) | met |
-| Test-mode oscillation, 1 MHz setting | within 10% of fc | 4.48% (ss_hot); the transient stops at ff_cold | open |
-| Test-mode oscillation, 250 kHz, six mismatch samples | within 10% of fc | four of six transients stop on a too-small timestep | open |
+| Test-mode oscillation, 1 MHz setting | within 10% of fc | 4.48% (ss_hot, before the standing current in the comparator); 3.58% at ff_cold after it | met |
+| Test-mode oscillation, 250 kHz, six mismatch samples | within 10% of fc | at ff_cold four of six transients stop on a too-small timestep; the other two give 4.3% and 0.4% | open |
 | Model fc, logic bench, reset test, flow | see `signoff/pending` | not built | open |
 
 Rows of the project's own:
@@ -77,7 +77,7 @@ Rows of the project's own:
 | Fold current over its largest excursion, 250 kHz setting | at least 1.3 | 4.1 (ss_cold) | met |
 | VSD recovery after `vtune` is driven to `vdd` | at most 10 mV | met at every corner | met |
 | Common-mode damping after a kick | at least 0.5 | 0.54 (ff_hot); no test-mode figure at ff_cold | open |
-| Peak forward bias of the wells in test mode | at most 200 mV | 130 mV (250 kHz, ss_cold), 173 mV (1 MHz, ss_cold); none at ff_cold at 1 MHz | open |
+| Peak forward bias of the wells in test mode | at most 200 mV | 130 mV (250 kHz, ss_cold), 173 mV (1 MHz, ss_cold), both before the standing current in the comparator; 126 mV at ff_cold at 1 MHz after it | met |
 | Common mode over differential transconductance of one cell, DC | at most 0.08 | 0.105 (ss_hot, vtune = 0.40 V) | open |
 | The same up to 12 MHz | at most 0.2 | above 10 at vtune = 0.02 V, where g is near 1 uS | open |
 

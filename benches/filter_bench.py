@@ -79,6 +79,9 @@ chb_n sbn 0 1e-18
 vhb vhb 0 dc 1 pulse(1 1 0 20n 20n 1 2)
 ipb_p 0 outp dc 0 ac {iac_b} pulse(0 0 0 10n 10n 50n 1)
 ipb_n 0 outn dc 0 ac {iac_b} pulse(0 0 0 10n 10n 50n 1)
+* floating across node b, so it carries no common-mode current; lowered in test mode to hold
+* the differential oscillation off while the common-mode loops are judged
+rdiff outp outn 1e12
 """
 
 
@@ -526,8 +529,10 @@ KICK_WIDTH = 50e-9
 KICK_LENGTH = 4e-6
 # the largest distance of a node's common mode from vs that counts as the working point
 WORKING_OFFSET = 0.1
-# about 10 mV of common mode on either node
-KICK_CURRENT = {"a": 1e-6, "b": 2e-6}
+# about 10 mV of common mode on node a and 20 mV on node b before the loops act; node b's
+# fast loop holds its peak near 5 mV, well above the slow drift of the test-mode bias
+KICK_CURRENT = {"a": 1e-6, "b": 4e-6}
+TEST_DIFFERENTIAL_LOAD = 10e3
 
 
 class CoreBench(Bench):
@@ -536,12 +541,16 @@ class CoreBench(Bench):
         probes = " ".join(f"v({net})" for pair in NODES.values() for net in pair)
         self.spice.command(f"save {probes} v(vcm) i(vpa_p) i(vpb_p)")
         self.state = (None, False, None)
-        self.references = {}
 
     def case(self, vt, test):
         self.tune(vt)
         level = float(os.environ["SIGNOFF_VDD"]) if test else 0.0
         self.spice.command(f"alter vtest dc={level!r}")
+        # An oscillating filter's kick moves the amplitude loop and the phase of the oscillation,
+        # which leaves common mode of its own through even-order terms and spoils the fit, so in
+        # test mode 10 kOhm across node b damps the differential mode far below zero and the
+        # common-mode loops are judged at the test-mode bias.
+        self.spice.command(f"alter rdiff = {TEST_DIFFERENTIAL_LOAD if test else 1e12!r}")
         self.state = (vt, test, None)
 
     def hold(self, node, held):
@@ -591,16 +600,8 @@ class CoreBench(Bench):
     def kick(self, node):
         """Common-mode current pulse on a node; returns the damping fit of the node's common mode."""
         time, common = self.common_modes(node, KICK_CURRENT[node])
-        baseline = None
-        if self.state[1]:
-            # in test mode the growing differential swing makes common mode of its own through
-            # even-order terms; the same run without the pulse takes it out
-            if self.state not in self.references:
-                self.references[self.state] = self.common_modes(node, 0.0)
-            reference_time, reference = self.references[self.state]
-            baseline = np.interp(time, reference_time, reference[node])
         # the rest before the pulse also checks an operating point that ngspice took from a transient
-        return modes.kick_response(time, common[node], KICK_START, KICK_START + KICK_WIDTH + 40e-9, 0.3e-6, baseline)
+        return modes.kick_response(time, common[node], KICK_START, KICK_START + KICK_WIDTH + 40e-9, 0.3e-6)
 
 
 def cmfb_bench():

@@ -158,7 +158,7 @@ Comparator switching in the test-mode transients
    Once the filter oscillated in test mode, osc_1m stopped on a too-small timestep at ss_cold and ff_cold, and cm_kick at ff_cold, each at the comparator's ``mirror`` node, which carries no current while the latch is switched. 5 fF of estimated wiring on each internal node of ``osc_cmp`` let osc_1m at ss_cold and cm_kick at ff_cold run through; osc_1m at ff_cold still stopped at 10.2 us. The comparator now feeds 0.6 uA from its bias diode into the mirror diode and the same into the output stage, so neither node is left without current while the latch switches, and the two cancel at the stage. With it osc_1m at ff_cold ran to the controller's done (3.6%, wells 126 mV, one signoff sim run at ff_cold). osc_250k_mismatch at ff_cold still stops on a too-small timestep in four of six samples (2, 3, 5 and 6, at 7.5 us to 110 us), now without a node named; the other two give 4.3% and 0.4%. The same four decks run again with the integration method set to gear stopped at the same instants, since the header already selects gear. Open.
 
 Common-mode kicks on an oscillating filter
-   cm_kick and the cmfb bench kick the common mode in test mode as well, and subtract the same run without the kick. Now that the filter oscillates in test mode, the kick also moves the amplitude loop and the phase of the oscillation, so the difference no longer holds the kick's response alone. At ff_cold the fits leave 29% (node A) and 14% (node B) of the response unfitted, and the benches print no test-mode damping or margin there. Open.
+   cm_kick and the cmfb bench kick the common mode in test mode as well, and subtract the same run without the kick. Now that the filter oscillates in test mode, the kick also moves the amplitude loop and the phase of the oscillation, so the difference no longer holds the kick's response alone. At ff_cold the fits left 29% (node A) and 14% (node B) of the response unfitted, and the benches printed no test-mode damping or margin there; node B's broken loop grew in test mode at every corner. The test-mode case now has 10 kOhm across node B, floating between its two sides so it carries no common-mode current, which damps the differential mode far below zero and holds the oscillation off while the common-mode loops are judged at the test-mode bias. The subtraction of a run without the kick is gone. Node B's test-mode record then drifted by 1.2% of its peak before the kick, above the 1% that the fit takes as rest, so node B's kick went from 2 uA to 4 uA (about 5 mV of peak common mode). At ff_cold cm_kick then gave 0.62 at the worst case (node A, vtune = 0.02 V) with 0.87 (node A) and 0.75 (node B) in test mode, and the cmfb bench 70.9 deg on node A and 71.3 deg on node B, every broken loop decaying (one signoff sim run of each at ff_cold). The oscillation itself is judged by the osc benches.
 
 Runs at the crossings
 ---------------------

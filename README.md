@@ -56,8 +56,8 @@ Figures come from the schematic (no block is drawn yet). Each is from a `signoff
 | fc at vtune = 0.40 V | at least 1000 kHz | 1250 kHz (ss_hot) | met |
 | Integrated noise, 1 MHz setting, tt | at most 250 uVrms | 319 uVrms | open |
 | Supply power, 1 MHz setting, tt | at most 600 uW | 674 uW | open |
-| CMFB phase margin, node A | at least 55 deg | 72.1 deg (ff_cold, normal mode); no test-mode figure at ff_cold | open |
-| CMFB phase margin, node B | at least 55 deg | 71.8 deg in normal mode; no test-mode figure, the broken loop is not stable there | open |
+| CMFB phase margin, node A | at least 55 deg | 70.9 deg (ff_cold, vtune = 0.02 V; test mode with node B held differentially) | met |
+| CMFB phase margin, node B | at least 55 deg | 71.3 deg (ff_cold, vtune = 0.02 V; test mode with node B held differentially) | met |
 | Drain loop overshoot | at most 10% | 29% (ff_cold) | open |
 | Tuning loop overshoot | at most 10% | 0.67% (ff_cold) | met |
 | vs loop overshoot | at most 10% | 8.5% (ff_cold) | met |
@@ -76,7 +76,7 @@ Rows of the project's own:
 | Load margin of the output loads, each setting | at least 50 mV | 59 mV (ff_hot, 1 MHz setting) | met |
 | Fold current over its largest excursion, 250 kHz setting | at least 1.3 | 4.1 (ss_cold) | met |
 | VSD recovery after `vtune` is driven to `vdd` | at most 10 mV | met at every corner | met |
-| Common-mode damping after a kick | at least 0.5 | 0.54 (ff_hot); no test-mode figure at ff_cold | open |
+| Common-mode damping after a kick | at least 0.5 | 0.54 (ff_hot, before the test-mode case held node B differentially); 0.62 at ff_cold after it | met |
 | Peak forward bias of the wells in test mode | at most 200 mV | 130 mV (250 kHz, ss_cold), 173 mV (1 MHz, ss_cold), both before the standing current in the comparator; 126 mV at ff_cold at 1 MHz after it | met |
 | Common mode over differential transconductance of one cell, DC | at most 0.08 | 0.105 (ss_hot, vtune = 0.40 V) | open |
 | The same up to 12 MHz | at most 0.2 | above 10 at vtune = 0.02 V, where g is near 1 uS | open |

@@ -298,6 +298,32 @@ def refuse(figure, reason):
     print(f"{figure} not printed: {reason}", file=sys.stderr, flush=True)
 
 
+_cell_devices = []
+
+
+def cell_devices():
+    """{device of the netlist's gm_cell: schematic device or None}; the identity on the schematic.
+
+    An extracted cell keeps the schematic's net names but not its device names, so devices are
+    matched by their nets.
+    """
+    if not _cell_devices:
+        schematic = (ROOT / "spice" / "gm_cell.spice").read_text()
+        mapping = netlist.device_map(schematic, Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "gm_cell")
+        _cell_devices.append({key.lower(): value for key, value in mapping.items()})
+    return _cell_devices[0]
+
+
+def cell_units(device):
+    """The devices of the netlist's gm_cell that make up a schematic device, lower case as ngspice names them."""
+    return netlist.units(cell_devices(), device)
+
+
+def unit_sum(spice, path, device, model, parameter):
+    """A device parameter summed over the units of a gm_cell device, path the cell instance's."""
+    return sum(float(spice.vector(f"@n.{path}.{unit}.nsg13_lv_{model}[{parameter}]")[0]) for unit in cell_units(device))
+
+
 HEADROOM = (("fold", ("xmcp", "xmcn"), "nmos", "ids"), ("load", ("xmlp", "xmln"), "pmos", "vsat"))
 # every net that carries wells of triode devices: the input cell's wells behind in_switch, node a and node b
 WELLS = ("xf.xcore.wp", "xf.xcore.wn", "xf.ap", "xf.an", "outp", "outn")
@@ -310,16 +336,16 @@ def headroom_probes(bench):
     """
     probes = {}
     for kind, devices, model, parameter in HEADROOM:
-        names = [f"@n.xf.xcore.{instance}.{device}.nsg13_lv_{model}[{parameter}]"
-                 for instance in CELLS for device in devices]
         try:
-            for name in names:
+            names = [[f"@n.xf.xcore.{instance}.{unit}.nsg13_lv_{model}[{parameter}]" for unit in cell_units(device)]
+                     for instance in CELLS for device in devices]
+            for name in sum(names, []):
                 bench.spice.vector(name)
-        except ngspice.NgspiceError as error:
+        except (ngspice.NgspiceError, ValueError) as error:
             probes[kind] = f"no {kind} device to probe ({error})"
         else:
             probes[kind] = names
-    vectors = [name for names in probes.values() if isinstance(names, list) for name in names]
+    vectors = [name for groups in probes.values() if isinstance(groups, list) for units in groups for name in units]
     wells = [f"v({node})" for node in ("xf.xcore.vs", *WELLS)]
     bench.spice.command("save " + " ".join(dict.fromkeys(["v(outp)", "v(outn)", *wells, *vectors])))
     return probes
@@ -332,14 +358,17 @@ def headroom_figures(bench, probes, time, fin):
     if isinstance(fold, str):
         figures["fold_min_ua"] = figures["fold_ratio"] = fold
     else:
-        result = headroom.fold(time, [bench.spice.vector(name).real for name in fold], fin)
+        # a device drawn in units carries the sum of their currents
+        currents = [sum(bench.spice.vector(name).real for name in units) for units in fold]
+        result = headroom.fold(time, currents, fin)
         figures["fold_min_ua"] = result.smallest * 1e6
         figures["fold_ratio"] = result.ratio
     load = probes["load"]
     if isinstance(load, str):
         figures["load_margin_mv"] = load
     else:
-        figures["load_margin_mv"] = headroom.smallest_margin(time, [bench.spice.vector(name).real for name in load], fin) * 1e3
+        margins = [bench.spice.vector(name).real for units in load for name in units]
+        figures["load_margin_mv"] = headroom.smallest_margin(time, margins, fin) * 1e3
     vs = headroom.last_period(time, bench.v("xf.xcore.vs"), fin)
     wells = [headroom.last_period(time, bench.v(node), fin) for node in WELLS]
     figures["well_forward_mv"] = headroom.peak_forward(vs, wells) * 1e3
@@ -440,7 +469,9 @@ def noise_group(device):
         return "bench"
     if len(path) < 6 or path[3] not in CELLS:
         return "references"
-    group = next((name for name, members in NOISE_GROUPS.items() if path[4] in members), "other")
+    # transistors are matched by their nets; the resistors keep their names only on the schematic
+    device = cell_devices().get(path[4].lower(), path[4].lower())
+    group = next((name for name, members in NOISE_GROUPS.items() if device in members), "other")
     return f"{CELLS[path[3]]}:{group}"
 
 
@@ -719,9 +750,9 @@ def cell_bench():
         bench.drive(common=False)
         frequency, differential_p, differential_n = bench.currents("1", "12meg", 10)
         g = cell.half_transconductance(differential_p, differential_n)[0].real
-        device = "@n.xcell.xm1p.nsg13_lv_pmos"
         emit(f"g_{label}_us", g * 1e6)
-        emit(f"m1_gmb_over_gm_{label}", float(bench.spice.vector(f"{device}[gmb]")[0] / bench.spice.vector(f"{device}[gm]")[0]))
+        emit(f"m1_gmb_over_gm_{label}", unit_sum(bench.spice, "xcell", "xm1p", "pmos", "gmb")
+             / unit_sum(bench.spice, "xcell", "xm1p", "pmos", "gm"))
 
         # output current noise of the two halves at 1 MHz
         bench.run("noise v(ion,iop) vwp lin 1 1meg 1meg")
@@ -991,8 +1022,8 @@ def dc_bench():
     # body factor of the triode device near the 1 MHz setting
     bench.tune(0.21)
     bench.spice.command("op")
-    device = "@n.xf.xcore.xgin.xm1p.nsg13_lv_pmos"
-    emit("m1_gmb_over_gm", float(bench.spice.vector(f"{device}[gmb]")[0] / bench.spice.vector(f"{device}[gm]")[0]))
+    path = "xf.xcore.xgin"
+    emit("m1_gmb_over_gm", unit_sum(bench.spice, path, "xm1p", "pmos", "gmb") / unit_sum(bench.spice, path, "xm1p", "pmos", "gm"))
 
     # vtune driven to vdd for 20 us, then back
     bench.tune(0.2)

@@ -94,3 +94,50 @@ def metered_subckt(text, name, nets):
         if not any(key[0] == net for key in meters):
             raise ValueError(f"no instance of {name} sits on {net}")
     return "\n".join([f".subckt {name} " + " ".join(ports)] + body + [f".ends {name}"]), meters
+
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def _mos_signature(words):
+    # source and drain are interchangeable in a layout
+    drain, gate, source, bulk, model = words[1:6]
+    return model.lower(), frozenset((drain, source)), gate, bulk
+
+
+def device_map(schematic, extracted, name):
+    """{extracted device: schematic device} of the transistors of .subckt name, matched by their nets.
+
+    The extracted subcircuit must keep the schematic's net names, as the LVS match gives them.
+    Parallel units of one schematic device all map to it; a device whose nets match no
+    schematic device (a shorted dummy) maps to None. Two schematic devices on the same nets
+    are one device to the layout, so they raise ValueError, as does a schematic device that no
+    extracted one matches.
+    """
+    signatures = {}
+    for line in subckt_body(schematic, name)[1]:
+        words = _words(line)
+        if len(words) > 5 and words[0][0].lower() == "x" and words[5].lower() in MOS_MODELS:
+            signature = _mos_signature(words)
+            if signature in signatures:
+                raise ValueError(f"{signatures[signature]} and {words[0]} sit on the same nets")
+            signatures[signature] = words[0]
+    if not signatures:
+        raise ValueError(f"the schematic of {name} holds no transistor")
+    mapping = {}
+    for line in subckt_body(extracted, name)[1]:
+        words = _words(line)
+        if len(words) > 5 and words[0][0].lower() == "x" and words[5].lower() in MOS_MODELS:
+            mapping[words[0]] = signatures.get(_mos_signature(words))
+    missing = sorted(set(signatures.values()) - set(mapping.values()))
+    if missing:
+        raise ValueError(f"no extracted device of {name} matches {', '.join(missing)}")
+    return mapping
+
+
+def units(mapping, device):
+    """The extracted devices that make up one schematic device."""
+    found = sorted(key for key, value in mapping.items() if value == device)
+    if not found:
+        raise ValueError(f"no extracted device is {device}")
+    return found

@@ -1,6 +1,6 @@
 import pytest
 
-from measure.netlist import instance, logical_lines, metered_subckt, subckt_ports
+from measure.netlist import device_map, instance, logical_lines, metered_subckt, subckt_ports, units
 
 CELL = """
 * a cell
@@ -73,3 +73,48 @@ def test_metered_subckt_refuses_what_it_cannot_meter():
         metered_subckt(TOP.replace("xc out vss", "r1 vdd vss 1k\nxc out vss"), "top", ["vdd"])
     with pytest.raises(ValueError, match="no subcircuit"):
         metered_subckt(TOP, "bottom", ["vdd"])
+
+
+SCHEMATIC = """
+.subckt amp vdd vss inp out bias
+xload out out vdd vdd sg13_lv_pmos w=4u l=1u $ diode
+xin out inp tail vss sg13_lv_nmos w=2u l=1u
+xtail tail bias vss vss sg13_lv_nmos w=8u l=2u ng=2
+.ends
+"""
+
+EXTRACTED = """
+.subckt amp vdd vss inp out bias
+X0 tail bias vss vss sg13_lv_nmos w=4u l=2u
+X1 vss bias tail vss sg13_lv_nmos w=4u l=2u
+X2 tail inp out vss sg13_lv_nmos w=2u l=1u
+X3 vdd out out vdd sg13_lv_pmos w=4u l=1u
+X4 vss vss vss vss sg13_lv_nmos w=1u l=1u
+C0 out vss 2f
+.ends
+"""
+
+
+def test_device_map_by_nets():
+    mapping = device_map(SCHEMATIC, EXTRACTED, "amp")
+    assert mapping == {"X0": "xtail", "X1": "xtail", "X2": "xin", "X3": "xload", "X4": None}
+    assert units(mapping, "xtail") == ["X0", "X1"]
+    assert units(mapping, "xin") == ["X2"]
+
+
+def test_device_map_of_the_schematic_is_identity():
+    mapping = device_map(SCHEMATIC, SCHEMATIC, "amp")
+    assert mapping == {"xload": "xload", "xin": "xin", "xtail": "xtail"}
+
+
+def test_device_map_refuses_what_it_cannot_match():
+    with pytest.raises(ValueError, match="matches xin"):
+        device_map(SCHEMATIC, EXTRACTED.replace("X2 tail inp out", "X2 tail inp n7"), "amp")
+    with pytest.raises(ValueError, match="same nets"):
+        device_map(SCHEMATIC.replace("xin out inp tail vss", "xin tail bias vss vss"), EXTRACTED, "amp")
+    with pytest.raises(ValueError, match="no transistor"):
+        device_map(".subckt amp a b\nr1 a b 1k\n.ends\n", EXTRACTED, "amp")
+    with pytest.raises(ValueError, match="no subcircuit"):
+        device_map(SCHEMATIC, EXTRACTED, "missing")
+    with pytest.raises(ValueError, match="no extracted device"):
+        units(device_map(SCHEMATIC, EXTRACTED, "amp"), "xnone")

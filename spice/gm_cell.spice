@@ -12,8 +12,6 @@ xnoff nb enb vss vss sg13_lv_nmos w=1u l=0.13u
 * triode pair, wells are the inputs
 xm1p dp vg vs inp sg13_lv_pmos w=96u l=1.92u ng=12          $ W/L 50 for g = 49 uS near vsd = 67 mV, where i1/g is 0.55 V; 184 um2 for flicker
 xm1n dn vg vs inn sg13_lv_pmos w=96u l=1.92u ng=12
-xcwp inp vss cparasitic c=60f                                $ n-well to substrate
-xcwn inn vss cparasitic c=60f
 
 * drain holders in common gate
 xm2p dp vc xp dp sg13_lv_pmos w=192u l=1u ng=24              $ wide and its well on its source, so vc stays above 0 V at ss_cold and vsd = 0.18 V

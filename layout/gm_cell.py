@@ -15,6 +15,10 @@ TRACK = 0.45
 GAP = 0.7
 VSS_SPINE = (-3.5, -1.5)
 PITCH_RES = 1.32
+PAIRS = {}
+for a, b in [("xp", "xn"), ("dp", "dn"), ("inp", "inn"), ("outp", "outn"), ("senp", "senn"),
+             ("s1", "s2"), ("tk1", "tk2")]:
+    PAIRS[a], PAIRS[b] = b, a
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -379,6 +383,10 @@ class Row:
             xs = self.xs.get(net, [])
             if not xs:
                 continue
+            # the two halves of a differential pair get tracks of one length, so both see the same load
+            twin = PAIRS.get(net)
+            if twin in self.xs:
+                xs = xs + self.xs[twin]
             x0, x1 = min(xs) - 0.145, max(xs) + 0.145
             if x1 - x0 < 1.0:
                 x0, x1 = (x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5
@@ -405,13 +413,13 @@ def sink_row(drains, ends):
 
 
 S1 = Row("s1", "n", False, sink_row(["xp", "xn", "xp", "dfast", "xn", "xp", "xn"], (True, True)),
-         "vss", ["xp", "xn", "dfast", "q"])
+         "vss", ["xp", "q", "xn", "dfast"])
 S2 = Row("s2", "n", True, sink_row(["xp", "xn", "xp", "xn", "xp", "xn"], (False, False)),
-         "vss", ["xp", "xn", "q"])
+         "vss", ["xp", "q", "xn"])
 S3 = Row("s3", "n", False, sink_row(["xn", "xp", "xn", "xp", "xn", "xp"], (False, False)),
-         "vss", ["xp", "xn", "q"])
+         "vss", ["xn", "q", "xp"])
 S4 = Row("s4", "n", True, sink_row(["xp", "xn", "q", "dfast", "xp", "xn", "dfast"], (False, True)),
-         "vss", ["xp", "xn", "dfast", "q"])
+         "vss", ["xn", "q", "xp", "dfast"])
 
 # fold sinks and the nb mirrors
 K = Row("k", "n", False, [
@@ -426,7 +434,7 @@ K = Row("k", "n", False, [
     Mos("nmos", 1.0, 0.13, ["nb", "vss", "nk"], ["enb", "enb"]),
     Mos("nmos", 1.0, 0.13, ["dfast", "vss"], ["enb"]),
     Mos("nmos", 0.5, 0.13, ["enb", "vss"], ["en"]),
-], "vss", ["xp", "xn", "nk", "nb"])
+], "vss", ["xp", "nk", "xn", "nb"])
 
 # fast sinks, fold pair, cmfb detectors and the drain loop amplifier
 fast_drains = ["xp", "xn", "xp", "xn", "xp", "dfast", "xn", "xp", "xn", "xp", "xn"]
@@ -454,7 +462,7 @@ F = Row("f", "n", True, [
     Mos("nmos", 5.0, 4.0, ["o1", "ta", "om", "ta", "o1", "ta", "om", "ta", "o1"],
         ["vd", "dr", "dr", "vd", "vd", "dr", "dr", "vd"]),
     dummy("nmos", 5.0, 4.0, "vss"),
-], "vss", ["xp", "xn", "dfast", "f"])
+], "vss", ["outn", "xp", "vbc", "xn", "outp", "vd"])
 
 
 # drain holders, each in a well on its own source
@@ -477,7 +485,7 @@ CG = Row("cg", "p", False,
             Mos("pmos", 4.0, 2.0, ["vbc", "vdd"], ["ib"]),
             Mos("pmos", 2.0, 12.0, ["q", "vdd"], ["ib"]),
             Mos("pmos", 12.0, 6.0, ["dfast", "vdd"], ["ib"])],
-         None, ["xp", "xn", "vc", "dp", "dn"])
+         None, ["xp", "dp", "vc", "dn", "xn", "dr"])
 
 
 # triode pair and replicas in wells on the inputs, bias devices beside them
@@ -506,7 +514,7 @@ T = Row("t", "p", True, [
     Mos("pmos", 0.6, 1.0, ["dfast", "vdd", "kn"], ["s1", "s2"]),
     Mos("pmos", 4.2, 1.0, ["dfast", "cmfull", "kn"], ["s1", "s2"]),
     Mos("pmos", 1.0, 0.13, ["ib", "vdd", "enb"], ["en", "en"]),
-], None, ["dp", "dn", "vg", "vs", "dr", "dc"])
+], None, ["inp", "dp", "vg", "dn", "inn", "vs"])
 
 
 # loads with the fold reference
@@ -518,7 +526,7 @@ def load_row(name, flip, middle, extra=()):
     gates = ["lf"] * 8 + ["ifold"] * 4 + ["lf"] * 8
     unit = dummy("pmos", 8.0, 6.0, "vdd")
     return Row(name, "p", flip, [Island("vdd", spine=True), unit, Mos("pmos", 8.0, 6.0, strips, gates), unit]
-               + list(extra), None, ["outn", "outp", "lf", "ifold", "nk"])
+               + list(extra), None, ["nk", "outn", "lf", "outp", "ifold"])
 
 
 L1 = load_row("l1", False, ["ifold", "nk"], [Res(2.0, "lf", "ifold")])

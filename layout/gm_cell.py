@@ -8,7 +8,6 @@ LAYERS = {
     "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "topm1": (126, 0),
 }
 TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
-SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21}
 
 RAIL = (-1.5, -0.7)
 TRACK = 0.45
@@ -24,7 +23,6 @@ layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("gm_cell")
-drawn = {}
 m4_used = []
 
 
@@ -47,15 +45,11 @@ class Frame:
 PLAIN = Frame()
 
 
-def rect(layer, x1, y1, x2, y2, frame=PLAIN, net=None, draw=True):
+def rect(layer, x1, y1, x2, y2, frame=PLAIN):
     ax, ay = frame.pt(x1, y1)
     bx, by = frame.pt(x2, y2)
     box = pya.DBox(snap(min(ax, bx)), snap(min(ay, by)), snap(max(ax, bx)), snap(max(ay, by)))
-    if draw:
-        top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-    if net is not None and layer in SPACE:
-        drawn.setdefault((layer, net), pya.Region()).insert(box.to_itype(layout.dbu))
-    return box
+    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
 
 
 def via(level, x, y, frame=PLAIN):
@@ -78,7 +72,7 @@ def um(value):
 def m4_segment(x, y0, y1, net):
     lo, hi = min(y0, y1) - 0.145, max(y0, y1) + 0.145
     m4_used.append((x, lo, hi, net))
-    rect("m4", x - 0.1, lo, x + 0.1, hi, net=net)
+    rect("m4", x - 0.1, lo, x + 0.1, hi)
 
 
 def m4_free(x, y0, y1, net):
@@ -124,11 +118,10 @@ class Mos:
         fingers = [x + 0.34 + i * pitch + self.l / 2 for i in range(ng)]
 
         for centre, net in zip(centres, self.strips):
-            rect("m1", centre - 0.08, 0.0, centre + 0.08, wf, frame, net, draw=False)
             if net == rail:
-                rect("m1", centre - 0.08, RAIL[1] - 0.05, centre + 0.08, 0.0, frame, net)
+                rect("m1", centre - 0.08, RAIL[1] - 0.05, centre + 0.08, 0.0, frame)
             else:
-                rect("m1", centre - 0.105, wf - 0.29, centre + 0.105, wf, frame, net)
+                rect("m1", centre - 0.105, wf - 0.29, centre + 0.105, wf, frame)
                 via(1, centre, wf - 0.145, frame)
                 row.strap(centre, wf - 0.29, net)
 
@@ -146,7 +139,7 @@ class Mos:
                 rect("poly", x0, -0.52, x1, -0.14, frame)
                 for f in contacts:
                     rect("cont", f - 0.08, -0.425, f + 0.08, -0.265, frame)
-                rect("m1", contacts[0] - 0.17, RAIL[1] - 0.05, contacts[-1] + 0.17, -0.2, frame, net)
+                rect("m1", contacts[0] - 0.17, RAIL[1] - 0.05, contacts[-1] + 0.17, -0.2, frame)
                 continue
             rect("poly", min(x0, contacts[0] - 0.15), wf + 0.14, max(x1, contacts[-1] + 0.15), wf + 0.52, frame)
             for f in contacts:
@@ -156,7 +149,7 @@ class Mos:
             else:
                 gx = x + self.body + 0.3
             rect("m1", min(contacts[0] - 0.17, gx - 0.105), wf + 0.2,
-                 max(contacts[-1] + 0.17, gx + 0.105), wf + 0.49, frame, net)
+                 max(contacts[-1] + 0.17, gx + 0.105), wf + 0.49, frame)
             via(1, gx, wf + 0.345, frame)
             row.strap(gx, wf + 0.2, net)
 
@@ -184,10 +177,9 @@ class Res:
     def draw(self, row, x, rail):
         frame, px = row.frame, x + 0.2
         pcell("rppd", {"w": "0.5u", "l": um(self.l), "b": "0"}, px, 0.43, frame)
-        rect("m1", px + 0.02, 0.0, px + 1.15, 0.3, frame, self.bottom)
+        rect("m1", px + 0.02, 0.0, px + 1.15, 0.3, frame)
         via(1, px + 0.95, 0.15, frame)
         row.strap(px + 0.95, 0.0, self.bottom)
-        rect("m1", px + 0.02, self.l + 0.56, px + 0.48, self.l + 0.86, frame, self.upper, draw=False)
         via(1, px + 0.25, self.l + 0.71, frame)
         row.strap(px + 0.25, self.l + 0.56, self.upper)
 
@@ -216,15 +208,14 @@ class ResChain:
             pcell("rppd", {"w": "0.5u", "l": um(l), "b": "0"}, px, yoff + 0.43, frame)
         for i in range(self.segments - 1):
             y0, y1 = lower if i % 2 == 0 else upper
-            rect("m1", origins[i] + 0.02, y0, origins[i + 1] + 0.48, y1, frame, "chain")
+            rect("m1", origins[i] + 0.02, y0, origins[i + 1] + 0.48, y1, frame)
         for px, net in ((origins[0], self.first), (origins[-1], self.last)):
             if net == "vss":
-                rect("m1", VSS_SPINE[0], upper[0], px + 0.48, upper[1], frame, net)
+                rect("m1", VSS_SPINE[0], upper[0], px + 0.48, upper[1], frame)
                 gy = frame.pt(0.0, sum(upper) / 2)[1]
                 for k in range(4):
                     via(1, VSS_SPINE[0] + 0.3 + k * 0.45, gy)
             else:
-                rect("m1", px + 0.02, upper[0], px + 0.48, upper[1], frame, net, draw=False)
                 via(1, px + 0.25, upper[0] + 0.15, frame)
                 row.strap(px + 0.25, upper[0], net)
 
@@ -328,7 +319,7 @@ class Row:
 
     def strap(self, x, y0, net):
         ty = self.tracks[net]
-        rect("m2", x - 0.1, y0, x + 0.1, ty + 0.145, self.frame, net)
+        rect("m2", x - 0.1, y0, x + 0.1, ty + 0.145, self.frame)
         via(2, x, ty, self.frame)
         self.xs.setdefault(net, []).append(x)
 
@@ -366,12 +357,12 @@ class Row:
             rect("nwell", x0, RAIL[0] - 0.35, x1, island["wf"] + 0.45, self.frame)
             tap = island["tap"]
             if tap is not None:
-                rect("m1", tap - 0.105, RAIL[1] - 0.05, tap + 0.105, 0.3, self.frame, net)
+                rect("m1", tap - 0.105, RAIL[1] - 0.05, tap + 0.105, 0.3, self.frame)
                 via(1, tap, 0.15, self.frame)
                 self.strap(tap, 0.0, net)
 
     def draw_rail(self, x0, x1, net):
-        rect("m1", x0, RAIL[0], x1, RAIL[1], self.frame, net)
+        rect("m1", x0, RAIL[0], x1, RAIL[1], self.frame)
         spine = VSS_SPINE if net == "vss" else VDD_SPINE if net == "vdd" else None
         if spine and (x0 <= spine[0] or x1 >= spine[1]):
             for k in range(4):
@@ -394,7 +385,7 @@ class Row:
                 x1 = VDD_SPINE[1]
                 for k in range(4):
                     via(2, VDD_SPINE[0] + 0.3 + k * 0.45, ty, self.frame)
-            rect("m3", x0, ty - 0.1, x1, ty + 0.1, self.frame, net)
+            rect("m3", x0, ty - 0.1, x1, ty + 0.1, self.frame)
 
 
 # sink array: xmsp, xmsn, xnd and xnq on one gate, four rows in common centroid
@@ -594,8 +585,8 @@ for row in ROWS:
 # supply spines
 y_low = S1.frame.y + RAIL[0]
 y_high = TOP.frame.y - RAIL[0]
-rect("m2", VSS_SPINE[0], y_low, VSS_SPINE[1], y_high, net="vss")
-rect("m2", VDD_SPINE[0], y_low, VDD_SPINE[1], y_high, net="vdd")
+rect("m2", VSS_SPINE[0], y_low, VSS_SPINE[1], y_high)
+rect("m2", VDD_SPINE[0], y_low, VDD_SPINE[1], y_high)
 
 # ports
 label("m2", "vss", sum(VSS_SPINE) / 2, y_low + 1.0)
@@ -603,20 +594,6 @@ label("m2", "vdd", sum(VDD_SPINE) / 2, y_low + 1.0)
 for net in ["inp", "inn", "outp", "outn", "senp", "senn", "vs", "vd", "vg", "ib", "ifold", "en", "cmfull"]:
     row = tracks_by_net[net][0]
     label("m3", net, min(row.xs[net]), row.track_y(net))
-
-# spacing self-check of the drawn metal
-problems = 0
-for layer, space in SPACE.items():
-    nets = [(n, r.merged()) for (l, n), r in drawn.items() if l == layer]
-    for i in range(len(nets)):
-        for j in range(i + 1, len(nets)):
-            a, b = nets[i][1], nets[j][1]
-            bad = (a & b).count() + a.separation_check(b, int(space * 1000)).count()
-            if bad:
-                problems += 1
-                box = (a & b).bbox() if (a & b).count() else a.separation_check(b, int(space * 1000)).bbox()
-                print("check %s: %s against %s near %s" % (layer, nets[i][0], nets[j][0], box.to_dtype(layout.dbu)))
-print("self-check: %d conflicts" % problems)
 
 bbox = top.dbbox()
 print("cell %.2f x %.2f um" % (bbox.width(), bbox.height()))

@@ -1,12 +1,22 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gmc_filter.toml
 
-.PHONY: all build deps typical signoff test clean
+.PHONY: all build deps layout plots typical signoff test clean
 
 all: build
 
-build: deps build/osc_check.vvp
+build: deps build/osc_check.vvp layout
+
+layout: build/gds/gm_cell.gds
+
+build/gds/gm_cell.gds: layout/gm_cell.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gm_cell.py
+
+# the committed picture of the layout
+plots: build/gds/gm_cell.gds
+	klayout -zz -r layout/plot.py
 
 build/osc_check.vvp: rtl/osc_check.sv
 	mkdir -p build

@@ -911,7 +911,9 @@ def osc_run(folder, lines, saved, stop, probe, period):
     # broke the transient at the 250 kHz setting (timestep too small 16 us later), and
     # Icarus can't run a second transient in one process. A filter that does not
     # oscillate runs the whole stop time, which the bench minutes allow.
-    control = [".save " + " ".join(saved), ".control", "set num_threads=1", "option rshunt=1e12",
+    # Four of six mismatch samples at ff_cold still stopped on a too-small timestep with the
+    # default tolerances; charge at a hundredth and current at a tenth of them let all six run through.
+    control = [".save " + " ".join(saved), ".control", "set num_threads=1", "option rshunt=1e12 chgtol=1e-16 abstol=1e-13",
                "stop when v(done_a) > 0.5", f"tran {step!r} {stop!r} 0 {step!r}",
                "let node_b = v(outp) - v(outn)",
                f"meas tran probe_swing pp node_b from={probe - 2 * period!r} to={probe!r}",

@@ -155,10 +155,13 @@ Halted test-mode transient at the 250 kHz setting
    The osc benches halted the transient after the probe periods and resumed it when node B swung. At the 250 kHz setting the resumed run stopped on timestep too small 16 us later at tt, and the same transient run without the halt reached the controller's done. The bench now runs one transient halted by ``done`` and judges node B at the probe afterwards, so a filter that does not oscillate runs the whole stop time. The 250 kHz transient, with a print step of period/50 and a 25 ns ceiling, still stopped on timestep too small at ss_cold, ss_hot and ff_cold, so both settings step at 20 ns, as the 1 MHz setting already did. At ff_cold it still stopped near 31 us, while a plain deck of the same circuit ran on with a steady 60 mV peak per side on node B. With 1 pS from every node to ground (``rshunt``) the osc_250k bench reached ``done`` at ff_cold, but then stopped the same way at tt (104 us) and ss_cold (16 us), which had passed without it. The failure moves with the step settings and the trimmed ``vtune`` rather than with the circuit, and Icarus's shim reports time reversals of under 1 us before some of them. Open.
 
 Comparator switching in the test-mode transients
-   Once the filter oscillated in test mode, osc_1m stopped on a too-small timestep at ss_cold and ff_cold, and cm_kick at ff_cold, each at the comparator's ``mirror`` node, which carries no current while the latch is switched. 5 fF of estimated wiring on each internal node of ``osc_cmp`` let osc_1m at ss_cold and cm_kick at ff_cold run through; osc_1m at ff_cold still stopped at 10.2 us. The comparator now feeds 0.6 uA from its bias diode into the mirror diode and the same into the output stage, so neither node is left without current while the latch switches, and the two cancel at the stage. With it osc_1m at ff_cold ran to the controller's done (3.6%, wells 126 mV, one signoff sim run at ff_cold). osc_250k_mismatch at ff_cold still stops on a too-small timestep in four of six samples (2, 3, 5 and 6, at 7.5 us to 110 us), now without a node named; the other two give 4.3% and 0.4%. The same four decks run again with the integration method set to gear stopped at the same instants, since the header already selects gear. Open.
+   Once the filter oscillated in test mode, osc_1m stopped on a too-small timestep at ss_cold and ff_cold, and cm_kick at ff_cold, each at the comparator's ``mirror`` node, which carries no current while the latch is switched. 5 fF of estimated wiring on each internal node of ``osc_cmp`` let osc_1m at ss_cold and cm_kick at ff_cold run through; osc_1m at ff_cold still stopped at 10.2 us. The comparator now feeds 0.6 uA from its bias diode into the mirror diode and the same into the output stage, so neither node is left without current while the latch switches, and the two cancel at the stage. With it osc_1m at ff_cold ran to the controller's done (3.6%, wells 126 mV, one signoff sim run at ff_cold). osc_250k_mismatch at ff_cold still stops on a too-small timestep in four of six samples (2, 3, 5 and 6, at 7.5 us to 110 us), now without a node named; the other two give 4.3% and 0.4%. The same four decks run again with the integration method set to gear stopped at the same instants, since the header already selects gear. With 10 ns steps, or with the charge tolerance at a hundredth and the current tolerance at a tenth of ngspice's defaults, all four ran to the controller's done, and the osc benches now take the tighter tolerances rather than the 10 ns step, which would double the longest bench. The six samples then gave 0.4% to 14.2%, two of them above 10% (samples 3 and 6), with the wells at up to 198 mV in sample 3 and three samples whose amplitude does not settle within the record (one signoff sim run with six samples at ff_cold). The frequency error follows the amplitude that the loop holds in each sample. Open.
 
 Common-mode kicks on an oscillating filter
    cm_kick and the cmfb bench kick the common mode in test mode as well, and subtract the same run without the kick. Now that the filter oscillates in test mode, the kick also moves the amplitude loop and the phase of the oscillation, so the difference no longer holds the kick's response alone. At ff_cold the fits left 29% (node A) and 14% (node B) of the response unfitted, and the benches printed no test-mode damping or margin there; node B's broken loop grew in test mode at every corner. The test-mode case now has 10 kOhm across node B, floating between its two sides so it carries no common-mode current, which damps the differential mode far below zero and holds the oscillation off while the common-mode loops are judged at the test-mode bias. The subtraction of a run without the kick is gone. Node B's test-mode record then drifted by 1.2% of its peak before the kick, above the 1% that the fit takes as rest, so node B's kick went from 2 uA to 4 uA (about 5 mV of peak common mode). At ff_cold cm_kick then gave 0.62 at the worst case (node A, vtune = 0.02 V) with 0.87 (node A) and 0.75 (node B) in test mode, and the cmfb bench 70.9 deg on node A and 71.3 deg on node B, every broken loop decaying (one signoff sim run of each at ff_cold). The oscillation itself is judged by the osc benches.
+
+Common-mode cancellation across the tuning range
+   The cell bench at ss_hot gives gcm/g at DC of +0.058 at vtune = 0.02 V, -0.064 at the 1 MHz setting and -0.105 at vtune = 0.40 V, so the fast path undercancels at the bottom of the range and overcancels at the top (at tt +0.048, -0.040 and -0.054). The replica pair's width moves the three figures together. The spread at ss_hot is 0.163, wider than the 0.16 between -0.08 and +0.08, so no width of the replica pair meets the cell_gcm_dc row at both ends there. What makes the replica's share change with VSD has not been found; the replica pair's drain is held by ``vc`` through its own common-gate device as the triode pair's is. Open.
 
 Runs at the crossings
 ---------------------

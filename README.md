@@ -64,7 +64,7 @@ Figures come from the schematic (no block is drawn yet). Each is from a `signoff
 | Start-up settling | at most 20 us | 9.3 us (ff_cold) | met |
 | Test-mode oscillation, 250 kHz setting | within 10% of fc | 4.97% (ff_hot) | met |
 | Test-mode oscillation, 1 MHz setting | within 10% of fc | 4.48% (ss_hot, before the standing current in the comparator); 3.58% at ff_cold after it | met |
-| Test-mode oscillation, 250 kHz, six mismatch samples | within 10% of fc | at ff_cold four of six transients stop on a too-small timestep; the other two give 4.3% and 0.4% | open |
+| Test-mode oscillation, 250 kHz, six mismatch samples | within 10% of fc | 14.2% (ff_cold, sample 6), two of six above 10% | open |
 | Model fc, logic bench, reset test, flow | see `signoff/pending` | not built | open |
 
 Rows of the project's own:

@@ -9,10 +9,15 @@ all: build
 
 build: deps build/osc_check.vvp layout
 
-layout: build/gds/gm_cell.gds
+layout: build/gds/gm_cell.gds build/extracted/gm_cell.merged.spice
 
 build/gds/gm_cell.gds: layout/gm_cell.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gm_cell.py
+
+# magic's extraction through signoff, with the fingers merged for simulation
+build/extracted/gm_cell.merged.spice: build/gds/gm_cell.gds layout/merge_units.py spice/gm_cell.spice
+	$(SIGNOFF) extract signoff/gm_cell.toml gm_cell
+	$(PYTHON) layout/merge_units.py build/extracted/gm_cell.spice $@
 
 # the committed picture of the layout
 plots: build/gds/gm_cell.gds

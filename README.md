@@ -42,7 +42,7 @@ vtune --> tune --> vd, vg, ifold per cell      iref --> bias --> every block    
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet). Each is from a `signoff sim signoff/gmc_filter.toml BENCH --corner C` run of the present state, one bench at one corner, and the worst of the five corners is given where a row covers all five. The whole `signoff run` that CI makes prints the same rows for every corner; `signoff/pending` lists every row that is still open, with its figure.
+Figures come from the schematic unless a line names the extracted layout. Each is from a `signoff sim signoff/gmc_filter.toml BENCH --corner C` run of the present state, one bench at one corner, and the worst of the five corners is given where a row covers all five. The whole `signoff run` that CI makes prints the same rows for every corner; `signoff/pending` lists every row that is still open, with its figure.
 
 | Row | Limit | Figure, worst corner | Status |
 |---|---|---|---|
@@ -81,12 +81,28 @@ Rows of the project's own:
 | Common mode over differential transconductance of one cell, DC | at most 0.08 | 0.105 (ss_hot, vtune = 0.40 V) | open |
 | The same up to 12 MHz | at most 0.2 | above 10 at vtune = 0.02 V, where g is near 1 uS | open |
 
+## Drawn transconductor
+
+`gm_cell` is drawn by `layout/gm_cell.py`, which places the kit's PCells one at a time and wires them on Metal1 to Metal4. The triode pair, the common-gate pair and the fold pair are interdigitated in common centroid with dummies at the ends, and each triode island has its own n-well with its contact on the input net. The sinks and their replicas form one array, the CMFB detector pairs share their tails in ABBA order, and `xrx` is 20 straight resistor segments in series. The cell is 165.0 um by 183.9 um (30,337 um2).
+
+![gm_cell layout](doc/gm_cell_layout.png)
+
+`signoff run signoff/gm_cell.toml` gives zero DRC errors in the kit's KLayout deck, an LVS match and a capacitance-only extraction with 1.87 pF of wiring. The planted fault `triode_wells_joined` (the two input wells drawn as one) fails LVS. The row of that configuration, the transconductance per half at VSD = 90 mV, reads:
+
+| Corner | Extracted layout | Schematic |
+|---|---|---|
+| tt | 55.96 uS | 55.89 uS |
+| ss_cold | 70.54 uS | 70.44 uS |
+| ff_hot | 46.09 uS | 46.04 uS |
+
+Magic gives every finger as a transistor of its own. `layout/merge_units.py` merges the fingers on the same nets into one device and drops dummies wholly on one net before the filter simulates the four extracted cells, because the transient benches ran more than four times slower on the unmerged netlist. Every extracted capacitance is kept.
+
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on the chip machines; only a last line of `SIGNOFF PASS` from it is signed off. It also needs ngspice with its shared library, Icarus Verilog and Python 3 with NumPy and pytest; the make targets install the Python packages where they are missing.
+The project needs `signoff`, the sign-off command installed on the chip machines; only a last line of `SIGNOFF PASS` from it is signed off. It also needs ngspice with its shared library, Icarus Verilog, KLayout with the kit's PCells under `$PDK_ROOT` and Python 3 with NumPy and pytest; the make targets install the Python packages where they are missing.
 
 ```
-make typical     # build the controller, then the response and THD at 500 kHz at the typical corner
+make typical     # build the controller and the drawn cell, then the response and THD at 500 kHz at the typical corner
 make test        # the tests of the measurement code
 ```
 
@@ -99,6 +115,7 @@ make test        # the tests of the measurement code
 | spice | one block per file |
 | benches | `filter_bench.py` (the testbenches that `signoff` runs) and block testbenches under `block/` |
 | measure | measurement code: ngspice driver, response, THD, trim, stability, step and oscillation figures |
+| layout | the layout script of `gm_cell`, its picture and the finger merge of its extraction |
 | rtl | the test-mode controller |
 | signoff | the configuration, the locked limits and the list of open items |
 | doc | design review and design notes |

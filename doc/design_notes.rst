@@ -163,6 +163,15 @@ Common-mode kicks on an oscillating filter
 Common-mode cancellation across the tuning range
    The cell bench at ss_hot gives gcm/g at DC of +0.058 at vtune = 0.02 V, -0.064 at the 1 MHz setting and -0.105 at vtune = 0.40 V, so the fast path undercancels at the bottom of the range and overcancels at the top (at tt +0.048, -0.040 and -0.054). The replica pair's width moves the three figures together. The spread at ss_hot is 0.163, wider than the 0.16 between -0.08 and +0.08, so no width of the replica pair meets the cell_gcm_dc row at both ends there. What makes the replica's share change with VSD has not been found; the replica pair's drain is held by ``vc`` through its own common-gate device as the triode pair's is. Open.
 
+Layout rules met while drawing the cell
+   pSD.b: 0.6 um between PMOS PCells left 0.24 um between their pSD against 0.31 um, so devices sit 0.7 um apart. EXTB.b: rppd segments at a 0.9 um pitch left 0.04 um notches between their EXTBlock heads, so the pitch is 1.32 um, which also clears Sal.b. Cnt.g: a gate bar as wide as a 0.13 um finger did not cover its 0.16 um contact, so the bar runs 0.15 um beyond each contact. Cnt.c: the n-tap contacts came too close to the tap's Activ edge, so their count is taken from the island width less 0.92 um. M1.d: a gate bar over a single 1 um finger came to 0.075 um2, so it is at least 0.34 um long. LVS matched at the first run of the whole cell.
+
+Dummies in wells off vdd
+   A dummy in a well that sits on a signal or on ``vs`` (the input wells, and the wells on ``vs``, ``dp``, ``dn``, ``dr`` and ``dc``) has its gate, source and drain on the well's own net. On vdd its p+ diffusion would be forward biased by 0.35 V to 0.55 V into a well held near ``vs``. LVS drops these dummies as shorted devices.
+
+Transient time on the extracted cell
+   Magic gives each finger of the drawn cell as a transistor of its own, 343 in all against 61 on the schematic, and thd_500k at tt on the four extracted cells had not finished its trim after the bench's 9 minutes. ``layout/merge_units.py`` merges the fingers on the same nets and of the same length into one device of ng fingers with their diffusion areas summed on the nets they sit on, and drops dummies wholly on one net, which leaves the 61 devices of the schematic and every extracted capacitance. thd_500k at tt then ran in about 4.5 minutes and gave -50.9 dB, -0.01 dB of gain and 95.6 mV of load margin (one signoff sim run on the extracted cell).
+
 Runs at the crossings
 ---------------------
 

@@ -2,7 +2,7 @@
 
 A fully differential second-order Butterworth Gm-C low-pass filter for IHP SG13G2, built from sg13_lv devices on the 1.2 V core rail. It is the anti-aliasing filter in front of a telemetry ADC. The cutoff is tuned from 250 kHz to 1 MHz by the pin `vtune`, which is the only trim. Four body-driven PMOS triode transconductors carry the signal on their n-wells, with the gate at a fixed bias and the drain-source voltage set by `vtune`. A test mode turns the biquad into an oscillator whose period a SystemVerilog controller counts against bounds on pins.
 
-Each transconductor cancels the common mode of its own inputs: a replica pair with its wells on the inputs drives a fast diode whose mirrors sit beside a slow large sink, and the cell's CMFB current enters the same diode. The rail `vs` sits below `vdd` by a load replica's saturation voltage plus the signal swing, the feedback cell's drain reference is a tap of the input cell's ladder, and in test mode an amplitude loop on node B sets the damping cell's VSD. The response, tuning range, passband gain, start-up and the test-mode oscillation at 250 kHz are met at every corner on the schematic; THD at the slow corners, noise, power and the drain loop are not, and every open item is in `signoff/pending` with its latest figure.
+Each transconductor cancels the common mode of its own inputs: a replica pair with its wells on the inputs drives a fast diode whose mirrors sit beside a slow large sink, and the cell's CMFB current enters the same diode. The rail `vs` sits below `vdd` by a load replica's saturation voltage plus the signal swing, the feedback cell's drain reference is a tap of the input cell's ladder, and in test mode an amplitude loop on node B sets the damping cell's VSD. The transconductor is drawn and every row of the filter runs on four extracted cells. The response, tuning range, start-up and the test-mode oscillation at 250 kHz are met at every corner there; THD at the slow corners, noise, power, the drain loop and the common-mode loops at some corners are not, and every open item is in `signoff/pending` with its latest figure.
 
 ## Block diagram
 
@@ -42,44 +42,44 @@ vtune --> tune --> vd, vg, ifold per cell      iref --> bias --> every block    
 
 ## Results
 
-Figures come from the schematic unless a line names the extracted layout. Each is from a `signoff sim signoff/gmc_filter.toml BENCH --corner C` run of the present state, one bench at one corner, and the worst of the five corners is given where a row covers all five. The whole `signoff run` that CI makes prints the same rows for every corner; `signoff/pending` lists every row that is still open, with its figure.
+The extracted column is from the whole `signoff run` on a clean clone of the commit that first ran the filter on four extracted cells (53 minutes on 8 cores), worst of the five corners unless named. The schematic column is from single `signoff sim signoff/gmc_filter.toml BENCH --corner C --schematic` runs made before the cell was drawn. Where the extracted column says ss_hot did not finish, that run reached the benches' earlier time-outs, which are now tripled. `signoff/pending` lists every row that is still open, with its figure.
 
-| Row | Limit | Figure, worst corner | Status |
-|---|---|---|---|
-| THD, 250 kHz setting | at most -50 dB | -41.9 dB (ss_cold); -49.7 dB at tt, -51.0 dB at ff_hot | open |
-| THD, 500 kHz setting | at most -50 dB | -45.1 dB (ss_cold); -51.1 dB at tt | open |
-| THD, 1 MHz setting | at most -50 dB | -48.9 dB (ss_hot); -56.1 dB at tt | open |
-| THD, 500 kHz, six mismatch samples | at most -50 dB | -44.3 dB (tt) | open |
-| Passband gain at fc/5, 500 kHz setting | -0.5 dB to 0.5 dB | -0.08 dB (ff_hot); -0.03 dB at tt | met |
-| Q at the 500 kHz setting, tt | 0.65 to 0.76 | 0.711 | met |
-| fc at vtune = 0.02 V | at most 250 kHz | 48 kHz (ff_cold) | met |
-| fc at vtune = 0.40 V | at least 1000 kHz | 1250 kHz (ss_hot) | met |
-| Integrated noise, 1 MHz setting, tt | at most 250 uVrms | 319 uVrms | open |
-| Supply power, 1 MHz setting, tt | at most 600 uW | 674 uW | open |
-| CMFB phase margin, node A | at least 55 deg | 70.9 deg (ff_cold, vtune = 0.02 V; test mode with node B held differentially) | met |
-| CMFB phase margin, node B | at least 55 deg | 71.3 deg (ff_cold, vtune = 0.02 V; test mode with node B held differentially) | met |
-| Drain loop overshoot | at most 10% | 29% (ff_cold) | open |
-| Tuning loop overshoot | at most 10% | 0.67% (ff_cold) | met |
-| vs loop overshoot | at most 10% | 8.5% (ff_cold) | met |
-| Start-up settling | at most 20 us | 9.3 us (ff_cold) | met |
-| Test-mode oscillation, 250 kHz setting | within 10% of fc | 4.97% (ff_hot) | met |
-| Test-mode oscillation, 1 MHz setting | within 10% of fc | 4.48% (ss_hot, before the standing current in the comparator); 3.58% at ff_cold after it | met |
-| Test-mode oscillation, 250 kHz, six mismatch samples | within 10% of fc | 14.2% (ff_cold, sample 6), two of six above 10% | open |
-| Model fc, logic bench, reset test, flow | see `signoff/pending` | not built | open |
+| Row | Limit | Extracted layout | Schematic | Status |
+|---|---|---|---|---|
+| THD, 250 kHz setting | at most -50 dB | -41.4 dB (ss_cold); -49.1 dB at tt; ss_hot did not finish | -41.9 dB (ss_cold); -49.7 dB at tt | open |
+| THD, 500 kHz setting | at most -50 dB | -44.8 dB (ss_cold); -50.9 dB at tt; ss_hot did not finish | -45.1 dB (ss_cold); -51.1 dB at tt | open |
+| THD, 1 MHz setting | at most -50 dB | -49.0 dB (ss_hot); -61.6 dB at tt | -48.9 dB (ss_hot); -56.1 dB at tt | open |
+| THD, 500 kHz, six mismatch samples | at most -50 dB | -49.0 dB (tt) | -44.3 dB (tt) | open |
+| Passband gain at fc/5, 500 kHz setting | -0.5 dB to 0.5 dB | -0.07 dB (ss_cold); ss_hot did not finish | -0.08 dB (ff_hot) | open |
+| Q at the 500 kHz setting, tt | 0.65 to 0.76 | 0.725 | 0.711 | met |
+| fc at vtune = 0.02 V | at most 250 kHz | 48 kHz | 48 kHz (ff_cold) | met |
+| fc at vtune = 0.40 V | at least 1000 kHz | 1247 kHz | 1250 kHz (ss_hot) | met |
+| Integrated noise, 1 MHz setting, tt | at most 250 uVrms | 321 uVrms | 319 uVrms | open |
+| Supply power, 1 MHz setting, tt | at most 600 uW | 681 uW | 674 uW | open |
+| CMFB phase margin, node A | at least 55 deg | 62.9 deg (ff_cold); none at ss_cold, where node A sits 136 mV off `vs` at vtune = 0.40 V | 70.9 deg (ff_cold) | open |
+| CMFB phase margin, node B | at least 55 deg | none: node B's broken loop grows in test mode | 71.3 deg (ff_cold) | open |
+| Drain loop overshoot | at most 10% | 29.8% (ff_cold) | 29% (ff_cold) | open |
+| Tuning loop overshoot | at most 10% | met at four corners; ss_hot did not finish | 0.67% (ff_cold) | open |
+| vs loop overshoot | at most 10% | met at four corners; ss_hot did not finish | 8.5% (ff_cold) | open |
+| Start-up settling | at most 20 us | 9.2 us | 9.3 us (ff_cold) | met |
+| Test-mode oscillation, 250 kHz setting | within 10% of fc | 2.35% (ff_hot) | 4.97% (ff_hot) | met |
+| Test-mode oscillation, 1 MHz setting | within 10% of fc | 6.6% (ff_hot); the oscillation still shrinks at the probe at ss_cold | 3.58% (ff_cold) | open |
+| Test-mode oscillation, 250 kHz, six mismatch samples | within 10% of fc | 11.3% (ff_cold, sample 3) | 14.2% (ff_cold, sample 6) | open |
+| Model fc, logic bench, reset test, flow | see `signoff/pending` | not built | not built | open |
 
 Rows of the project's own:
 
-| Row | Limit | Figure, worst corner | Status |
-|---|---|---|---|
-| THD at the 1 MHz setting, input common mode 50 mV off `vcm` | at most -50 dB | -48.9 dB (ss_cold, ss_hot) | open |
-| Passband gain over six mismatch samples, 500 kHz setting, tt | -0.5 dB to 0.5 dB | -0.43 dB to +0.10 dB | met |
-| Load margin of the output loads, each setting | at least 50 mV | 59 mV (ff_hot, 1 MHz setting) | met |
-| Fold current over its largest excursion, 250 kHz setting | at least 1.3 | 4.1 (ss_cold) | met |
-| VSD recovery after `vtune` is driven to `vdd` | at most 10 mV | met at every corner | met |
-| Common-mode damping after a kick | at least 0.5 | 0.54 (ff_hot, before the test-mode case held node B differentially); 0.62 at ff_cold after it | met |
-| Peak forward bias of the wells in test mode | at most 200 mV | 130 mV (250 kHz, ss_cold), 173 mV (1 MHz, ss_cold), both before the standing current in the comparator; 126 mV at ff_cold at 1 MHz after it | met |
-| Common mode over differential transconductance of one cell, DC | at most 0.08 | 0.105 (ss_hot, vtune = 0.40 V) | open |
-| The same up to 12 MHz | at most 0.2 | above 10 at vtune = 0.02 V, where g is near 1 uS | open |
+| Row | Limit | Extracted layout | Schematic | Status |
+|---|---|---|---|---|
+| THD at the 1 MHz setting, input common mode 50 mV off `vcm` | at most -50 dB | -49.1 dB (ss_hot) | -48.9 dB (ss_cold, ss_hot) | open |
+| Passband gain over six mismatch samples, 500 kHz setting, tt | -0.5 dB to 0.5 dB | -0.56 dB to +0.09 dB | -0.43 dB to +0.10 dB | open |
+| Load margin of the output loads, each setting | at least 50 mV | 67.5 mV (ff_hot, 500 kHz); ss_hot did not finish at 250 kHz and 500 kHz | 59 mV (ff_hot, 1 MHz) | open |
+| Fold current over its largest excursion, 250 kHz setting | at least 1.3 | met at four corners; ss_hot did not finish | 4.1 (ss_cold) | open |
+| VSD recovery after `vtune` is driven to `vdd` | at most 10 mV | met at four corners; ss_hot did not finish | met at every corner | open |
+| Common-mode damping after a kick | at least 0.5 | 0.43 (ff_cold); none at ss_cold | 0.62 (ff_cold) | open |
+| Peak forward bias of the wells in test mode | at most 200 mV | 132 mV (250 kHz, ss_cold), 170 mV (1 MHz, tt); none at ss_cold at 1 MHz | 126 mV (1 MHz, ff_cold) | open |
+| Common mode over differential transconductance of one cell, DC | at most 0.08 | 0.103 (ss_hot, vtune = 0.40 V) | 0.105 (ss_hot) | open |
+| The same up to 12 MHz | at most 0.2 | 13 to 30 at every corner | above 10 at vtune = 0.02 V, where g is near 1 uS | open |
 
 ## Drawn transconductor
 
@@ -106,7 +106,7 @@ make typical     # build the controller and the drawn cell, then the response an
 make test        # the tests of the measurement code
 ```
 
-`make signoff` runs every check at every corner. `.ci/run` builds, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` in a fresh clone took 22 minutes on 8 cores (108 CPU minutes, most of it in `signoff run`), so on a 2-core machine it takes about an hour and misses the 30-minute aim.
+`make signoff` runs every check at every corner. `.ci/run` builds, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`. With the filter on four extracted cells, a whole run of `.ci/run` in a fresh clone with an empty HOME took 53 minutes on 8 cores (400 CPU minutes, nearly all of it in `signoff run` of the filter), so it misses the 30-minute aim. In that run the benches at ss_hot reached their time-outs, which are now tripled, so a run can take longer. The schematic alone took 16 minutes.
 
 ## Layout of the project
 

@@ -173,7 +173,7 @@ Transient time on the extracted cell
    Magic gives each finger of the drawn cell as a transistor of its own, 343 in all against 61 on the schematic, and thd_500k at tt on the four extracted cells had not finished its trim after the bench's 9 minutes. ``layout/merge_units.py`` merges the fingers on the same nets and of the same length into one device of ng fingers with their diffusion areas summed on the nets they sit on, and drops dummies wholly on one net, which leaves the 61 devices of the schematic and every extracted capacitance. thd_500k at tt then ran in about 4.5 minutes and gave -50.9 dB, -0.01 dB of gain and 95.6 mV of load margin (one signoff sim run on the extracted cell).
 
 The filter on four extracted cells
-   The whole signoff run on a clean clone with the extracted cell (53 minutes on 8 cores) moved these rows. Node A's common mode sits 136 mV from ``vs`` at ss_cold at vtune = 0.40 V, and 304 mV in test mode, so cm_kick and the cmfb bench print no figure for those cases there. The common-mode damping falls to 0.43 at ff_cold and 0.48 at ff_hot, against 0.62 and 0.54 on the schematic. In test mode, with node B held differentially, node B's broken loop grows slowly (0.036 MHz to 0.23 MHz) at every corner, where on the schematic it decayed at ff_cold. At ss_cold the 1 MHz test-mode oscillation still shrinks at the probe, so osc_1m stops there, and the other corners give 5.7% to 6.6% against 3.4% to 4.5%. One of the six mismatch samples of thd_500k gives -0.56 dB of passband gain. At ss_hot the benches ran past the minutes set from the schematic at ss_cold, so every time-out is now tripled. THD moves by less than 1 dB at tt and by up to 2.3 dB at ff_cold. Open.
+   The whole signoff run on a clean clone with the extracted cell (53 minutes on 8 cores) moved these rows. Node A's common mode sits 136 mV from ``vs`` at ss_cold at vtune = 0.40 V, and 304 mV in test mode, so cm_kick and the cmfb bench print no figure for those cases there. The common-mode damping falls to 0.43 at ff_cold and 0.48 at ff_hot, against 0.62 and 0.54 on the schematic. In test mode, with node B held differentially, node B's broken loop grows slowly (0.036 MHz to 0.23 MHz) at every corner, where on the schematic it decayed at ff_cold. At ss_cold the 1 MHz test-mode oscillation still shrinks at the probe, so osc_1m stops there, and the other corners give 5.7% to 6.6% against 3.4% to 4.5%. One of the six mismatch samples of thd_500k gives -0.56 dB of passband gain. At ss_hot the benches ran past the minutes set from the schematic at ss_cold, so every time-out is now tripled. Single runs at ss_hot with the tripled time-outs, seven at once, then took 2.8 to 10.5 minutes each and met the passband gain, both load margins, the fold row, both loop rows beside vsd_loop and the recovery row there, with -46.6 dB at 250 kHz and -48.5 dB at 500 kHz of THD. THD moves by less than 1 dB at tt and by up to 2.3 dB at ff_cold. Open.
 
 Runs at the crossings
 ---------------------

@@ -42,15 +42,15 @@ vtune --> tune --> vd, vg, ifold per cell      iref --> bias --> every block    
 
 ## Results
 
-The extracted column is from the whole `signoff run` on a clean clone of the commit that first ran the filter on four extracted cells (53 minutes on 8 cores), worst of the five corners unless named. The schematic column is from single `signoff sim signoff/gmc_filter.toml BENCH --corner C --schematic` runs made before the cell was drawn. Where the extracted column says ss_hot did not finish, that run reached the benches' earlier time-outs, which are now tripled. `signoff/pending` lists every row that is still open, with its figure.
+The extracted column is from the whole `signoff run` on a clean clone of the commit that first ran the filter on four extracted cells (53 minutes on 8 cores), worst of the five corners unless named. The schematic column is from single `signoff sim signoff/gmc_filter.toml BENCH --corner C --schematic` runs made before the cell was drawn. In that run the benches at ss_hot reached their time-outs, which are now tripled, and the figures named at ss_hot come from single `signoff sim` runs of those benches at ss_hot with the tripled time-outs. `signoff/pending` lists every row that is still open, with its figure.
 
 | Row | Limit | Extracted layout | Schematic | Status |
 |---|---|---|---|---|
-| THD, 250 kHz setting | at most -50 dB | -41.4 dB (ss_cold); -49.1 dB at tt; ss_hot did not finish | -41.9 dB (ss_cold); -49.7 dB at tt | open |
-| THD, 500 kHz setting | at most -50 dB | -44.8 dB (ss_cold); -50.9 dB at tt; ss_hot did not finish | -45.1 dB (ss_cold); -51.1 dB at tt | open |
+| THD, 250 kHz setting | at most -50 dB | -41.4 dB (ss_cold); -46.6 dB at ss_hot, -49.1 dB at tt | -41.9 dB (ss_cold); -49.7 dB at tt | open |
+| THD, 500 kHz setting | at most -50 dB | -44.8 dB (ss_cold); -48.5 dB at ss_hot, -50.9 dB at tt | -45.1 dB (ss_cold); -51.1 dB at tt | open |
 | THD, 1 MHz setting | at most -50 dB | -49.0 dB (ss_hot); -61.6 dB at tt | -48.9 dB (ss_hot); -56.1 dB at tt | open |
 | THD, 500 kHz, six mismatch samples | at most -50 dB | -49.0 dB (tt) | -44.3 dB (tt) | open |
-| Passband gain at fc/5, 500 kHz setting | -0.5 dB to 0.5 dB | -0.07 dB (ss_cold); ss_hot did not finish | -0.08 dB (ff_hot) | open |
+| Passband gain at fc/5, 500 kHz setting | -0.5 dB to 0.5 dB | -0.07 dB (ss_cold) | -0.08 dB (ff_hot) | met |
 | Q at the 500 kHz setting, tt | 0.65 to 0.76 | 0.725 | 0.711 | met |
 | fc at vtune = 0.02 V | at most 250 kHz | 48 kHz | 48 kHz (ff_cold) | met |
 | fc at vtune = 0.40 V | at least 1000 kHz | 1247 kHz | 1250 kHz (ss_hot) | met |
@@ -59,8 +59,8 @@ The extracted column is from the whole `signoff run` on a clean clone of the com
 | CMFB phase margin, node A | at least 55 deg | 62.9 deg (ff_cold); none at ss_cold, where node A sits 136 mV off `vs` at vtune = 0.40 V | 70.9 deg (ff_cold) | open |
 | CMFB phase margin, node B | at least 55 deg | none: node B's broken loop grows in test mode | 71.3 deg (ff_cold) | open |
 | Drain loop overshoot | at most 10% | 29.8% (ff_cold) | 29% (ff_cold) | open |
-| Tuning loop overshoot | at most 10% | met at four corners; ss_hot did not finish | 0.67% (ff_cold) | open |
-| vs loop overshoot | at most 10% | met at four corners; ss_hot did not finish | 8.5% (ff_cold) | open |
+| Tuning loop overshoot | at most 10% | met at every corner (0.19% at ss_hot) | 0.67% (ff_cold) | met |
+| vs loop overshoot | at most 10% | met at every corner (4.3% at ss_hot) | 8.5% (ff_cold) | met |
 | Start-up settling | at most 20 us | 9.2 us | 9.3 us (ff_cold) | met |
 | Test-mode oscillation, 250 kHz setting | within 10% of fc | 2.35% (ff_hot) | 4.97% (ff_hot) | met |
 | Test-mode oscillation, 1 MHz setting | within 10% of fc | 6.6% (ff_hot); the oscillation still shrinks at the probe at ss_cold | 3.58% (ff_cold) | open |
@@ -73,9 +73,9 @@ Rows of the project's own:
 |---|---|---|---|---|
 | THD at the 1 MHz setting, input common mode 50 mV off `vcm` | at most -50 dB | -49.1 dB (ss_hot) | -48.9 dB (ss_cold, ss_hot) | open |
 | Passband gain over six mismatch samples, 500 kHz setting, tt | -0.5 dB to 0.5 dB | -0.56 dB to +0.09 dB | -0.43 dB to +0.10 dB | open |
-| Load margin of the output loads, each setting | at least 50 mV | 67.5 mV (ff_hot, 500 kHz); ss_hot did not finish at 250 kHz and 500 kHz | 59 mV (ff_hot, 1 MHz) | open |
-| Fold current over its largest excursion, 250 kHz setting | at least 1.3 | met at four corners; ss_hot did not finish | 4.1 (ss_cold) | open |
-| VSD recovery after `vtune` is driven to `vdd` | at most 10 mV | met at four corners; ss_hot did not finish | met at every corner | open |
+| Load margin of the output loads, each setting | at least 50 mV | 67.5 mV (ff_hot, 500 kHz) | 59 mV (ff_hot, 1 MHz) | met |
+| Fold current over its largest excursion, 250 kHz setting | at least 1.3 | met at every corner (5.4 at ss_hot) | 4.1 (ss_cold) | met |
+| VSD recovery after `vtune` is driven to `vdd` | at most 10 mV | met at every corner | met at every corner | met |
 | Common-mode damping after a kick | at least 0.5 | 0.43 (ff_cold); none at ss_cold | 0.62 (ff_cold) | open |
 | Peak forward bias of the wells in test mode | at most 200 mV | 132 mV (250 kHz, ss_cold), 170 mV (1 MHz, tt); none at ss_cold at 1 MHz | 126 mV (1 MHz, ff_cold) | open |
 | Common mode over differential transconductance of one cell, DC | at most 0.08 | 0.103 (ss_hot, vtune = 0.40 V) | 0.105 (ss_hot) | open |

@@ -577,7 +577,7 @@ class CoreBench(Bench):
         self.tune(vt)
         level = float(os.environ["SIGNOFF_VDD"]) if test else 0.0
         self.spice.command(f"alter vtest dc={level!r}")
-        # An oscillating filter's kick moves the amplitude loop and the phase of the oscillation,
+        # an oscillating filter's kick moves the amplitude loop and the phase of the oscillation,
         # which leaves common mode of its own through even-order terms and spoils the fit, so in
         # test mode 10 kOhm across node b damps the differential mode far below zero and the
         # common-mode loops are judged at the test-mode bias.
@@ -911,7 +911,7 @@ def osc_run(folder, lines, saved, stop, probe, period):
     # broke the transient at the 250 kHz setting (timestep too small 16 us later), and
     # Icarus can't run a second transient in one process. A filter that does not
     # oscillate runs the whole stop time, which the bench minutes allow.
-    # Four of six mismatch samples at ff_cold still stopped on a too-small timestep with the
+    # four of six mismatch samples at ff_cold still stopped on a too-small timestep with the
     # default tolerances; charge at a hundredth and current at a tenth of them let all six run through.
     control = [".save " + " ".join(saved), ".control", "set num_threads=1", "option rshunt=1e12 chgtol=1e-16 abstol=1e-13",
                "stop when v(done_a) > 0.5", f"tran {step!r} {stop!r} 0 {step!r}",

@@ -27,6 +27,9 @@ Gate bias
 Tuning ratio
    VSD = 0.45 vtune (``xr2_*`` over ``xr1``) in place of 0.7 vtune. With 0.7 the drain would sit at 0.46 V at 1.08 V and vtune = 0.40 V, below what the common-gate device and the sink need.
 
+Per-node CMFB gain by port
+   The CMFB output devices of ``gm_cell`` were sized by a parameter, which one drawn cell can't carry. Each output device is now one unit on ``vdd`` and seven on the port ``cmfull``, which the node-B cell ties to ``vdd`` and the three node-A cells tie to ``vss``, where the seven units are off. The cell bench at tt gave the same figures as before (gcm/g at DC 0.054 at vtune = 0.40 V, one signoff sim run on the schematic).
+
 Failures and fixes
 ------------------
 

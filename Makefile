@@ -1,9 +1,12 @@
-PYTHON ?= python3
+# the tests' Python: python3 where it has NumPy and pytest, else a virtual environment under build/,
+# since pip may not install into a Python that the distribution manages
+VENV := build/venv
+PYTHON ?= $(shell python3 -c "import numpy, pytest" 2>/dev/null && echo python3 || echo $(VENV)/bin/python)
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gmc_filter.toml
 
-.PHONY: all build deps layout plots typical signoff test clean
+.PHONY: all build deps layout plots typical signoff test latched clean
 
 all: build
 
@@ -34,9 +37,26 @@ typical: build
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
+# the range bench on a copy whose operating points continue from the last one, which at ss_cold
+# reaches the latched state; the bench must print the offsets and no fc_high_khz there
+LATCHED := build/latched
+LATCHED_LOG := $(LATCHED)/build/signoff/gmc_filter.sim.range/spec/range/ss_cold/command.log
+latched: build
+	rm -rf $(LATCHED) && mkdir -p $(LATCHED)/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(LATCHED)
+	cp -r build/gds build/extracted build/osc_check.vvp $(LATCHED)/build/
+	cd $(LATCHED) && patch -p1 --quiet < tests/cases/range_latched.patch
+	-cd $(LATCHED) && $(SIGNOFF) sim $(CONFIG) range --corner ss_cold > range.log 2>&1
+	grep "^offset_._400mv_mv" $(LATCHED_LOG)
+	grep "^fc_high_khz not printed" $(LATCHED_LOG)
+	! grep -q "^fc_high_khz =" $(LATCHED_LOG)
+	@echo "latched start: no fc_high_khz printed"
+
 deps:
-	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
-	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || { \
+	    python3 -m venv --system-site-packages $(VENV) && \
+	    $(VENV)/bin/python -m pip install --quiet numpy pytest; }
+	@$(PYTHON) -c "import numpy, pytest"
 
 test: deps
 	$(PYTHON) -m pytest -q tests

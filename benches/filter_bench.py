@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 # one thread for the fits too, as for ngspice
 for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -17,7 +18,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import cell, headroom, modes, netlist, ngspice, noise, osc, response, stability, step, thd, trim  # noqa: E402
+from measure import cell, headroom, modes, netlist, ngspice, noise, osc, response, stability, step, thd, trim, working  # noqa: E402
 from measure.emit import emit  # noqa: E402
 from measure.ngspice import Ngspice  # noqa: E402
 
@@ -79,9 +80,6 @@ chb_n sbn 0 1e-18
 vhb vhb 0 dc 1 pulse(1 1 0 20n 20n 1 2)
 ipb_p 0 outp dc 0 ac {iac_b} pulse(0 0 0 10n 10n 50n 1)
 ipb_n 0 outn dc 0 ac {iac_b} pulse(0 0 0 10n 10n 50n 1)
-* floating across node b, so it carries no common-mode current; lowered in test mode to hold
-* the differential oscillation off while the common-mode loops are judged
-rdiff outp outn 1e12
 """
 
 
@@ -137,33 +135,6 @@ al0 c0 done NULL NULL l0 NULL hold
 aflags [done_late pass l15 l14 l13 l12 l11 l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0]
 + [done_a pass_a b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] to_unit
 cosc osc_out 0 20f
-"""
-
-
-CELL = """
-* one transconductor with its own bias and vs rail, vd stepped by the bench
-.param vsd=0.1 vd_step=0.01
-xbias vdd 0 iref en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
-xvs vdd 0 ib5 en vs irep vs_reg
-evd vd_b 0 vs 0 1
-vvsd vd_b vd_c pulse({vsd} {vsd+vd_step} {t_step} 20n 20n 1 2)
-rvd vd_c vd 1k
-xmg vd ib4 ib4 vs sg13_lv_pmos w=64u l=1.92u ng=8
-ifold ifold 0 {25u*vsd}
-irep irep 0 {12.5u*vsd}
-rwp vs wp 1k
-rwn vs wn 1k
-xcell vdd 0 wp wn cp cn cp cn vs vd ib4 ib0 ifold en vdd gm_cell
-cp cp 0 5p
-cn cn 0 5p
-vparkn ib1 0 0
-vparko ib2 0 0
-vparkt ib3 0 0
-vparks ib6 0 0
-vparku ib7 0 0
-rvcm vcm vs 1k
-rop outp vs 1meg
-ron outn vs 1meg
 """
 
 
@@ -238,26 +209,84 @@ def simulator():
     return _simulator[0]
 
 
-class Bench:
-    # set where a bench's transients and own analyses must stop on an operating point that
-    # ngspice took from a transient; the trim searches may pass through one
-    strict = False
+# nets of the working-point check in the whole filter: vs, both sides of node a and node b,
+# and every net that carries wells of triode devices (the input cell's behind in_switch)
+FILTER_NETS = {"vs": "xf.xcore.vs", "ap": "xf.ap", "an": "xf.an", "bp": "outp", "bn": "outn",
+               "wp": "xf.xcore.wp", "wn": "xf.xcore.wn"}
+CORE_NETS = {"vs": "xf.vs", "ap": "ap", "an": "an", "bp": "outp", "bn": "outn", "wp": "xf.wp", "wn": "xf.wn"}
+# the start-up transient that gives every operating point; the filter settles within 10 mV in
+# about 9 us of a supply ramp
+START_UP = "optran 0 0 0 50n 20u 0"
 
-    def __init__(self, body=FILTER, extra="", supply=STEADY, core=ROOT / "spice" / "gmc_core.spice", **values):
-        # start values go into the deck, because a reset solves the operating point from
-        # scratch and can land in a latched state; later moves of vtune use alter
+
+class NotWorking(Exception):
+    """The filter is away from its working point."""
+
+
+def probe_lines(nets):
+    """Bench probes: v(work_NAME) and @bwork_NAME[i] give each net less vs, in a transient and at the operating point."""
+    lines = ["* working-point probes, read-only"]
+    for name, net in nets.items():
+        if name != "vs":
+            lines += [f"bwork_{name} 0 work_{name} i=v({net})-v({nets['vs']})", f"rwork_{name} work_{name} 0 1"]
+    return "\n".join(lines)
+
+
+def report_working_point(label, values):
+    """Judges records of ap, an, bp, bn and the wells against vs, printed under label where one is given."""
+    point = working.working_point((values["ap"], values["an"]), (values["bp"], values["bn"]), list(values.values()))
+    if label:
+        emit(f"offset_a_{label}_mv", point.offset_a * 1e3)
+        emit(f"offset_b_{label}_mv", point.offset_b * 1e3)
+        emit(f"well_forward_{label}_mv", point.forward * 1e3)
+    faults = point.faults()
+    if faults:
+        raise NotWorking(f"{label or 'operating point'}: " + ", ".join(faults) + ", away from the working point")
+    return point
+
+
+class Bench:
+    def __init__(self, body=FILTER, extra="", supply=STEADY, core=ROOT / "spice" / "gmc_core.spice",
+                 nets=FILTER_NETS, **values):
         settings = "\n".join(f".param {name}={value!r}" for name, value in values.items())
+        self.nets = nets
+        probes = probe_lines(nets) if nets else ""
         self.spice = simulator()
-        self.spice.load_circuit(deck(body, extra + "\n" + settings, supply, core))
+        self.spice.load_circuit(deck(body, "\n".join([extra, probes, settings]), supply, core))
+        # every operating point comes from a start-up from zero, as on the chip: one continued
+        # from another can land in a latched equilibrium that no start-up reaches
+        self.spice.command(START_UP)
 
     def run(self, text):
         lines = self.spice.command(text)
-        if self.strict and ngspice.fell_back(lines):
-            raise SystemExit(f"{text}: the operating point failed and ngspice took one from a transient")
+        if text.split()[0] in ("op", "ac", "noise") or (text.startswith("tran") and "uic" not in text):
+            if not ngspice.from_start_up(lines):
+                raise SystemExit(f"{text}: the operating point did not come from the start-up transient")
         return lines
 
+    def save(self, names):
+        """Saves names for the next analyses, with the working-point probes."""
+        probes = [f"v(work_{name})" for name in self.nets if name != "vs"] if self.nets else []
+        self.spice.command("save " + " ".join(dict.fromkeys([*names, *probes])))
+
+    def check(self, label=None, time=None, before=None, after=-math.inf):
+        """Checks the working point, at the operating point or over a transient from after to before.
+
+        Prints each node's offset from vs and the largest well forward bias where label is
+        given, and raises NotWorking away from the working point.
+        """
+        names = [name for name in self.nets if name != "vs"]
+        if time is None:
+            values = {name: float(self.spice.vector(f"@bwork_{name}[i]")[0]) for name in names}
+        else:
+            span = (np.asarray(time) >= after) & (np.asarray(time) <= before)
+            if not span.any():
+                raise ValueError(f"no sample from {after} s to {before} s")
+            values = {name: self.v(f"work_{name}")[span] for name in names}
+        return report_working_point(label, values)
+
     def ac(self, start="10k", stop="5meg", points=25):
-        self.spice.command(f"ac dec {points} {start} {stop}")
+        self.run(f"ac dec {points} {start} {stop}")
         frequency = self.spice.vector("frequency").real
         return frequency, self.spice.vector("v(outp)") - self.spice.vector("v(outn)")
 
@@ -274,13 +303,17 @@ class Bench:
     def ac_source(self, source, value):
         self.spice.command(f"alter @{source}[acmag] = {float(value)!r}")
 
-    def fc(self, vt):
+    def fc(self, vt, label=None):
         self.tune(vt)
-        return response.cutoff_frequency(*self.ac())
+        frequency, h = self.ac()
+        self.check(label)
+        return response.cutoff_frequency(frequency, h)
 
     def trim(self, target):
-        # the low end of the vtune range, where range_low is judged; below it fc can fall out of the sweep
-        return trim.trim(self.fc, 0.02, 0.45, target, steps=9)
+        # from the corner's table, within the low end of the vtune range, where range_low is
+        # judged, and 0.45 V
+        start = SETTINGS[os.environ["SIGNOFF_CORNER"]][target]
+        return trim.trim_from(self.fc, start, target, 0.02, 0.45, span=max(0.1 * start, 0.005), steps=4)
 
     def tran(self, step_time, stop, maximum=None, start=""):
         maximum = maximum or step_time
@@ -347,7 +380,7 @@ def headroom_probes(bench):
             probes[kind] = names
     vectors = [name for groups in probes.values() if isinstance(groups, list) for units in groups for name in units]
     wells = [f"v({node})" for node in ("xf.xcore.vs", *WELLS)]
-    bench.spice.command("save " + " ".join(dict.fromkeys(["v(outp)", "v(outn)", *wells, *vectors])))
+    bench.save(["v(outp)", "v(outn)", *wells, *vectors])
     return probes
 
 
@@ -385,7 +418,6 @@ def emit_figures(figures):
 
 def thd_bench(target):
     bench = Bench()
-    bench.strict = True
     vt = bench.trim(target)
     fc = bench.fc(vt)
     fin = fc / 5
@@ -394,6 +426,7 @@ def thd_bench(target):
     bench.sine(peak, fin)
     probes = headroom_probes(bench)
     time = bench.tran(1 / (fin * 400), 3 / fin)
+    bench.check("rest", time, before=0)
     out = bench.v("outp") - bench.v("outn")
     result = thd.distortion(time, out, fin, periods=1)
     emit("vtune_v", vt)
@@ -405,7 +438,6 @@ def thd_bench(target):
 
 def thd_cm_bench():
     bench = Bench()
-    bench.strict = True
     vt = bench.trim(1e6)
     fc = bench.fc(vt)
     fin = fc / 5
@@ -418,6 +450,7 @@ def thd_cm_bench():
         bench.sine(peak, fin)
         probes = headroom_probes(bench)
         time = bench.tran(1 / (fin * 400), 3 / fin)
+        bench.check(f"rest_{label}", time, before=0)
         result = thd.distortion(time, bench.v("outp") - bench.v("outn"), fin, periods=1)
         emit(f"thd_cm_{label}_db", result.thd_db)
         worst = max(worst, result.thd_db)
@@ -430,10 +463,33 @@ def thd_cm_bench():
     emit_figures(least)
 
 
+# fc against vtune, each point from its own start-up; the ends are the range rows
+RANGE_POINTS = (0.02, 0.04, 0.06, 0.09, 0.13, 0.18, 0.24, 0.31, 0.40)
+
+
 def range_bench():
     bench = Bench()
-    emit("fc_low_khz", bench.fc(0.02) / 1e3)
-    emit("fc_high_khz", bench.fc(0.40) / 1e3)
+    curve = {}
+    for vt in RANGE_POINTS:
+        label = f"{round(vt * 1e3)}mv"
+        try:
+            curve[vt] = bench.fc(vt, label)
+        except NotWorking as error:
+            refuse(f"fc_{label}_khz", str(error))
+        else:
+            emit(f"fc_{label}_khz", curve[vt] / 1e3)
+    for name, vt in (("fc_low_khz", RANGE_POINTS[0]), ("fc_high_khz", RANGE_POINTS[-1])):
+        if vt in curve:
+            emit(name, curve[vt] / 1e3)
+        else:
+            refuse(name, f"the filter is away from its working point at vtune = {vt} V")
+
+    # the settings' vtune, for the trims' table
+    for target, name in SETTING_NAMES.items():
+        try:
+            emit(f"vtune_{name}_v", trim.setting(curve, target))
+        except ValueError as error:
+            refuse(f"vtune_{name}_v", str(error))
 
 
 def response_bench():
@@ -441,6 +497,7 @@ def response_bench():
     vt = bench.trim(500e3)
     bench.tune(vt)
     frequency, h = bench.ac()
+    bench.check("500k")
     f90, q = response.phase_point(frequency, h)
     fc = response.cutoff_frequency(frequency, h)
     emit("vtune_v", vt)
@@ -477,11 +534,11 @@ def noise_group(device):
 
 def noise_bench():
     bench = Bench()
-    bench.strict = True
     vt = bench.trim(1e6)
     bench.tune(vt)
     # a summary count of 1 makes ngspice keep the integrated noise of every source
     bench.run("noise v(outp,outn) vsp dec 20 1k 2meg 1")
+    bench.check("1m")
     # the integrated totals land in the newest plot, whose number depends on the analyses before it
     total = float(np.ravel(abs(bench.spice.vector("onoise_total")))[0])
     emit("vtune_v", vt)
@@ -520,12 +577,12 @@ def power_bench():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "gmc_core_metered.spice"
     path.write_text(core + "\n")
     bench = Bench(core=path)
-    bench.strict = True
     vt = bench.trim(1e6)
     bench.tune(vt)
     branches = {key: f"i(v.xf.xcore.{meter})" for key, meter in meters.items()}
-    bench.spice.command("save i(vdd) " + " ".join(branches.values()))
+    bench.save(["i(vdd)", *branches.values()])
     time = bench.tran(10e-9, 20e-6, 20e-9)
+    bench.check("1m", time, before=time[-1])
     late = time >= 10e-6
 
     def mean(name):
@@ -553,36 +610,28 @@ def power_bench():
 
 
 NODES = {"a": ("ap", "an"), "b": ("outp", "outn")}
-CM_CASES = (("low", 0.02, False), ("high", 0.40, False), ("test", 0.40, True))
+# the test-mode common mode is judged on the oscillating filter by the osc benches, since a
+# kick of an oscillating filter moves the amplitude loop and the oscillation's phase, whose even
+# order terms leave common mode of their own
+CM_CASES = (("low", 0.02), ("high", 0.40))
 HOLD_START = 0.1e-6
 KICK_START = 0.3e-6
 KICK_WIDTH = 50e-9
 KICK_LENGTH = 4e-6
-# the largest distance of a node's common mode from vs that counts as the working point
-WORKING_OFFSET = 0.1
 # about 10 mV of common mode on node a and 20 mV on node b before the loops act; node b's
 # fast loop holds its peak near 5 mV, well above the slow drift of the test-mode bias
 KICK_CURRENT = {"a": 1e-6, "b": 4e-6}
-TEST_DIFFERENTIAL_LOAD = 10e3
 
 
 class CoreBench(Bench):
     def __init__(self):
-        super().__init__(CORE, acin=0)
-        probes = " ".join(f"v({net})" for pair in NODES.values() for net in pair)
-        self.spice.command(f"save {probes} v(vcm) i(vpa_p) i(vpb_p)")
-        self.state = (None, False, None)
+        super().__init__(CORE, nets=CORE_NETS, acin=0)
+        self.save([f"v({net})" for pair in NODES.values() for net in pair] + ["i(vpa_p)", "i(vpb_p)"])
+        self.label = None
 
-    def case(self, vt, test):
+    def case(self, label, vt):
         self.tune(vt)
-        level = float(os.environ["SIGNOFF_VDD"]) if test else 0.0
-        self.spice.command(f"alter vtest dc={level!r}")
-        # an oscillating filter's kick moves the amplitude loop and the phase of the oscillation,
-        # which leaves common mode of its own through even-order terms and spoils the fit, so in
-        # test mode 10 kOhm across node b damps the differential mode far below zero and the
-        # common-mode loops are judged at the test-mode bias.
-        self.spice.command(f"alter rdiff = {TEST_DIFFERENTIAL_LOAD if test else 1e12!r}")
-        self.state = (vt, test, None)
+        self.label = label
 
     def hold(self, node, held):
         """Opens a node's sense net from the node before the kick of the next transient, or joins it again.
@@ -593,7 +642,6 @@ class CoreBench(Bench):
         self.spice.command(f"alter @vh{node}[pulse] = [ 1 {0 if held else 1} {opening!r} 20n 20n 1 2 ]")
         for side in ("p", "n"):
             self.spice.command(f"alter ch{node}_{side} = {10e-12 if held else 1e-18!r}")
-        self.state = (self.state[0], self.state[1], node if held else None)
 
     def tian(self, node):
         runs = []
@@ -602,6 +650,7 @@ class CoreBench(Bench):
                 self.ac_source(f"vp{node}_{side}", vac)
                 self.ac_source(f"ip{node}_{side}", iac)
             frequency, _ = self.ac("10k", "1g", 20)
+            self.check()
             runs.append((self.spice.vector(f"v({NODES[node][0]})"), self.spice.vector(f"i(vp{node}_p)")))
         for side in ("p", "n"):
             self.ac_source(f"vp{node}_{side}", 0)
@@ -615,23 +664,13 @@ class CoreBench(Bench):
         time = self.tran(3e-9, KICK_START + KICK_LENGTH, 3e-9)
         for side in ("p", "n"):
             self.spice.command(f"alter @ip{node}_{side}[pulse] = [ 0 0 0 10n 10n {KICK_WIDTH!r} 1 ]")
-        # the common mode alone, since in test mode the nodes may swing differentially
+        self.check(f"{self.label}_{node}", time, before=KICK_START)
         common = {name: (self.v(pair[0]) + self.v(pair[1])) / 2 for name, pair in NODES.items()}
-
-        # a latched filter has an equilibrium too, but not the one that matters
-        rest = time < KICK_START
-        level = float(np.mean(self.v("vcm")[rest]))
-        for name, value in common.items():
-            offset = float(np.mean(value[rest])) - level
-            if abs(offset) > WORKING_OFFSET:
-                raise ValueError(f"node {name.upper()} sits {offset * 1e3:.0f} mV from vs before the kick, "
-                                 "away from the working point")
         return time, common
 
     def kick(self, node):
         """Common-mode current pulse on a node; returns the damping fit of the node's common mode."""
         time, common = self.common_modes(node, KICK_CURRENT[node])
-        # the rest before the pulse also checks an operating point that ngspice took from a transient
         return modes.kick_response(time, common[node], KICK_START, KICK_START + KICK_WIDTH + 40e-9, 0.3e-6)
 
 
@@ -639,17 +678,24 @@ def cmfb_bench():
     bench = CoreBench()
     margins = {"a": [], "b": []}
     missing = {"a": [], "b": []}
-    for label, vt, test in CM_CASES:
-        bench.case(vt, test)
+    for label, vt in CM_CASES:
+        bench.case(label, vt)
         for node in NODES:
-            where = f"node {node.upper()}, {label} case (vtune {vt} V{', test mode' if test else ''})"
-            frequency, loop = bench.tian(node)
+            where = f"node {node.upper()}, {label} case (vtune {vt} V)"
+            try:
+                frequency, loop = bench.tian(node)
+            except NotWorking as error:
+                refuse(f"pm_{node}_{label}_deg", f"{where}: {error}")
+                missing[node].append(f"{where}: {error}")
+                continue
 
             # a margin counts only for a broken loop that is stable itself
             reasons = []
             bench.hold(node, True)
             try:
                 broken = bench.kick(node)
+            except NotWorking as error:
+                reasons.append(f"{where}: the broken loop's rest is not the working point ({error})")
             except ValueError as error:
                 reasons.append(f"{where}: the kick of the broken loop gave no fit ({error})")
             else:
@@ -686,12 +732,12 @@ def cm_kick_bench():
     bench = CoreBench()
     dampings = []
     missing = None
-    for label, vt, test in CM_CASES:
-        bench.case(vt, test)
+    for label, vt in CM_CASES:
+        bench.case(label, vt)
         for node in NODES:
             try:
                 kick = bench.kick(node)
-            except ValueError as error:
+            except (NotWorking, ValueError) as error:
                 missing = f"node {node.upper()}, {label} case: {error}"
                 refuse(f"damping_{node}_{label}", missing)
                 continue
@@ -705,10 +751,8 @@ def cm_kick_bench():
 
 
 class CellBench(Bench):
-    strict = True
-
     def __init__(self):
-        super().__init__(cell_bench_body())
+        super().__init__(cell_bench_body(), nets=None)
 
     def settle(self, vt):
         """Tunes, and holds fix at the operating point of vs, so that vs carries no ac to the outputs."""
@@ -775,7 +819,9 @@ def cell_bench():
 
 def vti_step_bench():
     bench = Bench(vt=0.2, vt_step=0.02, t_step=5e-6)
+    bench.save(["v(xf.xcore.vs)", "v(xf.xcore.vd_in)"])
     time = bench.tran(10e-9, 25e-6, 20e-9)
+    bench.check("rest", time, before=5e-6)
     vsd = bench.v("xf.xcore.vs") - bench.v("xf.xcore.vd_in")
     emit("overshoot_pct", step.overshoot(time, vsd, 5e-6, minimum_step=2e-3))
 
@@ -796,13 +842,14 @@ def vs_step_bench():
     # the load steps by as much as the triode currents move from one end of vtune to the other
     body = ("xf vdd 0 inp inn outp outn vcm iref vtune en test osc_out ap an outp outn ap an vs gmc_core\n"
             "iload vs 0 dc 0 pulse(0 0 1 100n 100n 1 2)\n")
-    bench = Bench(body, core=core_with_vs(), vt=0.02)
-    bench.strict = True
+    bench = Bench(body, core=core_with_vs(), nets=dict(CORE_NETS, vs="vs"), vt=0.02)
+    bench.save(["v(vs)"])
     ends = (("low", 0.02), ("high", 0.40))
     drawn = {}
     for label, vt in ends:
         bench.tune(vt)
         bench.run("op")
+        bench.check(label)
         drawn[label] = abs(float(bench.spice.vector("@n.xf.xvs.xpass.nsg13_lv_pmos[ids]")[0]))
     size = drawn["high"] - drawn["low"]
     emit("load_low_ua", drawn["low"] * 1e6)
@@ -817,6 +864,7 @@ def vs_step_bench():
         for label, vt in ends:
             bench.tune(vt)
             time = bench.tran(5e-9, release + VS_LOAD_WIDTH + 1e-6, 10e-9)
+            bench.check(None, time, before=VS_LOAD_START)
             vs = bench.v("vs")
             for edge, start, stop in (("on", VS_LOAD_START, release), ("off", release, release + VS_LOAD_WIDTH)):
                 before = float(np.interp(start, time, vs))
@@ -849,17 +897,19 @@ def working_nodes():
 
 def startup_bench():
     nodes = working_nodes()
+    # the reference is the operating point of a start-up with the supply stepped on
     bench = Bench(vt=0.2)
-    bench.strict = True
     bench.run("op")
+    bench.check("reference")
     working = {name: float(bench.v(node)[0]) for name, node in nodes.items()}
 
     worst = 0.0
     landed = True
     for label, supply, stop in STARTS:
         bench = Bench(supply=supply, vt=0.2)
-        bench.spice.command("save " + " ".join(f"v({node})" for node in ["vdd", "en", *nodes.values()]))
+        bench.save([f"v({node})" for node in ["vdd", "en", *nodes.values()]])
         time = bench.tran(10e-9, stop, 50e-9, "uic")
+        bench.check(label, time, before=stop, after=stop - 5e-6)
         vdd, enable = bench.v("vdd"), bench.v("en")
         level = float(os.environ["SIGNOFF_VDD"])
         up = (vdd >= 0.9 * level) & (enable >= 0.9 * level)
@@ -896,53 +946,132 @@ def small_reversal(line):
     return bool(found) and 0 <= float(found.group(1)) - float(found.group(2)) < 1e-9
 
 
-def osc_run(folder, lines, saved, stop, probe, period):
-    """The test-mode transient in the ngspice program, halted when the controller is done.
+# the controller raises test at the first clock edge after its start at 1 us
+TEST_START = 1.0625e-6
+# a 10 mV differential input before test mode gives the oscillation its start, which a
+# symmetric netlist would otherwise never get. A larger start overshoots the amplitude loop
+# at the 1 MHz setting.
+START_OFFSET = 5e-3
+# node b swings less than this (differential, peak to peak) in a filter that does not oscillate
+PROBE_SWING = 20e-3
+# the waveform figure: settled periods, and how closely the halves of that span must agree.
+# the count is even because mismatch samples alternate long and short periods (255 kHz and
+# 262 kHz in sample 1 at ff_cold), so each half must hold whole pairs.
+WAVE_PERIODS = 8
+WAVE_ACCURACY = 0.005
+# at the 250 kHz setting four of six mismatch samples at ff_cold stopped on a too-small
+# timestep with the default tolerances; charge at a hundredth and current at a tenth of them
+# let all six run through. ff_cold stopped as well until every node got 1 pS to ground.
+OSC_OPTIONS = "option rshunt=1e12 chgtol=1e-16 abstol=1e-13"
 
-    Returns time and the saved vectors, or None for a filter whose node b swings less than
-    20 mV or shrinks by more than a tenth over the four periods before probe.
+
+def osc_step(period):
+    # a print step of period / 50 with a 25 ns ceiling stopped on timestep too small at three
+    # corners at the 250 kHz setting; the 20 ns step of the 1 MHz setting did not
+    return min(period / 50, 20e-9)
+
+
+def osc_nodes():
+    return ("xf.xcore.vs", *WELLS)
+
+
+def window_swing(time, value, first, last):
+    inside = (time >= first) & (time <= last)
+    if np.count_nonzero(inside) < 2:
+        raise SystemExit(f"the test-mode record holds no samples from {first} s to {last} s")
+    return float(np.ptp(value[inside]))
+
+
+class Probe(NamedTuple):
+    swing: float
+    dead: str
+    shrinking: str
+
+
+def probe(time, node_b, at, period):
+    """Node b's swing over the two periods before at, with the reason why there is no oscillation
+    and the reason why it still shrinks, each None where it does not apply."""
+    swing = window_swing(time, node_b, at - 2 * period, at)
+    before = window_swing(time, node_b, at - 4 * period, at - 2 * period)
+    dead = shrinking = None
+    if swing < PROBE_SWING:
+        dead = (f"no oscillation: node b swings {swing * 1e3:.1f} mV differential at the probe, "
+                f"below {PROBE_SWING * 1e3:.0f} mV")
+    elif swing < 0.9 * before:
+        shrinking = (f"the oscillation still shrinks at the probe: node b swings {swing * 1e3:.0f} mV "
+                     f"differential against {before * 1e3:.0f} mV two periods before")
+    return Probe(swing, dead, shrinking)
+
+
+def record_working_point(time, nodes, before):
+    """Checks the working point over the record before test mode, as Bench.check does."""
+    span = time < before
+    if not span.any():
+        raise SystemExit(f"the test-mode record holds no sample before {before} s")
+    vs = nodes[FILTER_NETS["vs"]][span]
+    report_working_point("normal", {name: nodes[net][span] - vs for name, net in FILTER_NETS.items() if name != "vs"})
+
+
+CM_FIGURES = ("cm_a_peak_mv", "cm_a_mean_mv", "cm_b_peak_mv", "cm_b_mean_mv")
+
+
+def oscillation_figures(time, nodes, start):
+    """Prints the figures of the test-mode record from start; returns the settled span's fit, or None."""
+    test = time >= start
+    vs = nodes["xf.xcore.vs"]
+    emit("well_forward_mv", headroom.peak_forward(vs[test], [nodes[name][test] for name in WELLS]) * 1e3)
+    node_b = nodes["outp"] - nodes["outn"]
+    emit("amplitude_mv", osc.final_amplitude(time, node_b, start) * 1e3 / 2)
+    emit("settle_periods", osc.settling_periods(time, node_b, start))
+    try:
+        settled = osc.settled_frequency(time, node_b, start, WAVE_PERIODS, WAVE_ACCURACY)
+    except ValueError as error:
+        for name in CM_FIGURES:
+            refuse(name, f"the oscillation has not settled ({error})")
+        return None
+
+    # each node's common mode against vs over the settled span
+    for node, (positive, negative) in (("a", ("xf.ap", "xf.an")), ("b", ("outp", "outn"))):
+        excursion = osc.common_mode_excursion(time, nodes[positive], nodes[negative], vs, settled.first, settled.last)
+        emit(f"cm_{node}_peak_mv", excursion.peak * 1e3)
+        emit(f"cm_{node}_mean_mv", excursion.mean * 1e3)
+    return settled
+
+
+def osc_run(folder, lines, saved, stop, period):
+    """The test-mode transient in the ngspice program, from the start-up transient, halted when the controller is done.
+
+    Returns time and {saved vector: values}.
     """
     name = "osc"
-    # At the 250 kHz setting a print step of period / 50 with a 25 ns ceiling stopped on
-    # timestep too small at three corners; the 20 ns step of the 1 MHz setting did not.
-    # ff_cold still stopped at 20 ns until every node got 1 pS to ground (rshunt).
-    step = min(period / 50, 20e-9)
-    # One transient, judged at the probe afterwards. A halt at the probe and a resume
-    # broke the transient at the 250 kHz setting (timestep too small 16 us later), and
-    # Icarus can't run a second transient in one process. A filter that does not
-    # oscillate runs the whole stop time, which the bench minutes allow.
-    # four of six mismatch samples at ff_cold still stopped on a too-small timestep with the
-    # default tolerances; charge at a hundredth and current at a tenth of them let all six run through.
-    control = [".save " + " ".join(saved), ".control", "set num_threads=1", "option rshunt=1e12 chgtol=1e-16 abstol=1e-13",
+    step = osc_step(period)
+    # one transient, judged at the probe afterwards; a halt at the probe and a resume broke the
+    # transient at the 250 kHz setting (timestep too small 16 us later), and Icarus can't run a
+    # second transient in one process.
+    control = [".save " + " ".join(saved), ".control", "set num_threads=1", OSC_OPTIONS, START_UP,
                "stop when v(done_a) > 0.5", f"tran {step!r} {stop!r} 0 {step!r}",
-               "let node_b = v(outp) - v(outn)",
-               f"meas tran probe_swing pp node_b from={probe - 2 * period!r} to={probe!r}",
-               f"meas tran probe_before pp node_b from={probe - 4 * period!r} to={probe - 2 * period!r}",
-               "echo probe_swing_mv = $&probe_swing",
-               "if probe_swing < 20m", "echo no oscillation", "else",
-               "if probe_swing < 0.9 * probe_before", "echo no oscillation", "end", "end",
                f"wrdata {folder / (name + '.txt')} " + " ".join(saved), ".endc"]
     (folder / f"{name}.sp").write_text("\n".join(lines[:-1] + control + [".end"]) + "\n")
     run = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    # Icarus's shim reports a time reversal when ngspice takes back a time step after a clock
+    output = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(output)
+    # icarus's shim reports a time reversal when ngspice takes back a time step after a clock
     # edge, and then waits for ngspice; one of less than a nanosecond moves no edge of the
     # 62.5 ns clock
-    errors = [line for line in ngspice.error_lines((run.stdout + run.stderr).splitlines())
-              if not small_reversal(line)]
+    errors = [line for line in ngspice.error_lines(output.splitlines()) if not small_reversal(line)]
     if run.returncode != 0 or errors:
         raise SystemExit(f"the test-mode transient failed; see {name}.log")
-    swing = [line.split("=")[1] for line in run.stdout.splitlines() if line.startswith("probe_swing_mv =")]
-    if not swing:
-        raise SystemExit(f"the probe of node b printed no swing; see {name}.log")
-    emit("probe_swing_mv", float(swing[0]) * 1e3)
-    if "no oscillation" in run.stdout.splitlines():
-        return None
-    data = np.loadtxt(folder / f"{name}.txt")
-    return data[:, 0], data[:, 1::2]
+    if not ngspice.from_start_up(output.splitlines()):
+        raise SystemExit(f"the test-mode transient did not start from the start-up transient; see {name}.log")
+    data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
+    if data.shape[1] != 2 * len(saved):
+        raise SystemExit(f"the test-mode record holds {data.shape[1]} columns against {2 * len(saved)} "
+                         "for the saved vectors")
+    return data[:, 0], {vector: data[:, 2 * index + 1] for index, vector in enumerate(saved)}
 
 
 def osc_bench(target, periods, probe_periods):
+    """Test mode with the controller in d_cosim; the controller's count gives the figure."""
     vvp = ROOT / "build" / "osc_check.vvp"
     if not vvp.is_file():
         raise SystemExit(f"{vvp} is missing; run make first")
@@ -951,90 +1080,308 @@ def osc_bench(target, periods, probe_periods):
     fc = bench.fc(vt)
 
     # icarus runs once in a process, so the test-mode transient goes to the ngspice program,
-    # with the same header, seed and netlist as the trim
+    # with the same header, seed and netlist as the trim; the start sits in the offset of the
+    # sine, since the dc value of a source with a transient function holds only for the
+    # operating point
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    saved = (["v(done_a)", "v(test)"] + [f"v(b{bit})" for bit in range(16)] + ["v(xf.xcore.vs)"]
-             + [f"v({node})" for node in dict.fromkeys(("outp", "outn", *WELLS))])
-    # a 10 mV differential input before test mode gives the oscillation its start, which a
-    # symmetric netlist would otherwise never get; it sits in the offset of the sine, since
-    # the dc value of a source with a transient function holds only for the operating point.
-    # A larger start overshoots the amplitude loop at the 1 MHz setting.
+    saved = (["v(done_a)", "v(test)"] + [f"v(b{bit})" for bit in range(16)]
+             + [f"v({node})" for node in dict.fromkeys(osc_nodes())])
     lines = deck(FILTER, COSIM.replace("VVP", str(vvp)) + f"\n.param vt={vt!r}")
-    offsets = {"vsp ": "0.005", "vsn ": "-0.005"}
+    offsets = {"vsp ": f"{START_OFFSET!r}", "vsn ": f"{-START_OFFSET!r}"}
     lines = [line.replace("sin(0 ", f"sin({offsets[line[:4]]} ") if line[:4] in offsets else line for line in lines]
 
-    # the run halts when the controller is done, and node b is judged at the probe
     period = 1 / target
-    result = osc_run(folder, lines, saved, 1e-6 + periods * period, 1e-6 + probe_periods * period, period)
-    if result is None:
-        raise SystemExit(f"no oscillation: node b swings below 20 mV differential {probe_periods} periods "
-                         "after test mode starts")
-    time, values = result
-    if values.shape[1] != len(saved):
-        raise SystemExit(f"the test-mode record holds {values.shape[1]} vectors against the {len(saved)} saved")
-    column = {name: values[:, index] for index, name in enumerate(saved)}
-    if column["v(done_a)"][-1] < 0.5:
-        raise SystemExit("the controller never finished: the oscillation did not reach the comparator")
-    count = sum(int(round(column[f"v(b{bit})"][-1])) << bit for bit in range(16))
-    oscillation = osc.count_frequency(count, CLOCK)
-
-    # figures over the whole test-mode oscillation
+    time, column = osc_run(folder, lines, saved, TEST_START + periods * period, period)
+    nodes = {node: column[f"v({node})"] for node in osc_nodes()}
     test = column["v(test)"] > 0.5 * float(os.environ["SIGNOFF_VDD"])
+    if not test.any():
+        raise SystemExit("the controller never raised test")
     start = float(time[np.argmax(test)])
-    well = headroom.peak_forward(column["v(xf.xcore.vs)"][test], [column[f"v({node})"][test] for node in WELLS])
-    node_b = column["v(outp)"] - column["v(outn)"]
+    record_working_point(time, nodes, start)
     emit("vtune_v", vt)
     emit("fc_khz", fc / 1e3)
+
+    node_b = nodes["outp"] - nodes["outn"]
+    found = probe(time, node_b, start + probe_periods * period, period)
+    emit("probe_swing_mv", found.swing * 1e3)
+    if found.dead:
+        raise SystemExit(found.dead)
+    if column["v(done_a)"][-1] < 0.5:
+        raise SystemExit(found.shrinking or "the controller never finished although node b oscillated at the probe")
+    if found.shrinking:
+        print(f"the controller finished, so the run is measured; {found.shrinking}", file=sys.stderr)
+    count = sum(int(round(column[f"v(b{bit})"][-1])) << bit for bit in range(16))
+    oscillation = osc.count_frequency(count, CLOCK)
     emit("count", count)
     emit("osc_khz", oscillation / 1e3)
-    emit("well_forward_mv", well * 1e3)
-    emit("amplitude_mv", osc.final_amplitude(time, node_b, start) * 1e3 / 2)
-    emit("settle_periods", osc.settling_periods(time, node_b, start))
+
+    # the waveform's own frequency beside the count, over the last settled periods
+    settled = oscillation_figures(time, nodes, start)
+    if settled is None:
+        refuse("wave_khz", "the oscillation has not settled")
+        refuse("wave_error_pct", "the oscillation has not settled")
+    else:
+        emit("wave_khz", settled.frequency / 1e3)
+        emit("wave_error_pct", osc.frequency_error(settled.frequency, fc))
     emit("error_pct", osc.frequency_error(oscillation, fc))
 
 
-def vsd_step_bench():
+# vd steps on the three ladders; in and fb share one, and vd_in follows its tap vd_fb
+LADDERS = {"fb": ("in", "fb"), "int": ("int",), "damp": ("damp",)}
+STEP_SIZE = 10e-3
+STEP_UP = 1e-6
+STEP_DOWN = 6e-6
+STEP_END = 11e-6
+# current that sizes each step from two operating points
+PROBE_CURRENT = 0.3e-6
+
+
+def ladder_steps():
+    return "\n".join(f"istep_{name} xf.xcore.vd_{name} 0 dc 0 pulse(0 0 1 20n 20n 1 2)" for name in LADDERS)
+
+
+def ladder_current(bench, name, current, start=1.0, width=1.0):
+    bench.spice.command(f"alter @istep_{name}[pulse] = [ 0 {current!r} {start!r} 20n 20n {width!r} 1 ]")
+
+
+def drain_vsd(bench, instance, side):
+    return bench.v("xf.xcore.vs") - bench.v(f"xf.xcore.{instance}.d{side}")
+
+
+def ladder_vsd(bench, cell):
+    return bench.v("xf.xcore.vs") - bench.v(f"xf.xcore.vd_{cell}")
+
+
+def damping_vsd(bench):
+    return sum(float(drain_vsd(bench, "xgdamp", side)[0]) for side in "pn") / 2
+
+
+def ladder_levels(bench, current):
+    """Each ladder's VSD at the operating point with current drawn from its vd."""
+    for name in LADDERS:
+        # the start-up transient reads the pulse's first level
+        bench.spice.command(f"alter @istep_{name}[pulse] = [ {current!r} {current!r} 1 20n 20n 1 2 ]")
+    bench.run("op")
+    return {name: float(ladder_vsd(bench, name)[0]) for name in LADDERS}
+
+
+def ladder_resistances(bench):
+    """Thevenin resistance of each ladder at vd, and the damping cell's VSD at rest."""
+    rest = ladder_levels(bench, 0.0)
+    bench.check()
+    damping = damping_vsd(bench)
+    probed = ladder_levels(bench, PROBE_CURRENT)
+    for name in LADDERS:
+        ladder_current(bench, name, 0.0)
+    return {name: (probed[name] - rest[name]) / PROBE_CURRENT for name in LADDERS}, damping
+
+
+def vtune_at_test_vsd(bench, vdd, setting, low_vsd):
+    """vtune that gives the damping cell in normal mode the VSD it has in test mode at setting."""
+    bench.spice.command(f"alter vtest dc={vdd!r}")
+    bench.tune(setting)
+    try:
+        bench.run("op")
+        bench.check("test_mode")
+    finally:
+        bench.spice.command("alter vtest dc=0")
+    test_vsd = damping_vsd(bench)
+    emit("vsd_damp_test_mode_mv", test_vsd * 1e3)
+    bench.run("op")
+    bench.check()
+    slope = (damping_vsd(bench) - low_vsd) / (setting - 0.02)
+    return max(0.0, 0.02 + (test_vsd - low_vsd) / slope)
+
+
+def vsd_step_case(bench, label, resistance):
+    """One transient with every drain loop stepped up and back; returns the worst overshoot in percent."""
+    for name in LADDERS:
+        ladder_current(bench, name, STEP_SIZE / resistance[name], STEP_UP, STEP_DOWN - STEP_UP)
+    names = ["v(xf.xcore.vs)"] + [f"v(xf.xcore.vd_{cell})" for cell in CELLS.values()]
+    names += [f"v(xf.xcore.{instance}.d{side})" for instance in CELLS for side in "pn"]
+    bench.save(names)
+    time = bench.tran(5e-9, STEP_END, 10e-9)
+    bench.check(label, time, before=STEP_UP)
+
+    rest = time < STEP_UP
+    up = time < STEP_DOWN
     worst = 0.0
-    for label, vsd in (("low", 0.013), ("high", 0.116), ("test", 0.0016)):
-        bench = Bench(CELL, vsd=vsd, vd_step=-0.01, t_step=5e-6)
-        time = bench.tran(5e-9, 15e-6, 10e-9)
-        for side in ("p", "n"):
-            vsd_wave = bench.v("vs") - bench.v(f"xcell.d{side}")
-            value = step.overshoot(time, vsd_wave, 5e-6, minimum_step=2e-3)
-            emit(f"overshoot_{label}_{side}_pct", value)
-            worst = max(worst, value)
-    emit("overshoot_pct", worst)
+    for instance, cell in CELLS.items():
+        reference = ladder_vsd(bench, cell)
+        emit(f"vd_step_{cell}_{label}_mv", (float(np.mean(reference[(time > STEP_DOWN - 0.5e-6) & up]))
+                                             - float(np.mean(reference[rest]))) * 1e3)
+        for side in "pn":
+            vsd = drain_vsd(bench, instance, side)
+            emit(f"vsd_{cell}_{side}_{label}_mv", float(np.mean(vsd[rest])) * 1e3)
+            for edge, window, start in (("up", up, STEP_UP), ("down", time >= 0, STEP_DOWN)):
+                value = step.overshoot(time[window], vsd[window], start, minimum_step=0.5 * STEP_SIZE)
+                emit(f"overshoot_{cell}_{side}_{label}_{edge}_pct", value)
+                worst = max(worst, value)
+    for name in LADDERS:
+        ladder_current(bench, name, 0.0)
+    return worst
+
+
+def stepped(bench, label, vt):
+    """Overshoot of the case at vt, and the damping cell's VSD at rest."""
+    bench.tune(vt)
+    resistance, damping = ladder_resistances(bench)
+    for name, value in resistance.items():
+        emit(f"ladder_{name}_{label}_kohm", value / 1e3)
+    return vsd_step_case(bench, label, resistance), damping
+
+
+def vsd_step_bench():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    setting = SETTINGS[os.environ["SIGNOFF_CORNER"]][250e3]
+    bench = Bench(extra=ladder_steps(), vt=0.02)
+    overshoots = {}
+    low_vsd = None
+    for label, vt in (("low", 0.02), ("high", 0.40)):
+        try:
+            overshoots[label], damping = stepped(bench, label, vt)
+        except NotWorking as error:
+            refuse(f"overshoot of the {label} case", str(error))
+            continue
+        if label == "low":
+            low_vsd = damping
+
+    # in test mode the filter leaves its operating point within the first microsecond and the
+    # amplitude loop moves the damping VSD by more than the step, so no step can be read there.
+    # the test case is stepped in normal mode instead, at the vtune that puts the damping cell
+    # at its test-mode VSD of the 250 kHz setting.
+    if low_vsd is None:
+        refuse("overshoot of the test case", "the low case, which places it, is away from its working point")
+    else:
+        try:
+            vt = vtune_at_test_vsd(bench, vdd, setting, low_vsd)
+            emit("vtune_test_v", vt)
+            overshoots["test"], _ = stepped(bench, "test", vt)
+        except NotWorking as error:
+            refuse("overshoot of the test case", str(error))
+
+    missing = [label for label in ("low", "high", "test") if label not in overshoots]
+    if missing:
+        refuse("overshoot_pct", f"no step in the {' and '.join(missing)} case")
+    else:
+        emit("overshoot_pct", max(overshoots.values()))
+
+
+def device_values(bench, instance, device, model, names):
+    """{name: value} of a gm_cell device's operating point, one list entry per unit."""
+    units = cell_units(device)
+    return {name: [float(bench.spice.vector(f"@n.xf.xcore.{instance}.{unit}.nsg13_lv_{model}[{name}]")[0])
+                   for unit in units] for name in names}
+
+
+def drain_overdrive(bench, instance, device):
+    """Source-gate less source-drain voltage less threshold of M1, least over its units.
+
+    PSP gives vgs, vds and vth of a pmos as magnitudes, referred to whichever terminal
+    acts as the source, so a unit drawn with drain and source swapped reads the same.
+    """
+    values = device_values(bench, instance, device, "pmos", ("vgs", "vds", "vth"))
+    return min(vgs - vds - vth for vgs, vds, vth in zip(values["vgs"], values["vds"], values["vth"]))
+
+
+def saturation_margin(bench, instance, device, model):
+    """Drain-source voltage less saturation voltage (PSP's vsat), least over the units."""
+    return min(device_values(bench, instance, device, model, ("vsat",))["vsat"])
+
+
+def dc_case(bench, label, vdd, end):
+    bench.run("op")
+    bench.check(label)
+    vs = float(bench.v("xf.xcore.vs")[0])
+    if end:
+        emit(f"vs_{label}_v", vs)
+        emit(f"top_headroom_{label}_mv", (vdd - vs - 0.15) * 1e3)
+    least = math.inf
+    for instance, cell in CELLS.items():
+        emit(f"vsd_ref_{cell}_{label}_mv", (vs - float(bench.v(f"xf.xcore.vd_{cell}")[0])) * 1e3)
+        for side in "pn":
+            emit(f"vsd_{cell}_{side}_{label}_mv", float(drain_vsd(bench, instance, side)[0]) * 1e3)
+            overdrive = drain_overdrive(bench, instance, f"xm1{side}")
+            emit(f"overdrive_{cell}_{side}_{label}_mv", overdrive * 1e3)
+            least = min(least, overdrive)
+        if end:
+            emit(f"vg_{cell}_{label}_v", float(bench.v(f"xf.xcore.vg_{cell}")[0]))
+    emit(f"overdrive_{label}_min_mv", least * 1e3)
+    if not end:
+        return
+
+    # vc against the second stage's reach, xal3 sinking it and xas2 pulling it up, each taken
+    # as far as the device stays saturated
+    margin = math.inf
+    for instance, cell in CELLS.items():
+        emit(f"vc_{cell}_{label}_v", float(bench.v(f"xf.xcore.{instance}.vc")[0]))
+        low = saturation_margin(bench, instance, "xal3", "nmos")
+        high = saturation_margin(bench, instance, "xas2", "pmos")
+        emit(f"vc_low_margin_{cell}_{label}_mv", low * 1e3)
+        emit(f"vc_high_margin_{cell}_{label}_mv", high * 1e3)
+        margin = min(margin, low, high)
+    emit(f"vc_margin_{label}_mv", margin * 1e3)
+    emit(f"out_cm_error_{label}_mv", (float(bench.v("outp")[0] + bench.v("outn")[0]) / 2 - vs) * 1e3)
+
+
+EXCURSION_START = 5e-6
+EXCURSION_WIDTH = 20e-6
+EXCURSION_END = 60e-6
+# the drains are read again over the last 5 us, 30 us after vtune has returned
+RECOVERED = 55e-6
 
 
 def dc_bench():
-    bench = Bench(vt=0.2, vt_step=1.0, t_step=20e-6)
+    corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    cells = ("in", "int", "fb", "damp")
-    for label, vt in (("low", 0.02), ("high", 0.40)):
+    bench = Bench(vt=0.2)
+    cases = [("low", 0.02, True)]
+    cases += [(SETTING_NAMES[target], vt, False) for target, vt in sorted(SETTINGS[corner].items())]
+    cases += [("high", 0.40, True)]
+    for label, vt, end in cases:
         bench.tune(vt)
-        bench.spice.command("op")
-        vs = float(bench.v("xf.xcore.vs")[0])
-        emit(f"vs_{label}_v", vs)
-        emit(f"top_headroom_{label}_mv", (vdd - vs - 0.15) * 1e3)
-        for cell in cells:
-            emit(f"vsd_{cell}_{label}_mv", (vs - float(bench.v(f"xf.xcore.vd_{cell}")[0])) * 1e3)
-            emit(f"vg_{cell}_{label}_v", float(bench.v(f"xf.xcore.vg_{cell}")[0]))
-        emit(f"out_cm_error_{label}_mv", (float(bench.v("outp")[0] + bench.v("outn")[0]) / 2 - vs) * 1e3)
-
-    # body factor of the triode device near the 1 MHz setting
-    bench.tune(0.21)
-    bench.spice.command("op")
-    path = "xf.xcore.xgin"
-    emit("m1_gmb_over_gm", unit_sum(bench.spice, path, "xm1p", "pmos", "gmb") / unit_sum(bench.spice, path, "xm1p", "pmos", "gm"))
+        try:
+            dc_case(bench, label, vdd, end)
+        except NotWorking as error:
+            refuse(f"figures of the {label} case", str(error))
+            continue
+        # body factor of the triode device at the 1 MHz setting
+        if label == "1m":
+            path = "xf.xcore.xgin"
+            emit("m1_gmb_over_gm", unit_sum(bench.spice, path, "xm1p", "pmos", "gmb")
+                 / unit_sum(bench.spice, path, "xm1p", "pmos", "gm"))
 
     # vtune driven to vdd for 20 us, then back
     bench.tune(0.2)
-    bench.spice.command("alter @vtu[pulse] = [ 0.2 1.2 5u 100n 100n 20u 1 ]")
-    time = bench.tran(20e-9, 60e-6, 50e-9)
-    vsd = bench.v("xf.xcore.vs") - bench.v("xf.xcore.vd_in")
-    emit("vsd_at_vdd_mv", float(np.max(vsd)) * 1e3)
-    early = (time > 2e-6) & (time < 5e-6)
-    emit("recovery_mv", abs(float(np.mean(vsd[time > 55e-6]) - np.mean(vsd[early]))) * 1e3)
+    bench.spice.command(f"alter @vtu[pulse] = [ 0.2 {vdd!r} {EXCURSION_START!r} 100n 100n {EXCURSION_WIDTH!r} 1 ]")
+    bench.save(["v(xf.xcore.vs)"] + [f"v(xf.xcore.{instance}.d{side})" for instance in CELLS for side in "pn"])
+    time = bench.tran(20e-9, EXCURSION_END, 50e-9)
+    bench.check("excursion", time, before=EXCURSION_START)
+    before = (time > 2e-6) & (time < EXCURSION_START)
+    after = time > RECOVERED
+    highest = worst = 0.0
+    for instance, cell in CELLS.items():
+        for side in "pn":
+            vsd = drain_vsd(bench, instance, side)
+            highest = max(highest, float(np.max(vsd)))
+            change = abs(float(np.mean(vsd[after]) - np.mean(vsd[before])))
+            emit(f"recovery_{cell}_{side}_mv", change * 1e3)
+            worst = max(worst, change)
+    emit("vsd_at_vdd_mv", highest * 1e3)
+    bench.check("recovered", time, before=time[-1], after=RECOVERED)
+    emit("recovery_mv", worst * 1e3)
+
+
+SETTING_NAMES = {250e3: "250k", 500e3: "500k", 1e6: "1m"}
+# vtune of each setting at each corner, where the trims start: the vtune_*_v figures of single
+# signoff sim runs of the range bench on the extracted cell
+SETTINGS = {
+    "tt": {250e3: 0.0870, 500e3: 0.1370, 1e6: 0.2227},
+    "ss_cold": {250e3: 0.0850, 500e3: 0.1320, 1e6: 0.2165},
+    "ss_hot": {250e3: 0.1312, 500e3: 0.2064, 1e6: 0.3365},
+    "ff_cold": {250e3: 0.0565, 500e3: 0.0887, 1e6: 0.1471},
+    "ff_hot": {250e3: 0.1030, 500e3: 0.1599, 1e6: 0.2602},
+}
 
 
 BENCHES = {
@@ -1061,4 +1408,7 @@ BENCHES = {
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         sys.exit(f"usage: filter_bench.py {{{'|'.join(BENCHES)}}}")
-    BENCHES[sys.argv[1]]()
+    try:
+        BENCHES[sys.argv[1]]()
+    except NotWorking as error:
+        refuse("every further figure", str(error))

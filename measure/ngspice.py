@@ -18,7 +18,7 @@ _ERROR = re.compile(
     r"|command '\w+' (is )?(ignored|skipped)|couldn't be loaded",
     re.IGNORECASE)
 
-_FALLBACK = re.compile(r"transient op started", re.IGNORECASE)
+_START_UP = re.compile(r"transient op started", re.IGNORECASE)
 
 _ANALYSES = {"op", "ac", "tran", "dc", "noise", "tf", "pz", "sens", "disto", "sp"}
 
@@ -57,9 +57,9 @@ def error_lines(lines):
     return [line for line in lines if _ERROR.search(line)]
 
 
-def fell_back(lines):
-    """Whether ngspice gave up on an operating point and took one from a transient, which it does silently."""
-    return any(_FALLBACK.search(line) for line in lines)
+def from_start_up(lines):
+    """Whether ngspice took the operating point from its start-up transient, as optran does or as a silent fallback."""
+    return any(_START_UP.search(line) for line in lines)
 
 
 def startup_lines(path):

@@ -44,7 +44,7 @@ xcf lf vdd cap_cmim w=10u l=10u                              $ 0.15 pF
 * fold gate bias, x near 0.35 V
 xpcb vbc ib vdd vdd sg13_lv_pmos w=4u l=2u                   $ 1.25 uA
 xncb vbc vbc xb vss sg13_lv_nmos w=4u l=2u                   $ half a fold finger at about a quarter of its current
-xrx xb vss vss rppd w=0.5u l=614u                            $ 320 kOhm, x near 0.40 V, level with the fast diode
+xrx xb vss vss rppd w=0.5u l=614u                            $ 320 kOhm, xb near 0.40 V, x lower by the fold's larger vgs
 
 * twelfth replica with its well on vs, sets vc and the big sinks
 xmrep dr vg vs vs sg13_lv_pmos w=8u l=1.92u                  $ one finger of m1, a twelfth; on vg, so the gate line's disturbances cancel

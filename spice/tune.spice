@@ -27,10 +27,10 @@ xr2_in vs vdm_in vss rppd w=1u l=127u                         $ 33 kOhm, vsd = 0
 xr2r_in vs vd_fb vss rppd w=1u l=127u
 xr2t_in vd_fb vd_in vss rppd w=1u l=3.8u                       $ input tap 3% lower, makes up the 0.25 dB that node b's output conductance costs mid-range
 xg_in vdm_in vg_in vg_in vs sg13_lv_pmos w=64u l=1.92u ng=8    $ sets the drain-end overdrive of m1
-xf_in vdm_in ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3             $ 3 uA floor, holds the diode's density at the bottom of the range
+xf_in vdm_in ib vdd vdd sg13_lv_pmos w=24u l=10u ng=3             $ 1.5 uA floor, holds the diode's density at the bottom of the range
 xs_in vg_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8           $ carries it
 xsr_in vd_in ni vss vss sg13_lv_nmos w=8u l=4u ng=8
-xsf_in vg_in nf vss vss sg13_lv_nmos w=12u l=4u ng=3                   $ carries the 3 uA floor
+xsf_in vg_in nf vss vss sg13_lv_nmos w=12u l=4u ng=3                   $ carries the 1.5 uA floor
 
 xr2_int vs vdm_int vss rppd w=1u l=127u
 xr2r_int vs vd_int vss rppd w=1u l=127u
@@ -87,8 +87,8 @@ xpdm vdm_damp actl vdd vdd sg13_lv_pmos w=2u l=2u
 xpdr vd_damp actl vdd vdd sg13_lv_pmos w=2u l=2u
 xpdoff actl test vdd vdd sg13_lv_pmos w=0.5u l=2u
 
-* 1 uA sink unit
-xpf nf ib vdd vdd sg13_lv_pmos w=8u l=10u                   $ unit width, a fifth by length
+* 0.5 uA sink unit
+xpf nf ib vdd vdd sg13_lv_pmos w=8u l=10u                   $ half the unit width, a fifth by length
 xnf nf nf vss vss sg13_lv_nmos w=4u l=4u
 
 .ends tune

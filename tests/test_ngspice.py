@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.ngspice import Ngspice, NgspiceError, error_lines, fell_back, library_path, startup_lines
+from measure.ngspice import Ngspice, NgspiceError, error_lines, from_start_up, library_path, startup_lines
 from measure.response import cutoff_frequency
 from measure.stability import phase_margin, tian_loop_gain
 
@@ -300,8 +300,8 @@ def test_fatal_error_ends_the_instance(tmp_path):
     assert "has exited" in report["after"]
 
 
-def test_fell_back():
-    assert fell_back(["Warning: source stepping failed", "Note: Transient op started",
+def test_from_start_up():
+    assert from_start_up(["Warning: source stepping failed", "Note: Transient op started",
                               "Note: Transient op finished successfully"])
-    assert not fell_back(["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"])
-    assert not fell_back([])
+    assert not from_start_up(["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"])
+    assert not from_start_up([])

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure.trim import bisect, trim
+from measure.trim import bisect, setting, trim, trim_from
 
 
 class Counted:
@@ -93,3 +93,51 @@ def test_trim_decreasing():
 def test_trim_needs_positive_values():
     with pytest.raises(ValueError, match="positive"):
         trim(lambda x: x - 0.5, 0.0, 1.0, 0.1, steps=3)
+
+
+def exponential(x):
+    return 100e3 * math.exp(8 * x)
+
+
+def test_trim_from_known_answer():
+    function = Counted(exponential)
+    # 500 kHz at x = ln(5) / 8 = 0.2012
+    result = trim_from(function, 0.19, 500e3, 0.02, 0.45, span=0.02, steps=4)
+    assert result == pytest.approx(math.log(5) / 8, abs=1e-6)
+    assert function.calls == 6
+
+
+def test_trim_from_widens_toward_the_target():
+    for start in (0.10, 0.30):
+        function = Counted(exponential)
+        result = trim_from(function, start, 500e3, 0.02, 0.45, span=0.02, steps=4)
+        assert result == pytest.approx(math.log(5) / 8, abs=1e-5)
+        assert function.calls > 6
+
+
+def test_trim_from_gives_up_outside_the_range():
+    with pytest.raises(ValueError):
+        trim_from(exponential, 0.2, 1e9, 0.02, 0.45, span=0.02, steps=4)
+    with pytest.raises(ValueError):
+        trim_from(exponential, 0.15, 500e3, 0.02, 0.45, span=0.001, steps=4, widenings=1)
+    with pytest.raises(ValueError):
+        trim_from(exponential, 0.5, 500e3, 0.02, 0.45, span=0.02, steps=4)
+    with pytest.raises(ValueError):
+        trim_from(lambda x: math.nan, 0.2, 500e3, 0.02, 0.45, span=0.02, steps=4)
+
+
+def test_setting_known_answer():
+    curve = {x: exponential(x) for x in (0.3, 0.02, 0.1, 0.2)}
+    assert setting(curve, 500e3) == pytest.approx(math.log(5) / 8, abs=1e-12)
+    assert setting(curve, exponential(0.02)) == pytest.approx(0.02)
+
+
+def test_setting_refuses_bad_tables():
+    with pytest.raises(ValueError):
+        setting({0.1: 200e3, 0.2: 150e3, 0.3: 900e3}, 500e3)
+    with pytest.raises(ValueError):
+        setting({0.1: 200e3, 0.2: 400e3}, 500e3)
+    with pytest.raises(ValueError):
+        setting({0.1: 200e3}, 200e3)
+    with pytest.raises(ValueError):
+        setting({0.1: -1.0, 0.2: 400e3}, 300e3)

@@ -42,7 +42,7 @@ vtune --> tune --> vd, vg, ifold per cell      iref --> bias --> every block    
 
 ## Results
 
-The extracted column is from the whole `.ci/run` on a clean clone of commit db3534e with an empty HOME, on four extracted cells. It is the worst of the five corners unless a corner is named; figures named at other corners come from the same run. The schematic column is from single `signoff sim signoff/gmc_filter.toml BENCH --corner C --schematic` runs made before the cell was drawn, with benches that did not yet check the working point. `signoff/pending` lists every row that is still open, with its figure.
+The extracted column is from the whole `.ci/run` on a clean clone of commit b045544 with an empty HOME, on four extracted cells. It is the worst of the five corners unless a corner is named; figures named at other corners come from the same run. The schematic column is from single `signoff sim signoff/gmc_filter.toml BENCH --corner C --schematic` runs made before the cell was drawn, with benches that did not yet check the working point. `signoff/pending` lists every row that is still open, with its figure.
 
 | Row | Limit | Extracted layout | Schematic | Status |
 |---|---|---|---|---|
@@ -119,29 +119,29 @@ make test        # the tests of the measurement code
 
 ### CI budget
 
-A whole `.ci/run` must finish within 60 minutes on 8 cores, about 400 CPU minutes, and the specification aims at 30 minutes. The whole `.ci/run` on a clean clone of commit db3534e, with an empty HOME and `../shared` beside it, took 27 minutes 19 seconds on 8 cores and passed (`gm_cell`: SIGNOFF PASS; `gmc_filter`: SIGNOFF OPEN, every failure on the pending list; `make latched` and 224 tests passed). The filter's benches took 197 CPU minutes. The table gives each bench's runs in that whole run and its slowest run, with eight runs sharing the cores. The run is within the specification's 30-minute aim, with room left for the benches still to come. Each time-out (`minutes` in the configuration) is about four times a single run on the extracted cell (at ss_hot, or at the corner in the table for dc, vsd_step and the test-mode benches, and three times for osc_250k so as to stay under 30 minutes), at least three times the slowest run below, and never above 30 minutes.
+A whole `.ci/run` must finish within 60 minutes on 8 cores, about 400 CPU minutes, and the specification aims at 30 minutes. The whole `.ci/run` on a clean clone of commit b045544, with an empty HOME and `../shared` beside it, took 23 minutes 50 seconds on 8 cores and passed (`gm_cell`: SIGNOFF PASS; `gmc_filter`: SIGNOFF OPEN, every failure on the pending list; `make latched` printed the offsets and no `fc_high_khz`; 224 tests passed). The filter's benches took 175 CPU minutes. The table gives each bench's runs in that whole run and its slowest run, read from the start and end times of each run folder, with eight runs sharing the cores. The run is within the specification's 30-minute aim, with room left for the benches still to come. Each time-out (`minutes` in the configuration) is about four times a single run on the extracted cell (at ss_hot, or at the corner in the table for dc, vsd_step and the test-mode benches, and three times for osc_250k so as to stay under 30 minutes), at least three times the slowest run below, and never above 30 minutes.
 
 | Bench | Runs | Slowest run, CPU minutes (corner) | CPU minutes in all | Time-out, minutes |
 |---|---|---|---|---|
-| thd_250k | 5 | 1.1 (ff_cold) | 4.9 | 4 |
-| thd_500k | 5 and 6 samples | 1.1 (ss_cold) | 10.2 | 4 |
-| thd_1m | 5 | 1.0 (ss_cold) | 4.6 | 4 |
-| thd_cm | 5 | 1.1 (ss_cold) | 5.2 | 5 |
-| range | 5 | 0.9 (ss_cold) | 3.9 | 3 |
-| response, noise, power | 1 each | 0.7 (power, tt) | 1.9 | 3 |
-| cmfb | 5 | 2.0 (ff_cold) | 9.0 | 7 |
-| cm_kick | 5 | 1.3 (ff_cold) | 5.7 | 4 |
-| cell | 5 | 0.8 (ss_cold) | 3.6 | 3 |
-| vti_step | 5 | 0.3 (ss_cold) | 1.2 | 2 |
-| vs_step | 5 | 2.0 (ss_cold) | 8.9 | 6 |
-| startup | 5 | 1.0 (ss_cold) | 4.7 | 4 |
-| vsd_step | 5 | 1.6 (ff_cold) | 7.2 | 6 |
-| dc | 5 | 0.8 (ff_cold) | 3.6 | 3 |
-| osc_250k | 5 and 6 samples | 9.0 (ff_cold, sample 4) | 91.8 | 29 |
-| osc_1m | 5 | 6.3 (ff_cold) | 30.6 | 24 |
+| thd_250k | 5 | 0.8 (ff_cold) | 3.5 | 4 |
+| thd_500k | 5 and 6 samples | 0.8 (ff_cold) | 7.7 | 4 |
+| thd_1m | 5 | 0.9 (ss_cold) | 3.8 | 4 |
+| thd_cm | 5 | 1.2 (ff_cold) | 5.5 | 5 |
+| range | 5 | 0.8 (ss_cold) | 3.1 | 3 |
+| response, noise, power | 1 each | 0.7 (power, tt) | 1.7 | 3 |
+| cmfb | 5 | 1.8 (ss_cold) | 7.8 | 7 |
+| cm_kick | 5 | 1.1 (ff_cold) | 4.9 | 4 |
+| cell | 5 | 0.7 (ss_cold) | 3.1 | 3 |
+| vti_step | 5 | 0.2 (tt) | 1.0 | 2 |
+| vs_step | 5 | 1.5 (ff_cold) | 7.2 | 6 |
+| startup | 5 | 0.9 (ss_cold) | 4.4 | 4 |
+| vsd_step | 5 | 1.4 (ss_cold) | 6.1 | 6 |
+| dc | 5 | 0.8 (ff_cold) | 3.3 | 3 |
+| osc_250k | 5 and 6 samples | 8.6 (ff_cold, sample 3) | 85.1 | 29 |
+| osc_1m | 5 | 6.0 (ff_cold) | 26.8 | 24 |
 | room for the model, logic and flow benches | | | 60 | |
 
-The drawn cell's configuration, the build, `make latched` and the tests took about 3 minutes of the wall time.
+The drawn cell's configuration, the build, `make latched` and the tests took about 2 minutes of the wall time.
 
 ## Layout of the project
 

@@ -108,7 +108,7 @@ The test mode is judged on the oscillating filter. `osc_250k`, its mismatch samp
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on the chip machines; only a last line of `SIGNOFF PASS` from it is signed off. It also needs ngspice with its shared library, Icarus Verilog, KLayout with the kit's PCells under `$PDK_ROOT`, and Python 3 with NumPy. Where `python3` lacks pytest, `make test` makes a virtual environment in `build/venv` on top of the system packages and installs NumPy and pytest there, so it also works where pip is refused for a Python that the distribution manages. `.ci/run` installs the distribution's `python3-numpy` where `python3` has no NumPy, since the testbenches run under `python3`.
+The project needs `signoff`, the sign-off command installed on the chip machines; only a last line of `SIGNOFF PASS` from it is signed off. It also needs ngspice with its shared library, Icarus Verilog, KLayout with the kit's PCells under `$PDK_ROOT`, and Python 3 with NumPy. Where `python3` lacks pytest, `make test` makes a virtual environment in `build/venv` on top of the system packages and installs NumPy and pytest there, so it also works where pip is refused for a Python that the distribution manages. On Debian that needs the distribution's `python3-venv`. `.ci/run` installs the distribution's `python3-numpy` where `python3` has no NumPy, since the testbenches run under `python3`, and `python3-venv` where `python3` has no pytest and cannot make a virtual environment.
 
 ```
 make typical     # build the controller and the drawn cell, then the response and THD at 500 kHz at the typical corner

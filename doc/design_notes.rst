@@ -20,7 +20,7 @@ Tuning ratio
    ``tune`` copies vtune/100 kOhm into 33 kOhm drain ladders, so VSD = 0.33 vtune, not 0.45. The first plan's 0.7 would have put the drain at 0.46 V at 1.08 V and vtune = 0.40 V (run not recorded), and 0.33 came with a triode pair 1.5 times wider (attempt 5 under Noise and power).
 
 Fold reference and gate bias
-   The fold reference is the tuning current, not a replica of the triode device's beta at the cell's VSD. The gate diode (``xg_*``, 64 um by 1.92 um) runs on the tuning current plus a floor from ``ib``, which its comment rates at 3 uA and which sinks 1.55 uA at ss_cold, not on a current independent of the setting (the design review, RW-1 and RX-2). The cell has the ports ``ifold`` and ``cmfull`` and no ``vgr``.
+   The fold reference is the tuning current, not a replica of the triode device's beta at the cell's VSD. The gate diode (``xg_*``, 64 um by 1.92 um) runs on the tuning current plus a floor from ``ib`` of about 1.5 uA (1.55 uA at ss_cold; an earlier comment rated it at 3 uA), not on a current independent of the setting (the design review, RW-1 and RX-2). The cell has the ports ``ifold`` and ``cmfull`` and no ``vgr``.
 
 Common-mode feedback
    The detector feeds the fast diode, and there is no slow path into the large sink yet. Each node-A cell carries an eighth of node B's gain, not a sixth. One drawn cell serves both, so ``cmfull`` on ``vdd`` turns on all eight output units (node B) and on ``vss`` leaves one (node A). The cell bench gave gcm/g at DC of 0.054 at vtune = 0.40 V before and after the port (one ``signoff sim`` run).
@@ -111,7 +111,7 @@ THD
         - Result
       * - gate diodes 40 um instead of 64 um
         - -47.2 dB
-      * - gate ladders' floor from 3 uA to 5 uA, as rated by its comment
+      * - gate ladders' floor at 5 uA, from the 3 uA that its comment then gave
         - -46.2 dB
       * - both
         - -46.9 dB
@@ -197,7 +197,7 @@ Drain loop (vsd_loop)
    A loop fast enough to hold ``vs`` rings with node A's common-mode loop near 12 MHz, so the slow ``vs_reg`` is kept, and the drain loop has to reject ``vs`` itself. The extracted run's loop is the present one (2 pF, 30 kOhm, 2 uA second stage). Those figures came from a bench that drove one cell's ``vd`` from an ideal source with ideal fold and replica currents. vsd_step now steps each ladder's ``vd`` by 10 mV through the real ``tune`` with a bench current, sized from the ladder's resistance, at both ends of the range and at the damping cell's test-mode VSD reached in normal mode, since the test-mode oscillation swamps the step. The working-point runs give 12.1% (ss_hot) to 20.5% (ff_cold), worst on the upward step at low VSD, where the downward step overshoots about half as much.
 
 Common-mode loops (cm_damping)
-   The working-point runs meet every cmfb row at every corner (node A 62.9 deg, node B 61.5 deg, both at ff_cold), with both ends of the range in normal mode and every broken loop shown stable by its kick. cm_damping is 0.433 at ff_cold, from a 9.8 MHz node-B mode at vtune = 0.02 V, and 0.565 or more at the other corners. The history below is of the benches' test-mode case, now judged on the oscillating filter by the osc benches. Once the filter oscillated in test mode, a kick also moved the amplitude loop, and subtracting a run without the kick left 29% (node A) and 14% (node B) of the response unfitted at ff_cold. Node B is now held by a floating 10 kOhm in test mode and kicked with 4 uA, which gave cm_kick 0.62 and margins of 70.9 deg (node A) and 71.3 deg (node B) at ff_cold (one ``signoff sim`` run each). The design review (RW-5) finds that hold unlike the chip. In the extracted run node A's margin is 62.9 deg (ff_cold) to 67.8 deg, and 69.5 deg at ss_hot. Node B's is 61.5 deg to 71.7 deg in normal mode, but in test mode its broken loop grows slowly (0.036 MHz at ff_cold to 0.23 MHz at tt), so cmfb_pm_int has no figure. cm_damping is 0.43 at ff_cold and 0.48 at ff_hot, against 0.62 and 0.54 on the schematic, with 0.57 at tt and 0.88 at ss_hot. Neither bench prints a figure at ss_cold. The cm_kick figures of the ``vs_reg`` attempts belong here too.
+   The working-point runs meet every cmfb row at every corner (node A 62.9 deg, node B 61.5 deg, both at ff_cold), with both ends of the range in normal mode and every broken loop shown stable by its kick. cm_damping is 0.433 at ff_cold, from a 9.8 MHz node-B mode at vtune = 0.02 V, and 0.565 or more at the other corners. The history below is of the benches' test-mode case, now judged on the oscillating filter by the osc benches. Once the filter oscillated in test mode, a kick also moved the amplitude loop, and subtracting a run without the kick left 29% (node A) and 14% (node B) of the response unfitted at ff_cold. Node B was then held by a floating 10 kOhm in test mode and kicked with 4 uA, which gave cm_kick 0.62 and margins of 70.9 deg (node A) and 71.3 deg (node B) at ff_cold (one ``signoff sim`` run each). The design review (RW-5) finds that hold unlike the chip, and the benches no longer use it. In the extracted run node A's margin is 62.9 deg (ff_cold) to 67.8 deg, and 69.5 deg at ss_hot. Node B's is 61.5 deg to 71.7 deg in normal mode, but in test mode its broken loop grows slowly (0.036 MHz at ff_cold to 0.23 MHz at tt), so cmfb_pm_int has no figure. cm_damping is 0.43 at ff_cold and 0.48 at ff_hot, against 0.62 and 0.54 on the schematic, with 0.57 at tt and 0.88 at ss_hot, and neither bench printed a figure at ss_cold. The cm_kick figures of the ``vs_reg`` attempts belong here too.
 
 Node A latched low
    With a sixth of the gain in each node-A cell the detector held about 2 uA at each fold node, less than the DC imbalance of three cells, and node A settled at 0.33 V with wells forward biased. A third of the gain and a rebalanced large sink brought each cell's imbalance under 3.5 uA (cell deck, outputs held at ``vs``). The present eighth gives about 3.4 uA per fold node against about 80 uA of mirrored sink current, which leaves the latch of the design review (RW-2).

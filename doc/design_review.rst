@@ -220,7 +220,7 @@ The drawn and extracted cell was measured in a whole ``signoff run`` on a clean 
      - Now
    * - RW-1
      - high
-     - At ss_cold the drain end of the triode device sits at threshold at every vtune (-0.9 mV to -0.2 mV of overdrive), and at 12.5 mV at tt and the 250 kHz setting. The gate ladder's floor sinks 1.55 uA at ss_cold, not the 3 uA of its comment, so the holder runs in weak inversion, the drain moves 22 mV pp against 35 mV of VSD and the pair alone gives -42.0 dB (the filter -41.4 dB).
+     - At ss_cold the drain end of the triode device sits at threshold at every vtune (-0.9 mV to -0.2 mV of overdrive), and at 12.5 mV at tt and the 250 kHz setting. The gate ladder's floor sinks 1.55 uA at ss_cold, not the 3 uA its comment gave then (it now gives 1.5 uA), so the holder runs in weak inversion, the drain moves 22 mV pp against 35 mV of VSD and the pair alone gives -42.0 dB (the filter -41.4 dB).
      - A gate bias from a current that does not follow the setting, for 45 mV to 70 mV of drain-end overdrive at every setting and corner, with the fixed-gate holder (the pair then gives -57 dB to -80 dB at ss_cold). It costs about 62 uW to 134 uW at tt and the 1 MHz setting.
      - THD rows at every corner, dc printing each cell's drain-end overdrive at both ends of the range
      - Open, part of the transconductor's closure at the slow corner.

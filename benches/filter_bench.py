@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import cell, headroom, modes, netlist, ngspice, noise, osc, response, stability, step, thd, trim, working  # noqa: E402
+from measure import cell, curves, headroom, modes, netlist, ngspice, noise, osc, response, stability, step, thd, trim, working  # noqa: E402
 from measure.emit import emit  # noqa: E402
 from measure.ngspice import Ngspice  # noqa: E402
 
@@ -219,6 +219,10 @@ CORE_NETS = {"vs": "xf.vs", "ap": "ap", "an": "an", "bp": "outp", "bn": "outn", 
 START_UP = "optran 0 0 0 50n 20u 0"
 
 
+def run_folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
 class NotWorking(Exception):
     """The filter is away from its working point."""
 
@@ -307,6 +311,7 @@ class Bench:
         self.tune(vt)
         frequency, h = self.ac()
         self.check(label)
+        self.response = (frequency, h)
         return response.cutoff_frequency(frequency, h)
 
     def trim(self, target):
@@ -420,6 +425,9 @@ def thd_bench(target):
     bench = Bench()
     vt = bench.trim(target)
     fc = bench.fc(vt)
+    frequency, h = bench.response
+    curves.write_curve(run_folder() / "response.csv", {"frequency_hz": frequency, "gain_db": 20 * np.log10(abs(h)),
+                                                         "phase_deg": response.unwrapped_phase(h)})
     fin = fc / 5
     peak = 0.3
     bench.tune(vt)
@@ -539,6 +547,11 @@ def noise_bench():
     # a summary count of 1 makes ngspice keep the integrated noise of every source
     bench.run("noise v(outp,outn) vsp dec 20 1k 2meg 1")
     bench.check("1m")
+    # the spectrum lands in the plot before the integrated totals
+    spectrum = re.sub(r"\d+$", lambda number: str(int(number.group()) - 1), bench.spice.current_plot())
+    curves.write_curve(run_folder() / "noise_density.csv", {
+        "frequency_hz": bench.spice.vector(f"{spectrum}.frequency").real,
+        "density_v": np.abs(bench.spice.vector(f"{spectrum}.onoise_spectrum"))})
     # the integrated totals land in the newest plot, whose number depends on the analyses before it
     total = float(np.ravel(abs(bench.spice.vector("onoise_total")))[0])
     emit("vtune_v", vt)

@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gmc_filter.toml
 
-.PHONY: all build deps layout plots typical signoff test latched clean
+.PHONY: all build deps plot-deps layout plots datasheet model model-records typical signoff test latched clean
 
 all: build
 
@@ -29,6 +29,24 @@ plots: build/gds/gm_cell.gds
 build/osc_check.vvp: rtl/osc_check.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# the datasheet's table and plots from a whole sign-off run, named by LABEL
+RUN ?= build/signoff/gmc_filter
+LABEL ?= the sign-off run in $(RUN)
+datasheet: plot-deps
+	$(VENV)/bin/python doc/datasheet.py $(RUN) "$(LABEL)"
+
+# the model bench at one corner, and the model's records that are too long for CI
+CORNER ?= tt
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+model-records: deps
+	$(PYTHON) benches/model_records.py
+
+plot-deps: deps
+	@test -x $(VENV)/bin/python || python3 -m venv --system-site-packages $(VENV)
+	@$(VENV)/bin/python -c "import numpy, matplotlib" 2>/dev/null || $(VENV)/bin/python -m pip install --quiet numpy matplotlib
 
 typical: build
 	$(SIGNOFF) sim $(CONFIG) response --corner tt

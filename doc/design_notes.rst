@@ -91,6 +91,22 @@ Trims from a table
 Test-mode frequency from the waveform
    osc_250k was run in the shared library without the controller, halted every two periods after the probe and stopped once eight periods had settled (12 to 14 periods, about 2 CPU minutes a run against 8 with the controller). Its figure agreed with the count at ff_cold (1.066% against 1.086%, sample 1 3.620% against 3.544%, sample 2 2.322% against 2.353%), but sample 4 stopped on a too-small timestep at a resume 34 periods in, and run as one transient to 60 periods five of seven ff_cold runs stopped the same way ("trouble with node vdd", 64 us to 139 us), three of seven with ``rshunt`` and the tighter tolerances in the deck. Sample 4's amplitude moves by 25% over eight periods and never settles within 60. osc_250k therefore keeps the controller's transient in the ngspice program, as osc_1m does, and prints the waveform's frequency beside the count (single ``signoff sim`` runs on the extracted cell).
 
+The real-number model
+---------------------
+
+``model/gmc_filter_model.sv`` integrates the biquad's two node equations, per side, with Heun's method in steps of 1 ns. Each cell's differential output current follows g times its input through a first-order lag, and node A sums the input, feedback and damping cells against CA while node B takes the integrator against CB. The model bench fills every parameter from block runs at the corner: ``tune`` with ``vs_reg`` and ``bias`` gives the VSD of each ladder against ``vtune`` (and the damping ladder's in test mode), one extracted cell on the input ladder gives g, the lag, the output conductance and capacitance and the well capacitance against VSD and its compression, and the MIM capacitors are simulated at the sizes that the design gives them. The wiring estimates and the ADC load are added as the top level states them. The bench then compares the model's -3 dB frequency with the whole filter's, both at ``vtune`` = 0.10 V and 0.22 V, between the table points.
+
+The fits have the form of the circuit. g = G1 VSD^2 / (VSD + VSD_KNEE), because the holder's transconductance falls with the triode current while the triode device's channel conductance does not, and the lag of each cell's current is LAG_C VSD / (VSD + LAG_KNEE) divided by g. In the test mode the damping cell's VSD is the ladder's test-mode VSD less a share that a peak detector on node B takes through a proportional and integral loop, so the amplitude settles near 0.1 V per side. The noise is a stated figure, the integrated output noise of the noise bench at tt (321 uVrms), injected as white current noise sized by 9 k T F / CB when ``NOISE`` is set.
+
+Model fit
+   A first model with g = G1 VSD + G2 VSD^2, a straight line for VSD against ``vtune`` and no lag missed by -12.4% at 0.22 V (single ``signoff sim`` runs of the model bench at tt on the extracted cell). The quadratic was 61% off g at VSD = 20 mV and the line 2 mV off VSD at both ends. The knee form for g fits within 0.35% and a quadratic in ``vtune`` for VSD within 0.3 mV, which left -5.5% and -8.2%. The rest was Q: the whole filter's -90 degree point at 0.22 V lay at 928 kHz with Q = 0.758, against 0.697 at 0.10 V. One cell's current lags its input by 2.05 degrees at 1 MHz at 0.22 V and 6.7 degrees at 0.04 V, with its magnitude flat to 3 MHz, and three such lags in the loop raise Q. With the lag the model meets the transistors within 1.7% at tt (-1.73% at 0.10 V, -0.74% at 0.22 V).
+
+Planted fault on the model
+   The first planted slip drew node A's capacitors 50 um by 35 um. It moved the whole filter's fc by only -1.4% and -0.4% (314.5 kHz to 310.1 kHz and 995 kHz to 991 kHz), because f0 goes as CA^-1/2 and Q as CA^1/2, which cancel in the -3 dB frequency to first order. Node B's capacitors drawn 76 um by 66 um move it by 12.5%, where CB enters both f0 and Q, so the planted fault is on node B.
+
+Amplitude loop of the model
+   A loop that only integrated the peak detector's error hunted between 0.06 V and 0.16 V of node B's peak with any time constants from 2 us to 20 us, since the oscillation's own growth is a second integrator. A proportional term of unit gain settles it within 0.092 V to 0.108 V, with the period steady to 0.1% (3871 ns to 3872 ns at the 250 kHz setting, 1042 ns to 1044 ns at 1 MHz).
+
 Open rows
 ---------
 

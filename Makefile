@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gmc_filter.toml
 
-.PHONY: all build deps layout plots typical signoff test latched flow clean
+.PHONY: all build deps layout plots typical signoff test latched logic flow clean
 
 all: build
 
@@ -33,6 +33,10 @@ build/osc_check.vvp: rtl/osc_check.sv
 typical: build
 	$(SIGNOFF) sim $(CONFIG) response --corner tt
 	$(SIGNOFF) sim $(CONFIG) thd_500k --corner tt --samples 0
+
+# the controller's logic bench and reset test in Icarus
+logic:
+	python3 benches/logic_bench.py
 
 # the stock OpenROAD flow on the controller, in build/flow
 flow:

@@ -1,7 +1,8 @@
 import re
 
-FINISH = re.compile(r":\d+: \$finish called at \d+")
-TROUBLE = re.compile(r"^(ERROR|FATAL|VVP error|Error)\b|: (error|fatal):", re.IGNORECASE)
+# Icarus's and Verilator's lines for $finish
+FINISH = re.compile(r":\d+: \$finish called at \d+|^- \S+:\d+: Verilog \$finish$")
+TROUBLE = re.compile(r"^(ERROR|FATAL|VVP error|Error|%Error)\b|: (error|fatal):", re.IGNORECASE)
 
 
 class SimulationError(ValueError):
@@ -9,7 +10,7 @@ class SimulationError(ValueError):
 
 
 def read_figure(output, name):
-    """The count a testbench printed as 'name = N', once, before Icarus's $finish line.
+    """The count a testbench printed as 'name = N', once, before the simulator's $finish line.
 
     Raises SimulationError when the run did not reach $finish, printed an error, or printed
     the figure not exactly once or not as a whole count.

@@ -30,6 +30,14 @@ def test_unread_run_fails(text):
         read_figure(text, "failures")
 
 
+def test_verilator_run():
+    run = RUN.replace("benches/logic/osc_check_bench.sv:296: $finish called at 14390937500 (1ps)",
+                      "- benches/logic/osc_check_bench.sv:296: Verilog $finish")
+    assert read_figure(run, "failures") == 3
+    with pytest.raises(SimulationError):
+        read_figure(run + "%Error: benches/logic/osc_check_bench.sv:40: Assertion failed\n", "failures")
+
+
 def test_other_figure_not_taken():
     with pytest.raises(SimulationError):
         read_figure(RUN, "reset_unknowns")

@@ -101,7 +101,7 @@ module osc_check_bench;
 
     // counted clock cycles over the last 32 periods, from the edge times
     function automatic int expected_count();
-        if (rises() < SKIPPED + COUNTED + 1) return -1;
+        if (rises() < COUNTED + 1) return -1;
         return $rtoi((rise_at(rises_total - 1) - rise_at(rises_total - 1 - COUNTED)) / CLOCK_PERIOD + 0.5);
     endfunction
 
@@ -208,7 +208,7 @@ module osc_check_bench;
         vtune = 0.137;
         case_name = "start during SKIP";
         lo_bound = 16'd1;
-        hi_bound = LIMIT - 1;
+        hi_bound = 16'(LIMIT - 1);
         pulse_start();
         wait_rises(3);
         pulse_start();
@@ -248,7 +248,7 @@ module osc_check_bench;
 
         // dead oscillator; the window takes every count, so only the give-up can fail it
         lo_bound = 16'd0;
-        hi_bound = LIMIT;
+        hi_bound = 16'(LIMIT);
 
         case_name = "filter disabled";
         en = 1'b0;
@@ -256,7 +256,7 @@ module osc_check_bench;
         pulse_start();
         wait_done(LIMIT + 10, edges);
         check(edges >= LIMIT && edges <= LIMIT + 1, $sformatf("gave up %0d cycles after start", edges));
-        check(pass === 1'b0 && count === LIMIT, $sformatf("pass %b, count %0d", pass, count));
+        check(pass === 1'b0 && int'(count) == LIMIT, $sformatf("pass %b, count %0d", pass, count));
         check(rises() == 0, $sformatf("%0d rising edges of a disabled filter", rises()));
         case_name = "filter disabled, result held";
         hold_result(500);
@@ -271,7 +271,7 @@ module osc_check_bench;
         // the synchroniser delays the last edge by up to three cycles
         check(cycles_since(rise_at(rises_total - 1)) <= LIMIT + 4,
               $sformatf("gave up %0d cycles after the last edge", cycles_since(rise_at(rises_total - 1))));
-        check(pass === 1'b0 && count === LIMIT, $sformatf("pass %b, count %0d", pass, count));
+        check(pass === 1'b0 && int'(count) == LIMIT, $sformatf("pass %b, count %0d", pass, count));
 
         case_name = "oscillator stops in MEASURE";
         en = 1'b1;
@@ -282,7 +282,7 @@ module osc_check_bench;
         wait_done(LIMIT + 8000, edges);
         check(cycles_since(rise_at(first_rise + SKIPPED)) <= LIMIT + 4,
               $sformatf("gave up %0d cycles after the ninth edge", cycles_since(rise_at(first_rise + SKIPPED))));
-        check(pass === 1'b0 && count === LIMIT, $sformatf("pass %b, count %0d", pass, count));
+        check(pass === 1'b0 && int'(count) == LIMIT, $sformatf("pass %b, count %0d", pass, count));
         case_name = "oscillator stops in MEASURE, result held";
         hold_result(500);
 

@@ -65,7 +65,8 @@ The extracted column is from the whole `.ci/run` on a clean clone of commit b045
 | Test-mode oscillation, 250 kHz setting | within 10% of fc | 2.36% (ff_hot) | 4.97% (ff_hot) | met |
 | Test-mode oscillation, 1 MHz setting | within 10% of fc | 6.57% (ff_hot) | 3.58% (ff_cold) | met |
 | Test-mode oscillation, 250 kHz, six mismatch samples | within 10% of fc | 11.3% (ff_cold, sample 3); 2.4% to 6.0% in the others | 14.2% (ff_cold, sample 6) | open |
-| Model fc, logic bench, reset test, flow | see `signoff/pending` | not built | not built | open |
+| Model fc | see `signoff/pending` | not built | not built | open |
+| Test-mode controller: logic bench, reset test, flow | see [Test-mode controller](#test-mode-controller) | | | met |
 
 Rows of the project's own:
 
@@ -105,6 +106,36 @@ Magic gives every finger as a transistor of its own. `layout/merge_units.py` mer
 Every testbench of the filter reaches its operating points the way the chip does. Each operating point, whether for `op`, `ac`, `noise` or the start of a transient, comes from ngspice's start-up transient from zero with the supply stepped on (`optran 0 0 0 50n 20u 0`), and a change of `vtune` is a new start-up at the new setting. An operating point continued from another one by Newton iteration lands at ss_cold with `vtune` = 0.40 V in a second, latched equilibrium (node A 259 mV above `vs`, node B 583 mV below, in single deck runs on the extracted cell recorded in the design notes) that no start-up reaches. Before it measures, each bench reads both nodes' common mode and every well against `vs`, prints each node's offset and the largest well forward bias, and prints no figure where a node sits more than 100 mV from `vs` or a well is forward biased by 0.2 V or more. `make latched` runs the range bench on a copy that goes back to Newton iteration, and fails unless the bench prints the offsets and no `fc_high_khz` at ss_cold. The cell bench judges one transconductor with its wells and outputs held at `vs`, so it has no node A or B to check, and the drawn cell's own deck is judged in its analog configuration. The trims start from a table of `vtune` per corner and setting, typed in from the range bench's `vtune_*_v` figures, and narrow from a bracket of 10% around it.
 
 The test mode is judged on the oscillating filter. `osc_250k`, its mismatch samples and `osc_1m` run the controller `osc_check` in d_cosim at every corner and take their figure from the controller's count. Each also prints the frequency of node B's zero crossings over the last eight settled periods beside the count, each node's common-mode excursion from `vs` over those periods, and the peak forward bias of every well.
+
+## Test-mode controller
+
+`osc_check` synchronises `osc_out` to its clock, skips 8 periods, counts clock cycles over the next 32 and compares the count with `lo_bound` and `hi_bound`. It gives up with `done` and a fail once a phase has run 65535 cycles, so a dead oscillator fails instead of hanging.
+
+The logic bench (`benches/logic/osc_check_bench.sv`) runs the controller around the real-number model `gmc_filter_model` at the bench clock of 16 MHz, with the controller's `test` output driving the model's `test` input. It checks every count against the count taken from the model's own `osc_out` edge times over the last 32 periods, within 2 clock cycles, and checks `pass` against the bounds it set. Its cases are:
+
+- the model at `vtune` of 0.087 V, 0.137 V and 0.223 V, each with wide bounds, bounds 5% around the count, bounds above and below it, and a window of one count, with the count falling from each setting to the next
+- the result held for 500 cycles after `done` while the bounds change
+- a `start` in SKIP and in MEASURE, after which the measurement runs whole
+- reset asserted in IDLE with a result, in SKIP and in MEASURE, with the outputs cleared at once and a whole measurement after it
+- the model disabled (`en` low), which must give `done` with a fail on the clock edge after 65535 idle cycles, and the model stopped in SKIP and in MEASURE, with bounds that take every count
+
+The bench prints each failed check and `failures`. It runs in Verilator, because the model's 1 ns steps make its 15 ms of simulated time take 5 minutes in Icarus against 3 s in Verilator after a 12 s build. The same bench run by hand in Icarus gave the same counts (1982, 1034 and 533 at the three settings) and no failure.
+
+The reset test (`benches/logic/osc_check_reset.sv`) runs the controller alone in Icarus, whose unknown values it needs. It drives every input unknown or floating during reset, stops the clock at an unknown level for four cycles, releases reset with `osc` and the bounds still unknown, and later resets in a measurement with the inputs going unknown again. It samples the outputs 380 times and prints `reset_unknowns`, the samples in which any output bit is unknown.
+
+`flow/run_flow.sh` runs OpenROAD-flow-scripts on the controller for ihp-sg13g2 in a copy under `build/flow`, from `flow/config.mk` and `flow/osc_check.sdc`. The SDC sets the 16 MHz clock, input and output delays of a fifth of the period, a 10 ns bound without hold check on `osc` into the synchroniser, and derates of 5% early and late. The flow repairs at the slow and fast corners with a hold margin of 0.1 ns, and uses the track pitches of 0.48 um and 0.42 um. After the flow, the script runs the flow's KLayout DRC and an OpenSTA session of its own (`flow/timing.tcl`) on the final database with the flow's extraction, and `measure/flow.py` reads the figures from the reports. `violations` sums the detailed router's DRC and antenna counts, the placement check after filling, the flow's final slew, capacitance, fanout, setup and hold violation counts, the KLayout DRC markers, the antenna check of the final database and the warnings of `check_setup`. The deck's global density rules (Activ, GatPoly, Metal1 to Metal5 and TopMetal density and coverage) are printed apart and not counted, because they are met on the whole chip, whose fill the kit's filler script places inside the seal ring only. The block leaves 12 of them unmet.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Failed checks of the logic bench | 0 | 0 |
+| Outputs unknown after reset | 0 | 0 |
+| Flow violations | 0 | 0 |
+| Worst setup slack, slow corner, 5% derate | at least 0 ns | 9.72 ns, on the bound of `osc`; the clocked paths have 45.7 ns |
+| Worst hold slack, fast corner, 5% derate | at least 0 ns | 0.096 ns |
+
+The figures are from single runs of `signoff sim signoff/gmc_filter.toml logic` and `signoff sim signoff/gmc_filter.toml flow`. The logic run took 21 s (29 CPU seconds). The flow run took 87 s on 2 cores (108 CPU seconds) and placed 529 cells (49 registers and 90 buffers of timing repair) in 6,481 um2, on a core of about 120 um in a 160 um die. The planted fault `period_counter_short` stops the period counter one period short, and the logic bench then reports 42 failures.
+
+`make logic` and `make flow` run the two scripts directly.
 
 ## Set-up and use
 
@@ -148,8 +179,9 @@ The drawn cell's configuration, the build, `make latched` and the tests took abo
 | Folder | Contents |
 |---|---|
 | spice | one block per file |
-| benches | `filter_bench.py` (the testbenches that `signoff` runs) and block testbenches under `block/` |
-| measure | measurement code: ngspice driver, response, THD, trim, stability, step and oscillation figures |
+| benches | `filter_bench.py` (the testbenches that `signoff` runs), block testbenches under `block/`, and the controller's logic bench and reset test under `logic/` with their driver `logic_bench.py` |
+| measure | measurement code: ngspice driver, response, THD, trim, stability, step and oscillation figures, and the readers of the logic benches' and the flow's reports |
+| flow | the OpenROAD flow of the controller: configuration, SDC, tracks, routing layers, timing script and driver |
 | layout | the layout script of `gm_cell`, its picture and the finger merge of its extraction |
 | rtl | the test-mode controller |
 | signoff | the configuration, the locked limits and the list of open items |

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# the stock ORFS flow on osc_check in build/flow, then its figures
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
@@ -25,7 +24,9 @@ status=0
 { flow && flow drc && openroad -exit -no_init -threads "$cores" timing.tcl; } > flow.log 2>&1 || status=$?
 if [ "$status" -ne 0 ]; then
     tail -n 40 flow.log
-    echo "the flow failed (exit $status); the log is $run/flow.log"
+    for figure in violations setup_slack_ns hold_slack_ns; do
+        echo "$figure not printed: the flow failed (exit $status), its log is $run/flow.log"
+    done
     exit 1
 fi
 

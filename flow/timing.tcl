@@ -1,5 +1,4 @@
-# run by openroad in the run folder after the flow; writes timing.rpt beside it
-
+# paths count from the run folder
 set results results/ihp-sg13g2/osc_check/base
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 

@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gmc_filter.toml
 
-.PHONY: all build deps plot-deps layout plots datasheet model model-records typical signoff test latched clean
+.PHONY: all build deps plot-deps layout plots datasheet model model-records typical signoff test latched logic flow clean
 
 all: build
 
@@ -51,6 +51,14 @@ plot-deps: deps
 typical: build
 	$(SIGNOFF) sim $(CONFIG) response --corner tt
 	$(SIGNOFF) sim $(CONFIG) thd_500k --corner tt --samples 0
+
+# the controller's logic bench in Verilator and its reset test in Icarus
+logic:
+	python3 benches/logic_bench.py
+
+# the stock OpenROAD flow on the controller, in build/flow
+flow:
+	bash flow/run_flow.sh
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

@@ -5,8 +5,10 @@ PYTHON ?= $(shell python3 -c "import numpy, pytest" 2>/dev/null && echo python3 
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gmc_filter.toml
+CORNER ?= tt
+DECKS := range vti_step vs_step startup dc
 
-.PHONY: all build deps layout plots typical signoff test latched clean
+.PHONY: all build deps layout plots typical signoff test latched clean $(DECKS)
 
 all: build
 
@@ -37,10 +39,16 @@ typical: build
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
-# the range bench on a copy whose operating points continue from the last one, which at ss_cold
-# reaches the latched state; the bench must print the offsets and no fc_high_khz there
+# one deck at one corner, as in make range CORNER=ss_cold
+$(DECKS): build
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# the range deck on a copy whose operating points continue from the last one, which at ss_cold
+# reaches the latched state; the deck must print the offsets and no fc_high_khz there, and its
+# post must find the operating points that did not start up from zero
 LATCHED := build/latched
-LATCHED_LOG := $(LATCHED)/build/signoff/gmc_filter.sim.range/spec/range/ss_cold/command.log
+LATCHED_RUN := $(LATCHED)/build/signoff/gmc_filter.sim.range/spec/range/ss_cold
+LATCHED_LOG := $(LATCHED_RUN)/run.log
 latched: build
 	rm -rf $(LATCHED) && mkdir -p $(LATCHED)/build
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(LATCHED)
@@ -50,6 +58,7 @@ latched: build
 	grep "^offset_._400mv_mv" $(LATCHED_LOG)
 	grep "^fc_high_khz not printed" $(LATCHED_LOG)
 	! grep -q "^fc_high_khz =" $(LATCHED_LOG)
+	grep -q "did not start up from zero" $(LATCHED_RUN)/post.log
 	@echo "latched start: no fc_high_khz printed"
 
 deps:

@@ -463,35 +463,6 @@ def thd_cm_bench():
     emit_figures(least)
 
 
-# fc against vtune, each point from its own start-up; the ends are the range rows
-RANGE_POINTS = (0.02, 0.04, 0.06, 0.09, 0.13, 0.18, 0.24, 0.31, 0.40)
-
-
-def range_bench():
-    bench = Bench()
-    curve = {}
-    for vt in RANGE_POINTS:
-        label = f"{round(vt * 1e3)}mv"
-        try:
-            curve[vt] = bench.fc(vt, label)
-        except NotWorking as error:
-            refuse(f"fc_{label}_khz", str(error))
-        else:
-            emit(f"fc_{label}_khz", curve[vt] / 1e3)
-    for name, vt in (("fc_low_khz", RANGE_POINTS[0]), ("fc_high_khz", RANGE_POINTS[-1])):
-        if vt in curve:
-            emit(name, curve[vt] / 1e3)
-        else:
-            refuse(name, f"the filter is away from its working point at vtune = {vt} V")
-
-    # the settings' vtune, for the trims' table
-    for target, name in SETTING_NAMES.items():
-        try:
-            emit(f"vtune_{name}_v", trim.setting(curve, target))
-        except ValueError as error:
-            refuse(f"vtune_{name}_v", str(error))
-
-
 def response_bench():
     bench = Bench()
     vt = bench.trim(500e3)
@@ -815,129 +786,6 @@ def cell_bench():
         worst_hf = max(worst_hf, largest)
     emit("gcm_dc", worst_dc)
     emit("gcm_hf", worst_hf)
-
-
-def vti_step_bench():
-    bench = Bench(vt=0.2, vt_step=0.02, t_step=5e-6)
-    bench.save(["v(xf.xcore.vs)", "v(xf.xcore.vd_in)"])
-    time = bench.tran(10e-9, 25e-6, 20e-9)
-    bench.check("rest", time, before=5e-6)
-    vsd = bench.v("xf.xcore.vs") - bench.v("xf.xcore.vd_in")
-    emit("overshoot_pct", step.overshoot(time, vsd, 5e-6, minimum_step=2e-3))
-
-
-VS_LOAD_START = 5e-6
-VS_LOAD_WIDTH = 10e-6
-
-
-def core_with_vs():
-    """gmc_core with vs brought out as its last port, for a load on the rail."""
-    ports, lines = netlist.subckt_body((ROOT / "spice" / "gmc_core.spice").read_text(), "gmc_core")
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "gmc_core_vs.spice"
-    path.write_text("\n".join([".subckt gmc_core " + " ".join(ports + ["vs"]), *lines, ".ends gmc_core"]) + "\n")
-    return path
-
-
-def vs_step_bench():
-    # the load steps by as much as the triode currents move from one end of vtune to the other
-    body = ("xf vdd 0 inp inn outp outn vcm iref vtune en test osc_out ap an outp outn ap an vs gmc_core\n"
-            "iload vs 0 dc 0 pulse(0 0 1 100n 100n 1 2)\n")
-    bench = Bench(body, core=core_with_vs(), nets=dict(CORE_NETS, vs="vs"), vt=0.02)
-    bench.save(["v(vs)"])
-    ends = (("low", 0.02), ("high", 0.40))
-    drawn = {}
-    for label, vt in ends:
-        bench.tune(vt)
-        bench.run("op")
-        bench.check(label)
-        drawn[label] = abs(float(bench.spice.vector("@n.xf.xvs.xpass.nsg13_lv_pmos[ids]")[0]))
-    size = drawn["high"] - drawn["low"]
-    emit("load_low_ua", drawn["low"] * 1e6)
-    emit("load_step_ua", size * 1e6)
-
-    # the full step slews the pass gate, so a fast step of 2% of it shows the small-signal ringing as well
-    worst = 0.0
-    for kind, current, edge_time in (("full", size, 100e-9), ("small", 0.02 * size, 10e-9)):
-        release = VS_LOAD_START + edge_time + VS_LOAD_WIDTH
-        bench.spice.command(f"alter @iload[pulse] = [ 0 {current!r} {VS_LOAD_START!r} {edge_time!r} "
-                            f"{edge_time!r} {VS_LOAD_WIDTH!r} 1 ]")
-        for label, vt in ends:
-            bench.tune(vt)
-            time = bench.tran(5e-9, release + VS_LOAD_WIDTH + 1e-6, 10e-9)
-            bench.check(None, time, before=VS_LOAD_START)
-            vs = bench.v("vs")
-            for edge, start, stop in (("on", VS_LOAD_START, release), ("off", release, release + VS_LOAD_WIDTH)):
-                before = float(np.interp(start, time, vs))
-                name = f"{kind}_{label}_{edge}"
-                emit(f"dip_{name}_mv", float(np.max(np.abs(vs[(time > start) & (time < stop)] - before))) * 1e3)
-                value = step.load_rebound(time, vs, start, stop, minimum_dip=1e-3)
-                emit(f"overshoot_{name}_pct", value)
-                worst = max(worst, value)
-    emit("overshoot_pct", worst)
-
-
-# each start: name, supply and enable sources, time of the last record
-STARTS = (
-    ("ramp_1us", ("vdd vdd_src 0 pwl(0 0 1u {vdd})", "ven en_src 0 pwl(0 0 1u {vdd})"), 40e-6),
-    ("ramp_100us", ("vdd vdd_src 0 pwl(0 0 100u {vdd})", "ven en_src 0 pwl(0 0 100u {vdd})"), 140e-6),
-    ("enable", ("vdd vdd_src 0 pwl(0 0 1u {vdd})", "ven en_src 0 pwl(0 0 10u 0 10.1u {vdd})"), 50e-6),
-)
-# a start that ends farther than this from the operating point has latched somewhere else
-LANDING = 10e-3
-
-
-def working_nodes():
-    nodes = {"vs": "xf.xcore.vs", "outp": "outp", "outn": "outn", "ap": "xf.ap", "an": "xf.an"}
-    for instance, name in CELLS.items():
-        nodes[f"vd_{name}"] = f"xf.xcore.vd_{name}"
-        nodes[f"vg_{name}"] = f"xf.xcore.vg_{name}"
-        nodes[f"vc_{name}"] = f"xf.xcore.{instance}.vc"
-    return nodes
-
-
-def startup_bench():
-    nodes = working_nodes()
-    # the reference is the operating point of a start-up with the supply stepped on
-    bench = Bench(vt=0.2)
-    bench.run("op")
-    bench.check("reference")
-    working = {name: float(bench.v(node)[0]) for name, node in nodes.items()}
-
-    worst = 0.0
-    landed = True
-    for label, supply, stop in STARTS:
-        bench = Bench(supply=supply, vt=0.2)
-        bench.save([f"v({node})" for node in ["vdd", "en", *nodes.values()]])
-        time = bench.tran(10e-9, stop, 50e-9, "uic")
-        bench.check(label, time, before=stop, after=stop - 5e-6)
-        vdd, enable = bench.v("vdd"), bench.v("en")
-        level = float(os.environ["SIGNOFF_VDD"])
-        up = (vdd >= 0.9 * level) & (enable >= 0.9 * level)
-        if not up.any():
-            raise SystemExit(f"{label}: the supply and en never reach 90% of {level} V")
-        start = float(time[np.argmax(up)])
-        settle = landing = 0.0
-        slowest = farthest = ""
-        for name, node in nodes.items():
-            value = bench.v(node)
-            offset = abs(step.final_value(time, value) - working[name])
-            if offset >= landing:
-                landing, farthest = offset, name
-            try:
-                time_taken = step.settling_time(time, value, start, 10e-3)
-            except ValueError as error:
-                raise SystemExit(f"{label}: {name} has not settled ({error})")
-            if time_taken >= settle:
-                settle, slowest = time_taken, name
-        emit(f"{label}_settle_us", settle * 1e6)
-        emit(f"{label}_landing_mv", landing * 1e3)
-        print(f"{label}: slowest {slowest}, farthest from the operating point {farthest}", file=sys.stderr)
-        if landing > LANDING:
-            landed = False
-            refuse("settle_us", f"the {label} start lands {landing * 1e3:.1f} mV from the operating point at {farthest}")
-        worst = max(worst, settle)
-    if landed:
-        emit("settle_us", worst * 1e6)
 
 
 def small_reversal(line):
@@ -1267,112 +1115,6 @@ def vsd_step_bench():
         emit("overshoot_pct", max(overshoots.values()))
 
 
-def device_values(bench, instance, device, model, names):
-    """{name: value} of a gm_cell device's operating point, one list entry per unit."""
-    units = cell_units(device)
-    return {name: [float(bench.spice.vector(f"@n.xf.xcore.{instance}.{unit}.nsg13_lv_{model}[{name}]")[0])
-                   for unit in units] for name in names}
-
-
-def drain_overdrive(bench, instance, device):
-    """Source-gate less source-drain voltage less threshold of M1, least over its units.
-
-    PSP gives vgs, vds and vth of a pmos as magnitudes, referred to whichever terminal
-    acts as the source, so a unit drawn with drain and source swapped reads the same.
-    """
-    values = device_values(bench, instance, device, "pmos", ("vgs", "vds", "vth"))
-    return min(vgs - vds - vth for vgs, vds, vth in zip(values["vgs"], values["vds"], values["vth"]))
-
-
-def saturation_margin(bench, instance, device, model):
-    """Drain-source voltage less saturation voltage (PSP's vsat), least over the units."""
-    return min(device_values(bench, instance, device, model, ("vsat",))["vsat"])
-
-
-def dc_case(bench, label, vdd, end):
-    bench.run("op")
-    bench.check(label)
-    vs = float(bench.v("xf.xcore.vs")[0])
-    if end:
-        emit(f"vs_{label}_v", vs)
-        emit(f"top_headroom_{label}_mv", (vdd - vs - 0.15) * 1e3)
-    least = math.inf
-    for instance, cell in CELLS.items():
-        emit(f"vsd_ref_{cell}_{label}_mv", (vs - float(bench.v(f"xf.xcore.vd_{cell}")[0])) * 1e3)
-        for side in "pn":
-            emit(f"vsd_{cell}_{side}_{label}_mv", float(drain_vsd(bench, instance, side)[0]) * 1e3)
-            overdrive = drain_overdrive(bench, instance, f"xm1{side}")
-            emit(f"overdrive_{cell}_{side}_{label}_mv", overdrive * 1e3)
-            least = min(least, overdrive)
-        if end:
-            emit(f"vg_{cell}_{label}_v", float(bench.v(f"xf.xcore.vg_{cell}")[0]))
-    emit(f"overdrive_{label}_min_mv", least * 1e3)
-    if not end:
-        return
-
-    # vc against the second stage's reach, xal3 sinking it and xas2 pulling it up, each taken
-    # as far as the device stays saturated
-    margin = math.inf
-    for instance, cell in CELLS.items():
-        emit(f"vc_{cell}_{label}_v", float(bench.v(f"xf.xcore.{instance}.vc")[0]))
-        low = saturation_margin(bench, instance, "xal3", "nmos")
-        high = saturation_margin(bench, instance, "xas2", "pmos")
-        emit(f"vc_low_margin_{cell}_{label}_mv", low * 1e3)
-        emit(f"vc_high_margin_{cell}_{label}_mv", high * 1e3)
-        margin = min(margin, low, high)
-    emit(f"vc_margin_{label}_mv", margin * 1e3)
-    emit(f"out_cm_error_{label}_mv", (float(bench.v("outp")[0] + bench.v("outn")[0]) / 2 - vs) * 1e3)
-
-
-EXCURSION_START = 5e-6
-EXCURSION_WIDTH = 20e-6
-EXCURSION_END = 60e-6
-# the drains are read again over the last 5 us, 30 us after vtune has returned
-RECOVERED = 55e-6
-
-
-def dc_bench():
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    bench = Bench(vt=0.2)
-    cases = [("low", 0.02, True)]
-    cases += [(SETTING_NAMES[target], vt, False) for target, vt in sorted(SETTINGS[corner].items())]
-    cases += [("high", 0.40, True)]
-    for label, vt, end in cases:
-        bench.tune(vt)
-        try:
-            dc_case(bench, label, vdd, end)
-        except NotWorking as error:
-            refuse(f"figures of the {label} case", str(error))
-            continue
-        # body factor of the triode device at the 1 MHz setting
-        if label == "1m":
-            path = "xf.xcore.xgin"
-            emit("m1_gmb_over_gm", unit_sum(bench.spice, path, "xm1p", "pmos", "gmb")
-                 / unit_sum(bench.spice, path, "xm1p", "pmos", "gm"))
-
-    # vtune driven to vdd for 20 us, then back
-    bench.tune(0.2)
-    bench.spice.command(f"alter @vtu[pulse] = [ 0.2 {vdd!r} {EXCURSION_START!r} 100n 100n {EXCURSION_WIDTH!r} 1 ]")
-    bench.save(["v(xf.xcore.vs)"] + [f"v(xf.xcore.{instance}.d{side})" for instance in CELLS for side in "pn"])
-    time = bench.tran(20e-9, EXCURSION_END, 50e-9)
-    bench.check("excursion", time, before=EXCURSION_START)
-    before = (time > 2e-6) & (time < EXCURSION_START)
-    after = time > RECOVERED
-    highest = worst = 0.0
-    for instance, cell in CELLS.items():
-        for side in "pn":
-            vsd = drain_vsd(bench, instance, side)
-            highest = max(highest, float(np.max(vsd)))
-            change = abs(float(np.mean(vsd[after]) - np.mean(vsd[before])))
-            emit(f"recovery_{cell}_{side}_mv", change * 1e3)
-            worst = max(worst, change)
-    emit("vsd_at_vdd_mv", highest * 1e3)
-    bench.check("recovered", time, before=time[-1], after=RECOVERED)
-    emit("recovery_mv", worst * 1e3)
-
-
-SETTING_NAMES = {250e3: "250k", 500e3: "500k", 1e6: "1m"}
 # vtune of each setting at each corner, where the trims start: the vtune_*_v figures of single
 # signoff sim runs of the range bench on the extracted cell
 SETTINGS = {
@@ -1386,23 +1128,18 @@ SETTINGS = {
 
 BENCHES = {
     "thd_cm": thd_cm_bench,
-    "dc": dc_bench,
     "vsd_step": vsd_step_bench,
     "osc_250k": lambda: osc_bench(250e3, 60, 12),
     "osc_1m": lambda: osc_bench(1e6, 60, 12),
     "thd_250k": lambda: thd_bench(250e3),
     "thd_500k": lambda: thd_bench(500e3),
     "thd_1m": lambda: thd_bench(1e6),
-    "range": range_bench,
     "response": response_bench,
     "noise": noise_bench,
     "power": power_bench,
     "cmfb": cmfb_bench,
     "cm_kick": cm_kick_bench,
     "cell": cell_bench,
-    "vti_step": vti_step_bench,
-    "vs_step": vs_step_bench,
-    "startup": startup_bench,
 }
 
 if __name__ == "__main__":

@@ -39,7 +39,6 @@ datasheet: plot-deps
 	$(VENV)/bin/python doc/datasheet.py $(RUN) "$(LABEL)"
 
 # the model bench at one corner, and the model's records that are too long for CI
-CORNER ?= tt
 model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 

@@ -139,6 +139,18 @@ The figures are from single runs of `signoff sim signoff/gmc_filter.toml logic` 
 
 `make logic` and `make flow` run the two scripts directly.
 
+## Real-number model
+
+`model/gmc_filter_model.sv` is the filter for chip simulations, with real-valued `inp`, `inn`, `vtune`, `outp` and `outn` and logic `en`, `test` and `osc_out`. It integrates the biquad's node equations with each cell's g, output lag and output conductance taken as functions of its VSD, and VSD as a function of `vtune` per ladder, so fc, Q and the DC gain follow `vtune` as the transistors' do. In test mode it mutes the input, turns the damping cell negative and holds node B near 0.1 V peak per side by an amplitude loop. Its output noise is a stated figure, which it injects as white noise when `NOISE` is set. The design notes give its equations and fits.
+
+The model bench (`benches/model_bench.py`, `make model`) simulates the blocks through the sign-off netlists at the corner: `tune` with `vs_reg` and `bias` for each ladder's VSD against `vtune`, one extracted `gm_cell` on the input ladder for g, its lag, output conductance, output and well capacitance and compression, and the MIM capacitors at their designed sizes. It fills the model's parameters from these, prints them as `p_NAME`, runs the model in Icarus and compares its fc with the whole filter's at `vtune` = 0.10 V and 0.22 V, between the table points (row model_fc). The model's defaults are its fit at tt. A single run at tt gave 1.7% at worst (309.1 kHz against 314.5 kHz at 0.10 V, 987.9 kHz against 995.2 kHz at 0.22 V) in 92 CPU seconds. The planted fault `node_b_capacitor_short` draws node B's capacitors 76 um by 66 um in the top level, which the block runs do not see, and the model then misses by 12.5%.
+
+`make model-records` runs the records that are too long for CI on the model at its defaults, THD against input amplitude at the three settings and the output noise from 4 ms of output, and writes them to `doc/model_records.rst`.
+
+## Datasheet
+
+`doc/datasheet.rst` is the datasheet. `make datasheet RUN=build/signoff/gmc_filter LABEL="..."` writes its table of rows (`doc/datasheet_rows.rst`) and its plots (`doc/plots/`) from a whole sign-off run's `values.csv` and the curves that the THD, noise and range benches leave in their run folders. The plots need matplotlib, which the target installs into `build/venv`.
+
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on the chip machines; only a last line of `SIGNOFF PASS` from it is signed off. It also needs ngspice with its shared library, Icarus Verilog, KLayout with the kit's PCells under `$PDK_ROOT`, and Python 3 with NumPy. Where `python3` lacks pytest, `make test` makes a virtual environment in `build/venv` on top of the system packages and installs NumPy and pytest there, so it also works where pip is refused for a Python that the distribution manages. On Debian that needs the distribution's `python3-venv`. `.ci/run` installs the distribution's `python3-numpy` where `python3` has no NumPy, since the testbenches run under `python3`, and `python3-venv` where `python3` has no pytest and cannot make a virtual environment.

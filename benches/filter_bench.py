@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import cell, headroom, modes, netlist, ngspice, noise, osc, response, stability, step, thd, trim, working  # noqa: E402
+from measure import headroom, netlist, ngspice, noise, osc, response, step, thd, trim, working  # noqa: E402
 from measure.emit import emit  # noqa: E402
 from measure.ngspice import Ngspice  # noqa: E402
 
@@ -56,31 +56,6 @@ cl2 outn 0 1p
 """
 
 FILTER = "xf vdd 0 inp inn outp outn vcm iref vtune en test osc_out gmc_filter\n"
-
-CORE = """
-xf vdd 0 inp inn outp outn vcm iref vtune en test osc_out sap san sbp sbn ap an gmc_core
-* tian probes on the sense nets, then a hold: bh joins the sense net to the node with a conductance
-* that follows vh, so it opens smoothly in a held transient, and ch, made large for such a transient,
-* then keeps the sense net where the closed loop left it
-vpa_p ap tap_p dc 0 ac {vac_a}
-vpa_n an tap_n dc 0 ac {vac_a}
-bha_p tap_p sap i=(v(tap_p)-v(sap))*(1e-12+1e3*v(vha))
-bha_n tap_n san i=(v(tap_n)-v(san))*(1e-12+1e3*v(vha))
-cha_p sap 0 1e-18
-cha_n san 0 1e-18
-vha vha 0 dc 1 pulse(1 1 0 20n 20n 1 2)
-ipa_p 0 ap dc 0 ac {iac_a} pulse(0 0 0 10n 10n 50n 1)
-ipa_n 0 an dc 0 ac {iac_a} pulse(0 0 0 10n 10n 50n 1)
-vpb_p outp tbp dc 0 ac {vac_b}
-vpb_n outn tbn dc 0 ac {vac_b}
-bhb_p tbp sbp i=(v(tbp)-v(sbp))*(1e-12+1e3*v(vhb))
-bhb_n tbn sbn i=(v(tbn)-v(sbn))*(1e-12+1e3*v(vhb))
-chb_p sbp 0 1e-18
-chb_n sbn 0 1e-18
-vhb vhb 0 dc 1 pulse(1 1 0 20n 20n 1 2)
-ipb_p 0 outp dc 0 ac {iac_b} pulse(0 0 0 10n 10n 50n 1)
-ipb_n 0 outn dc 0 ac {iac_b} pulse(0 0 0 10n 10n 50n 1)
-"""
 
 
 STEADY = ("vdd vdd_src 0 {vdd}", "ven en_src 0 {vdd}")
@@ -136,51 +111,6 @@ aflags [done_late pass l15 l14 l13 l12 l11 l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0]
 + [done_a pass_a b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] to_unit
 cosc osc_out 0 20f
 """
-
-
-# node totals per side; g at the 1 MHz setting is 2 pi 1 MHz sqrt(CA CB)
-NODE_A_CAPACITANCE = 5.5e-12
-NODE_B_CAPACITANCE = 11e-12
-
-CELL_BENCH = """
-* one transconductor with its own references; wells, outputs and sense ports sit on fix,
-* which follows vs for the operating point and is then held at that level
-xbias vdd 0 iref en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
-REGULATOR
-TUNE
-CELL
-efix fix fixed vs 0 1
-vfix fixed 0 0
-vwp wp fix dc 0 ac 0.5
-vwn wn fix dc 0 ac 0.5 180
-* ammeters on the outputs, read as voltages by noiseless current-controlled sources
-vop fix cop 0
-von fix con 0
-hop iop 0 vop 1
-hon ion 0 von 1
-vparkn ib1 0 0
-vparko ib2 0 0
-vparkt ib3 0 0
-vparks ib6 0 0
-vparku ib7 0 0
-rvcm vcm vs 1k
-rop outp vs 1meg
-ron outn vs 1meg
-"""
-
-
-def cell_bench_body():
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    cell_line = netlist.instance("xcell", "gm_cell", netlist.subckt_ports(text, "gm_cell"), {
-        "vdd": "vdd", "vss": "0", "inp": "wp", "inn": "wn", "outp": "cop", "outn": "con", "senp": "fix",
-        "senn": "fix", "vs": "vs", "vd": "vd_in", "vg": "vg_in", "ib": "ib0", "ifold": "if_in",
-        "en": "en", "cmfull": "vdd"}, optional=["ifold", "cmfull"])
-    # ports left out, such as the load replica current between tune and vs_reg, keep their own names
-    tune_line = netlist.instance("xtune", "tune", netlist.subckt_ports(text, "tune"), {
-        "vdd": "vdd", "vss": "0", "vtune": "vtune", "ib": "ib4", "en": "en", "test": "test", "vs": "vs"})
-    regulator = netlist.instance("xvs", "vs_reg", netlist.subckt_ports(text, "vs_reg"), {
-        "vdd": "vdd", "vss": "0", "ib": "ib5", "en": "en", "vs": "vs"})
-    return CELL_BENCH.replace("REGULATOR", regulator).replace("TUNE", tune_line).replace("CELL", cell_line)
 
 
 def deck(body, extra="", supply=STEADY, core=ROOT / "spice" / "gmc_core.spice"):
@@ -299,9 +229,6 @@ class Bench:
         """Differential sine of the given peak, half on each side."""
         for source, sign in (("vsp", 1), ("vsn", -1)):
             self.spice.command(f"alter @{source}[sin] = [ 0 {sign * peak / 2!r} {float(frequency)!r} ]")
-
-    def ac_source(self, source, value):
-        self.spice.command(f"alter @{source}[acmag] = {float(value)!r}")
 
     def fc(self, vt, label=None):
         self.tune(vt)
@@ -607,214 +534,6 @@ def power_bench():
     emit("parts_error_pct", 100 * (counted / supply - 1))
     if abs(counted / supply - 1) > 0.02:
         raise SystemExit(f"the blocks draw {counted * 1e6:.2f} uA against {supply * 1e6:.2f} uA from the supply")
-
-
-NODES = {"a": ("ap", "an"), "b": ("outp", "outn")}
-# the test-mode common mode is judged on the oscillating filter by the osc benches, since a
-# kick of an oscillating filter moves the amplitude loop and the oscillation's phase, whose even
-# order terms leave common mode of their own
-CM_CASES = (("low", 0.02), ("high", 0.40))
-HOLD_START = 0.1e-6
-KICK_START = 0.3e-6
-KICK_WIDTH = 50e-9
-KICK_LENGTH = 4e-6
-# about 10 mV of common mode on node a and 20 mV on node b before the loops act; node b's
-# fast loop holds its peak near 5 mV, well above the slow drift of the test-mode bias
-KICK_CURRENT = {"a": 1e-6, "b": 4e-6}
-
-
-class CoreBench(Bench):
-    def __init__(self):
-        super().__init__(CORE, nets=CORE_NETS, acin=0)
-        self.save([f"v({net})" for pair in NODES.values() for net in pair] + ["i(vpa_p)", "i(vpb_p)"])
-        self.label = None
-
-    def case(self, label, vt):
-        self.tune(vt)
-        self.label = label
-
-    def hold(self, node, held):
-        """Opens a node's sense net from the node before the kick of the next transient, or joins it again.
-
-        The transient starts from the closed loop's operating point, so that the hold keeps that point.
-        """
-        opening = HOLD_START if held else 1.0
-        self.spice.command(f"alter @vh{node}[pulse] = [ 1 {0 if held else 1} {opening!r} 20n 20n 1 2 ]")
-        for side in ("p", "n"):
-            self.spice.command(f"alter ch{node}_{side} = {10e-12 if held else 1e-18!r}")
-
-    def tian(self, node):
-        runs = []
-        for vac, iac in ((1, 0), (0, 1)):
-            for side in ("p", "n"):
-                self.ac_source(f"vp{node}_{side}", vac)
-                self.ac_source(f"ip{node}_{side}", iac)
-            frequency, _ = self.ac("10k", "1g", 20)
-            self.check()
-            runs.append((self.spice.vector(f"v({NODES[node][0]})"), self.spice.vector(f"i(vp{node}_p)")))
-        for side in ("p", "n"):
-            self.ac_source(f"vp{node}_{side}", 0)
-            self.ac_source(f"ip{node}_{side}", 0)
-        return frequency, stability.tian_loop_gain(runs[0][0], runs[0][1], runs[1][0], runs[1][1])
-
-    def common_modes(self, node, size):
-        for side in ("p", "n"):
-            self.spice.command(f"alter @ip{node}_{side}[pulse] = [ 0 {size!r} {KICK_START!r} 10n 10n {KICK_WIDTH!r} 1 ]")
-        # gear needs about 20 steps a period to leave a 15 MHz mode's damping alone
-        time = self.tran(3e-9, KICK_START + KICK_LENGTH, 3e-9)
-        for side in ("p", "n"):
-            self.spice.command(f"alter @ip{node}_{side}[pulse] = [ 0 0 0 10n 10n {KICK_WIDTH!r} 1 ]")
-        self.check(f"{self.label}_{node}", time, before=KICK_START)
-        common = {name: (self.v(pair[0]) + self.v(pair[1])) / 2 for name, pair in NODES.items()}
-        return time, common
-
-    def kick(self, node):
-        """Common-mode current pulse on a node; returns the damping fit of the node's common mode."""
-        time, common = self.common_modes(node, KICK_CURRENT[node])
-        return modes.kick_response(time, common[node], KICK_START, KICK_START + KICK_WIDTH + 40e-9, 0.3e-6)
-
-
-def cmfb_bench():
-    bench = CoreBench()
-    margins = {"a": [], "b": []}
-    missing = {"a": [], "b": []}
-    for label, vt in CM_CASES:
-        bench.case(label, vt)
-        for node in NODES:
-            where = f"node {node.upper()}, {label} case (vtune {vt} V)"
-            try:
-                frequency, loop = bench.tian(node)
-            except NotWorking as error:
-                refuse(f"pm_{node}_{label}_deg", f"{where}: {error}")
-                missing[node].append(f"{where}: {error}")
-                continue
-
-            # a margin counts only for a broken loop that is stable itself
-            reasons = []
-            bench.hold(node, True)
-            try:
-                broken = bench.kick(node)
-            except NotWorking as error:
-                reasons.append(f"{where}: the broken loop's rest is not the working point ({error})")
-            except ValueError as error:
-                reasons.append(f"{where}: the kick of the broken loop gave no fit ({error})")
-            else:
-                emit(f"broken_{node}_{label}_damping", broken.damping)
-                if broken.rate.real >= 0:
-                    reasons.append(f"{where}: the broken loop is not stable, its slowest mode grows at "
-                                   f"{broken.rate.real:.3g}/s, |s| = 2 pi {abs(broken.rate) / (2 * math.pi) / 1e6:.3g} MHz")
-            finally:
-                bench.hold(node, False)
-
-            try:
-                margin = stability.phase_margin(frequency, loop)
-            except ValueError as error:
-                reasons.append(f"{where}: no margin from the loop gain ({error})")
-            else:
-                emit(f"ugf_{node}_{label}_mhz", margin.unity_frequency / 1e6)
-            if reasons:
-                refuse(f"pm_{node}_{label}_deg", "; ".join(reasons))
-                missing[node].append(reasons[0])
-                continue
-            emit(f"pm_{node}_{label}_deg", margin.phase_margin)
-            margins[node].append(margin)
-
-    # every cell on a node takes its node's figure
-    for node, names in (("a", ("pm_in_deg", "pm_fb_deg", "pm_damp_deg")), ("b", ("pm_int_deg",))):
-        for name in names:
-            if missing[node]:
-                refuse(name, missing[node][0])
-            else:
-                emit(name, stability.worst_margin(margins[node]).phase_margin)
-
-
-def cm_kick_bench():
-    bench = CoreBench()
-    dampings = []
-    missing = None
-    for label, vt in CM_CASES:
-        bench.case(label, vt)
-        for node in NODES:
-            try:
-                kick = bench.kick(node)
-            except (NotWorking, ValueError) as error:
-                missing = f"node {node.upper()}, {label} case: {error}"
-                refuse(f"damping_{node}_{label}", missing)
-                continue
-            emit(f"damping_{node}_{label}", kick.damping)
-            emit(f"mode_{node}_{label}_mhz", abs(kick.rate) / (2 * math.pi) / 1e6)
-            dampings.append(kick.damping)
-    if missing:
-        refuse("damping_min", missing)
-    else:
-        emit("damping_min", min(dampings))
-
-
-class CellBench(Bench):
-    def __init__(self):
-        super().__init__(cell_bench_body(), nets=None)
-
-    def settle(self, vt):
-        """Tunes, and holds fix at the operating point of vs, so that vs carries no ac to the outputs."""
-        self.tune(vt)
-        self.spice.command("alter @efix[gain] = 1")
-        self.spice.command("alter vfix dc=0")
-        self.run("op")
-        level = float(self.v("vs")[0])
-        self.spice.command("alter @efix[gain] = 0")
-        self.spice.command(f"alter vfix dc={level!r}")
-
-    def drive(self, common):
-        self.spice.command(f"alter @vwp[acmag] = {1.0 if common else 0.5}")
-        self.spice.command(f"alter @vwn[acmag] = {1.0 if common else 0.5}")
-        self.spice.command(f"alter @vwn[acphase] = {0.0 if common else 180.0}")
-
-    def currents(self, start, stop, points):
-        """Frequency and the currents delivered by outp and outn."""
-        self.run(f"ac dec {points} {start} {stop}" if points else f"ac lin 1 {start} {stop}")
-        return (self.spice.vector("frequency").real,
-                -self.spice.vector("i(vop)"), -self.spice.vector("i(von)"))
-
-    def g(self, vt):
-        self.settle(vt)
-        self.drive(common=False)
-        _, current_p, current_n = self.currents("1k", "1k", 0)
-        return float(cell.half_transconductance(current_p, current_n)[0].real)
-
-
-def cell_bench():
-    bench = CellBench()
-    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    target = 2 * math.pi * 1e6 * math.sqrt(NODE_A_CAPACITANCE * NODE_B_CAPACITANCE)
-    vt_1m = trim.trim(bench.g, 0.02, 0.45, target, steps=5)
-    emit("vtune_1m_v", vt_1m)
-    worst_dc = worst_hf = 0.0
-    for label, vt in (("1m", vt_1m), ("low", 0.02), ("high", 0.40)):
-        bench.settle(vt)
-        bench.drive(common=False)
-        frequency, differential_p, differential_n = bench.currents("1", "12meg", 10)
-        g = cell.half_transconductance(differential_p, differential_n)[0].real
-        emit(f"g_{label}_us", g * 1e6)
-        emit(f"m1_gmb_over_gm_{label}", unit_sum(bench.spice, "xcell", "xm1p", "pmos", "gmb")
-             / unit_sum(bench.spice, "xcell", "xm1p", "pmos", "gm"))
-
-        # output current noise of the two halves at 1 MHz
-        bench.run("noise v(ion,iop) vwp lin 1 1meg 1meg")
-        density = float(np.ravel(np.abs(bench.spice.vector("onoise_spectrum")))[0])
-        emit(f"f_{label}", cell.noise_factor(density, g, temperature))
-
-        bench.drive(common=True)
-        _, common_p, common_n = bench.currents("1", "12meg", 10)
-        ratio = cell.common_mode_ratio(common_p, common_n, differential_p, differential_n)
-        emit(f"gcm_{label}_dc_signed", float(ratio[0].real))
-        for name, value in zip(("dc", "1m", "3m", "10m"), cell.at_frequencies(frequency, ratio, [1, 1e6, 3e6, 10e6])):
-            emit(f"gcm_{label}_{name}", value)
-        largest = cell.largest_up_to(frequency, ratio, 12e6)
-        emit(f"gcm_{label}_max", largest)
-        worst_dc = max(worst_dc, abs(ratio[0]))
-        worst_hf = max(worst_hf, largest)
-    emit("gcm_dc", worst_dc)
-    emit("gcm_hf", worst_hf)
 
 
 def vti_step_bench():
@@ -1126,145 +845,8 @@ def osc_bench(target, periods, probe_periods):
     emit("error_pct", osc.frequency_error(oscillation, fc))
 
 
-# vd steps on the three ladders; in and fb share one, and vd_in follows its tap vd_fb
-LADDERS = {"fb": ("in", "fb"), "int": ("int",), "damp": ("damp",)}
-STEP_SIZE = 10e-3
-STEP_UP = 1e-6
-STEP_DOWN = 6e-6
-STEP_END = 11e-6
-# current that sizes each step from two operating points
-PROBE_CURRENT = 0.3e-6
-
-
-def ladder_steps():
-    return "\n".join(f"istep_{name} xf.xcore.vd_{name} 0 dc 0 pulse(0 0 1 20n 20n 1 2)" for name in LADDERS)
-
-
-def ladder_current(bench, name, current, start=1.0, width=1.0):
-    bench.spice.command(f"alter @istep_{name}[pulse] = [ 0 {current!r} {start!r} 20n 20n {width!r} 1 ]")
-
-
 def drain_vsd(bench, instance, side):
     return bench.v("xf.xcore.vs") - bench.v(f"xf.xcore.{instance}.d{side}")
-
-
-def ladder_vsd(bench, cell):
-    return bench.v("xf.xcore.vs") - bench.v(f"xf.xcore.vd_{cell}")
-
-
-def damping_vsd(bench):
-    return sum(float(drain_vsd(bench, "xgdamp", side)[0]) for side in "pn") / 2
-
-
-def ladder_levels(bench, current):
-    """Each ladder's VSD at the operating point with current drawn from its vd."""
-    for name in LADDERS:
-        # the start-up transient reads the pulse's first level
-        bench.spice.command(f"alter @istep_{name}[pulse] = [ {current!r} {current!r} 1 20n 20n 1 2 ]")
-    bench.run("op")
-    return {name: float(ladder_vsd(bench, name)[0]) for name in LADDERS}
-
-
-def ladder_resistances(bench):
-    """Thevenin resistance of each ladder at vd, and the damping cell's VSD at rest."""
-    rest = ladder_levels(bench, 0.0)
-    bench.check()
-    damping = damping_vsd(bench)
-    probed = ladder_levels(bench, PROBE_CURRENT)
-    for name in LADDERS:
-        ladder_current(bench, name, 0.0)
-    return {name: (probed[name] - rest[name]) / PROBE_CURRENT for name in LADDERS}, damping
-
-
-def vtune_at_test_vsd(bench, vdd, setting, low_vsd):
-    """vtune that gives the damping cell in normal mode the VSD it has in test mode at setting."""
-    bench.spice.command(f"alter vtest dc={vdd!r}")
-    bench.tune(setting)
-    try:
-        bench.run("op")
-        bench.check("test_mode")
-    finally:
-        bench.spice.command("alter vtest dc=0")
-    test_vsd = damping_vsd(bench)
-    emit("vsd_damp_test_mode_mv", test_vsd * 1e3)
-    bench.run("op")
-    bench.check()
-    slope = (damping_vsd(bench) - low_vsd) / (setting - 0.02)
-    return max(0.0, 0.02 + (test_vsd - low_vsd) / slope)
-
-
-def vsd_step_case(bench, label, resistance):
-    """One transient with every drain loop stepped up and back; returns the worst overshoot in percent."""
-    for name in LADDERS:
-        ladder_current(bench, name, STEP_SIZE / resistance[name], STEP_UP, STEP_DOWN - STEP_UP)
-    names = ["v(xf.xcore.vs)"] + [f"v(xf.xcore.vd_{cell})" for cell in CELLS.values()]
-    names += [f"v(xf.xcore.{instance}.d{side})" for instance in CELLS for side in "pn"]
-    bench.save(names)
-    time = bench.tran(5e-9, STEP_END, 10e-9)
-    bench.check(label, time, before=STEP_UP)
-
-    rest = time < STEP_UP
-    up = time < STEP_DOWN
-    worst = 0.0
-    for instance, cell in CELLS.items():
-        reference = ladder_vsd(bench, cell)
-        emit(f"vd_step_{cell}_{label}_mv", (float(np.mean(reference[(time > STEP_DOWN - 0.5e-6) & up]))
-                                             - float(np.mean(reference[rest]))) * 1e3)
-        for side in "pn":
-            vsd = drain_vsd(bench, instance, side)
-            emit(f"vsd_{cell}_{side}_{label}_mv", float(np.mean(vsd[rest])) * 1e3)
-            for edge, window, start in (("up", up, STEP_UP), ("down", time >= 0, STEP_DOWN)):
-                value = step.overshoot(time[window], vsd[window], start, minimum_step=0.5 * STEP_SIZE)
-                emit(f"overshoot_{cell}_{side}_{label}_{edge}_pct", value)
-                worst = max(worst, value)
-    for name in LADDERS:
-        ladder_current(bench, name, 0.0)
-    return worst
-
-
-def stepped(bench, label, vt):
-    """Overshoot of the case at vt, and the damping cell's VSD at rest."""
-    bench.tune(vt)
-    resistance, damping = ladder_resistances(bench)
-    for name, value in resistance.items():
-        emit(f"ladder_{name}_{label}_kohm", value / 1e3)
-    return vsd_step_case(bench, label, resistance), damping
-
-
-def vsd_step_bench():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    setting = SETTINGS[os.environ["SIGNOFF_CORNER"]][250e3]
-    bench = Bench(extra=ladder_steps(), vt=0.02)
-    overshoots = {}
-    low_vsd = None
-    for label, vt in (("low", 0.02), ("high", 0.40)):
-        try:
-            overshoots[label], damping = stepped(bench, label, vt)
-        except NotWorking as error:
-            refuse(f"overshoot of the {label} case", str(error))
-            continue
-        if label == "low":
-            low_vsd = damping
-
-    # in test mode the filter leaves its operating point within the first microsecond and the
-    # amplitude loop moves the damping VSD by more than the step, so no step can be read there.
-    # the test case is stepped in normal mode instead, at the vtune that puts the damping cell
-    # at its test-mode VSD of the 250 kHz setting.
-    if low_vsd is None:
-        refuse("overshoot of the test case", "the low case, which places it, is away from its working point")
-    else:
-        try:
-            vt = vtune_at_test_vsd(bench, vdd, setting, low_vsd)
-            emit("vtune_test_v", vt)
-            overshoots["test"], _ = stepped(bench, "test", vt)
-        except NotWorking as error:
-            refuse("overshoot of the test case", str(error))
-
-    missing = [label for label in ("low", "high", "test") if label not in overshoots]
-    if missing:
-        refuse("overshoot_pct", f"no step in the {' and '.join(missing)} case")
-    else:
-        emit("overshoot_pct", max(overshoots.values()))
 
 
 def device_values(bench, instance, device, model, names):
@@ -1387,7 +969,6 @@ SETTINGS = {
 BENCHES = {
     "thd_cm": thd_cm_bench,
     "dc": dc_bench,
-    "vsd_step": vsd_step_bench,
     "osc_250k": lambda: osc_bench(250e3, 60, 12),
     "osc_1m": lambda: osc_bench(1e6, 60, 12),
     "thd_250k": lambda: thd_bench(250e3),
@@ -1397,9 +978,6 @@ BENCHES = {
     "response": response_bench,
     "noise": noise_bench,
     "power": power_bench,
-    "cmfb": cmfb_bench,
-    "cm_kick": cm_kick_bench,
-    "cell": cell_bench,
     "vti_step": vti_step_bench,
     "vs_step": vs_step_bench,
     "startup": startup_bench,

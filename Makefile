@@ -5,8 +5,11 @@ PYTHON ?= $(shell python3 -c "import numpy, pytest" 2>/dev/null && echo python3 
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gmc_filter.toml
+CORNER ?= tt
+# the benches that are plain decks, each run alone at one corner by its own target
+DECKS := cmfb cm_kick cell vsd_step
 
-.PHONY: all build deps layout plots typical signoff test latched clean
+.PHONY: all build deps layout plots typical signoff test latched clean $(DECKS)
 
 all: build
 
@@ -36,6 +39,9 @@ typical: build
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+$(DECKS): build
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # the range bench on a copy whose operating points continue from the last one, which at ss_cold
 # reaches the latched state; the bench must print the offsets and no fc_high_khz there

@@ -104,6 +104,8 @@ Magic gives every finger as a transistor of its own. `layout/merge_units.py` mer
 
 Every testbench of the filter reaches its operating points the way the chip does. Each operating point, whether for `op`, `ac`, `noise` or the start of a transient, comes from ngspice's start-up transient from zero with the supply stepped on (`optran 0 0 0 50n 20u 0`), and a change of `vtune` is a new start-up at the new setting. An operating point continued from another one by Newton iteration lands at ss_cold with `vtune` = 0.40 V in a second, latched equilibrium (node A 259 mV above `vs`, node B 583 mV below, in single deck runs on the extracted cell recorded in the design notes) that no start-up reaches. Before it measures, each bench reads both nodes' common mode and every well against `vs`, prints each node's offset and the largest well forward bias, and prints no figure where a node sits more than 100 mV from `vs` or a well is forward biased by 0.2 V or more. `make latched` runs the range bench on a copy that goes back to Newton iteration, and fails unless the bench prints the offsets and no `fc_high_khz` at ss_cold. The cell bench judges one transconductor with its wells and outputs held at `vs`, so it has no node A or B to check, and the drawn cell's own deck is judged in its analog configuration. The trims start from a table of `vtune` per corner and setting, typed in from the range bench's `vtune_*_v` figures, and narrow from a bracket of 10% around it.
 
+`cmfb`, `cm_kick`, `cell` and `vsd_step` are plain ngspice decks (`benches/NAME.sp`), and `make NAME CORNER=tt` runs one of them alone at one corner. Each includes the working-point check of `benches/working_point.ctl` in its control section after every analysis, and writes the records that a fit needs for its post script (`benches/NAME_post.py`, or `benches/start_ups.py` for `vsd_step`), which takes the figures with the code in `measure/` and fails the run unless every analysis took its operating point from a start-up. A deck is not told its corner, so `vsd_step` finds the 250 kHz setting from fc itself.
+
 The test mode is judged on the oscillating filter. `osc_250k`, its mismatch samples and `osc_1m` run the controller `osc_check` in d_cosim at every corner and take their figure from the controller's count. Each also prints the frequency of node B's zero crossings over the last eight settled periods beside the count, each node's common-mode excursion from `vs` over those periods, and the peak forward bias of every well.
 
 ## Set-up and use
@@ -119,7 +121,7 @@ make test        # the tests of the measurement code
 
 ### CI budget
 
-A whole `.ci/run` must finish within 60 minutes on 8 cores, about 400 CPU minutes, and the specification aims at 30 minutes. The whole `.ci/run` on a clean clone of commit b045544, with an empty HOME and `../shared` beside it, took 23 minutes 50 seconds on 8 cores and passed (`gm_cell`: SIGNOFF PASS; `gmc_filter`: SIGNOFF OPEN, every failure on the pending list; `make latched` printed the offsets and no `fc_high_khz`; 224 tests passed). The filter's benches took 175 CPU minutes. The table gives each bench's runs in that whole run and its slowest run, read from the start and end times of each run folder, with eight runs sharing the cores. The run is within the specification's 30-minute aim, with room left for the benches still to come. Each time-out (`minutes` in the configuration) is about four times a single run on the extracted cell (at ss_hot, or at the corner in the table for dc, vsd_step and the test-mode benches, and three times for osc_250k so as to stay under 30 minutes), at least three times the slowest run below, and never above 30 minutes.
+A whole `.ci/run` must finish within 60 minutes on 8 cores, about 400 CPU minutes, and the specification aims at 30 minutes. The whole `.ci/run` on a clean clone of commit b045544, with an empty HOME and `../shared` beside it, took 23 minutes 50 seconds on 8 cores and passed (`gm_cell`: SIGNOFF PASS; `gmc_filter`: SIGNOFF OPEN, every failure on the pending list; `make latched` printed the offsets and no `fc_high_khz`; 224 tests passed). The filter's benches took 175 CPU minutes. The table gives each bench's runs in that whole run and its slowest run, read from the start and end times of each run folder, with eight runs sharing the cores. The run is within the specification's 30-minute aim, with room left for the benches still to come. Each time-out (`minutes` in the configuration) is about four times a single run on the extracted cell (at ss_hot, or at the corner in the table for dc and the test-mode benches, and three times for osc_250k so as to stay under 30 minutes), at least three times the slowest run below, and never above 30 minutes. The decks' time-outs are about four times the slowest of single `signoff sim` runs of the decks on the extracted cell, at tt, ss_cold, ss_hot and ff_cold (and ff_hot for `vsd_step`) with other simulations on the machine: 1.4 minutes for `cmfb` (ss_hot), 0.8 for `cm_kick` (ff_cold) and 1.25 for `vsd_step` (ff_cold). `cell` keeps 3 minutes, three times its slowest run below, since four times its slowest deck run (0.5 minutes) is less. The rows below are from the command benches, which the decks replaced with the same simulations and the same CPU time within 2% in side-by-side runs at tt.
 
 | Bench | Runs | Slowest run, CPU minutes (corner) | CPU minutes in all | Time-out, minutes |
 |---|---|---|---|---|
@@ -129,13 +131,13 @@ A whole `.ci/run` must finish within 60 minutes on 8 cores, about 400 CPU minute
 | thd_cm | 5 | 1.2 (ff_cold) | 5.5 | 5 |
 | range | 5 | 0.8 (ss_cold) | 3.1 | 3 |
 | response, noise, power | 1 each | 0.7 (power, tt) | 1.7 | 3 |
-| cmfb | 5 | 1.8 (ss_cold) | 7.8 | 7 |
+| cmfb | 5 | 1.8 (ss_cold) | 7.8 | 6 |
 | cm_kick | 5 | 1.1 (ff_cold) | 4.9 | 4 |
 | cell | 5 | 0.7 (ss_cold) | 3.1 | 3 |
 | vti_step | 5 | 0.2 (tt) | 1.0 | 2 |
 | vs_step | 5 | 1.5 (ff_cold) | 7.2 | 6 |
 | startup | 5 | 0.9 (ss_cold) | 4.4 | 4 |
-| vsd_step | 5 | 1.4 (ss_cold) | 6.1 | 6 |
+| vsd_step | 5 | 1.4 (ss_cold) | 6.1 | 5 |
 | dc | 5 | 0.8 (ff_cold) | 3.3 | 3 |
 | osc_250k | 5 and 6 samples | 8.6 (ff_cold, sample 3) | 85.1 | 29 |
 | osc_1m | 5 | 6.0 (ff_cold) | 26.8 | 24 |
@@ -148,7 +150,7 @@ The drawn cell's configuration, the build, `make latched` and the tests took abo
 | Folder | Contents |
 |---|---|
 | spice | one block per file |
-| benches | `filter_bench.py` (the testbenches that `signoff` runs) and block testbenches under `block/` |
+| benches | the plain decks and their post scripts, `filter_bench.py` (the command benches) and block testbenches under `block/` |
 | measure | measurement code: ngspice driver, response, THD, trim, stability, step and oscillation figures |
 | layout | the layout script of `gm_cell`, its picture and the finger merge of its extraction |
 | rtl | the test-mode controller |

@@ -275,8 +275,8 @@ repeat 3
           end
           let tail = window and (time ge 0.9 * vecmax(time * window))
           let final = mean(vsd * tail) / mean(tail)
-          meas tran before_{$cell}_{$side}_{$edge} find vsd at=$&start
-          let size = final - before_{$cell}_{$side}_{$edge}
+          meas tran edge_{$cell}_{$side}_{$edge} find vsd at=$&start
+          let size = final - edge_{$cell}_{$side}_{$edge}
           if abs(size) lt 5m
             let working = 0
             echo "overshoot_{$cell}_{$side}_{$label}_{$edge}_pct not printed: a step of $&size V is below 5 mV"

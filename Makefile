@@ -6,7 +6,8 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gmc_filter.toml
 CORNER ?= tt
-DECKS := range vti_step vs_step startup dc
+# the benches that are plain decks, each run alone at one corner by its own target
+DECKS := range vti_step vs_step startup dc cmfb cm_kick cell vsd_step
 
 .PHONY: all build deps plot-deps layout plots datasheet model model-records typical signoff test latched logic flow clean $(DECKS)
 
@@ -83,7 +84,7 @@ latched: build
 	grep "^offset_._400mv_mv" $(LATCHED_LOG)
 	grep "^fc_high_khz not printed" $(LATCHED_LOG)
 	! grep -q "^fc_high_khz =" $(LATCHED_LOG)
-	grep -q "did not start up from zero" $(LATCHED_RUN)/post.log
+	grep -q "did not take its operating point from the start-up transient" $(LATCHED_RUN)/post.log
 	@echo "latched start: no fc_high_khz printed"
 
 deps:

@@ -14,14 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from measure import netlist, step, trim  # noqa: E402
+from measure import deck, netlist, step, trim  # noqa: E402
 from measure.emit import emit  # noqa: E402
 
-# ngspice's own lines around each analysis and its operating point
-ANALYSIS_START = re.compile(r"^Doing analysis at TEMP")
-ANALYSIS_END = re.compile(r"^No\. of Data Rows")
-START_UP_BEGUN = re.compile(r"transient op started", re.IGNORECASE)
-START_UP_DONE = re.compile(r"transient op finished successfully", re.IGNORECASE)
 FIGURE = re.compile(r"^([a-z_]\w*) = (\S+)$")
 REFUSAL = re.compile(r"^(.+?) not printed: (.*)$")
 
@@ -35,38 +30,6 @@ def run_log(folder):
     if not path.is_file():
         raise ValueError(f"{path} is missing")
     return path.read_text(errors="replace").splitlines()
-
-
-def start_up_faults(lines):
-    """Why some analysis of a deck's log did not take its operating point from the start-up transient.
-
-    Each analysis runs from ngspice's 'Doing analysis' line to its 'No. of Data Rows' line, and
-    the start-up transient must begin and finish in between. Returns an empty list where every
-    analysis did so.
-    """
-    faults = []
-    count = 0
-    analysis = None
-    for line in lines:
-        if ANALYSIS_START.search(line):
-            if analysis is not None:
-                faults.append(f"analysis {count} gave no data")
-            count += 1
-            analysis = []
-        elif analysis is not None and ANALYSIS_END.search(line):
-            begun = [index for index, text in enumerate(analysis) if START_UP_BEGUN.search(text)]
-            if not begun:
-                faults.append(f"analysis {count} did not start up from zero")
-            elif not any(START_UP_DONE.search(text) for text in analysis[begun[0]:]):
-                faults.append(f"analysis {count} did not finish its start-up")
-            analysis = None
-        elif analysis is not None:
-            analysis.append(line)
-    if analysis is not None:
-        faults.append(f"analysis {count} gave no data")
-    if not count:
-        faults.append("the log holds no analysis")
-    return faults
 
 
 def printed_figures(lines):
@@ -390,7 +353,7 @@ def dc_post(folder, lines):
 
 
 POSTS = {"range": range_post, "vti_step": start_ups_only, "vs_step": vs_step_post, "startup": startup_post,
-         "dc": dc_post}
+         "dc": dc_post, "vsd_step": start_ups_only}
 
 
 def main(arguments):
@@ -401,10 +364,9 @@ def main(arguments):
         raise SystemExit("SIGNOFF_DIR is not set")
     try:
         lines = run_log(folder)
-        faults = start_up_faults(lines)
-        if faults:
-            raise ValueError("; ".join(faults))
+        analyses = deck.start_ups("\n".join(lines))
         POSTS[arguments[0]](folder, lines)
+        emit("start_ups", analyses)
     except ValueError as error:
         raise SystemExit(f"{arguments[0]}: {error}")
 

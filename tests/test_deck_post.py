@@ -12,29 +12,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import deck_post  # noqa: E402
 
-ANALYSIS = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "",
-            "Using SPARSE 1.3 as Direct Linear Solver", "Note: Transient op started",
-            "Note: Transient op finished successfully", "", "No. of Data Rows : 68"]
-
-
-def test_start_ups_known_answer():
-    assert deck_post.start_up_faults(ANALYSIS + ["figure = 1"] + ANALYSIS) == []
-
-
-def test_continued_operating_point_is_found():
-    newton = [line for line in ANALYSIS if "Transient op" not in line]
-    assert deck_post.start_up_faults(ANALYSIS + newton) == ["analysis 2 did not start up from zero"]
-    assert deck_post.start_up_faults(newton + ANALYSIS) == ["analysis 1 did not start up from zero"]
-    unfinished = [line for line in ANALYSIS if "finished" not in line]
-    assert deck_post.start_up_faults(unfinished) == ["analysis 1 did not finish its start-up"]
-
-
-def test_broken_log_fails():
-    assert deck_post.start_up_faults([]) == ["the log holds no analysis"]
-    assert deck_post.start_up_faults(ANALYSIS[:-1]) == ["analysis 1 gave no data"]
-    assert deck_post.start_up_faults(ANALYSIS[:-1] + ANALYSIS) == ["analysis 1 gave no data"]
-
-
 def test_printed_figures():
     lines = ["fc_20mv_khz = 2.5635620000e+01", "fc_20mv_hz          =  2.563562e+04",
              "fc_40mv_khz not printed: reason", "offset_a_20mv_mv = -3.84e+00"]

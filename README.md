@@ -107,7 +107,7 @@ Every testbench of the filter reaches its operating points the way the chip does
 
 The benches that need no trim (range, vti_step, vs_step, startup and dc) are plain ngspice decks under `benches/`, each with a `make` target (`make dc CORNER=ss_cold`), which source the working-point check from `benches/working_point.ctl` and print their figures with `meas` and `print`. `benches/deck_post.py` fails a run where an analysis in the deck's log did not start up from zero, and prints the figures that reuse the tested code of `measure/` from what the deck wrote: the settings' `vtune_*_v` of range, the dips and rebounds of vs_step, the settling of startup, and the transistor figures of dc, which are found by their nets in an ngspice `show` listing because the extracted cell renumbers its devices. signoff passes a deck no corner name, so the dc deck looks the settings' `vtune` up in the trims' table by the process, supply and temperature that the title line of its run names, and prints no figure of a setting where the title names none of the five corners.
 
-`cmfb`, `cm_kick`, `cell` and `vsd_step` are plain ngspice decks (`benches/NAME.sp`), and `make NAME CORNER=tt` runs one of them alone at one corner. Each includes the working-point check of `benches/working_point.ctl` in its control section after every analysis, and writes the records that a fit needs for its post script (`benches/NAME_post.py`, or `benches/start_ups.py` for `vsd_step`), which takes the figures with the code in `measure/` and fails the run unless every analysis took its operating point from a start-up. A deck is not told its corner, so `vsd_step` finds the 250 kHz setting from fc itself.
+`cmfb`, `cm_kick`, `cell` and `vsd_step` are plain decks in the same way. They source the same working-point check after every analysis and write the records that a fit needs for their post scripts (`benches/NAME_post.py`, or `deck_post.py vsd_step`), which take the figures with the code in `measure/`. Every post fails the run unless each analysis in the deck's log took its operating point from a finished start-up and gave data (`measure/deck.py`). A deck is not told its corner, so `vsd_step` finds the 250 kHz setting from fc itself.
 
 The test mode is judged on the oscillating filter. `osc_250k`, its mismatch samples and `osc_1m` run the controller `osc_check` in d_cosim at every corner and take their figure from the controller's count. Each also prints the frequency of node B's zero crossings over the last eight settled periods beside the count, each node's common-mode excursion from `vs` over those periods, and the peak forward bias of every well.
 

@@ -23,7 +23,7 @@ build/gds/gm_cell.gds: layout/gm_cell.py
 # magic's extraction through signoff, with the fingers merged for simulation
 build/extracted/gm_cell.merged.spice: build/gds/gm_cell.gds layout/merge_units.py spice/gm_cell.spice
 	$(SIGNOFF) extract signoff/gm_cell.toml gm_cell
-	$(PYTHON) layout/merge_units.py build/extracted/gm_cell.spice $@
+	python3 layout/merge_units.py build/extracted/gm_cell.spice $@
 
 # the committed picture of the layout
 plots: build/gds/gm_cell.gds
@@ -43,8 +43,8 @@ datasheet: plot-deps
 model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
-model-records: deps
-	$(PYTHON) benches/model_records.py
+model-records:
+	python3 benches/model_records.py
 
 plot-deps: deps
 	@test -x $(VENV)/bin/python || python3 -m venv --system-site-packages $(VENV)

@@ -259,7 +259,7 @@ The drawn and extracted cell was measured in a whole ``signoff run`` on a clean 
      - CI took 88 minutes (595 CPU minutes) on 8 cores, 73% of the 120-minute limit for a landing. osc_250k takes 221 CPU minutes, cmfb 75, osc_1m 73 and thd_500k 67, and the benches still to come can push a landing past the limit.
      - A budget per bench (60 minutes after RX-5), the test-mode frequency from the settled waveform where the controller's count is not the figure, the controller at every corner in at least one bench, and each bench's minutes from a measured run.
      - the timed ``.ci/run``, recorded in the README
-     - A budget per bench is in the README, with no time-out above 30 minutes. The whole ``.ci/run`` on a clean clone of commit b045544 took 23 minutes 50 seconds on 8 cores, 175 CPU minutes in the filter's benches, against 88 minutes and 595 CPU minutes. osc_250k keeps the controller, since its transient without it stopped on a too-small timestep in three of seven runs (design notes).
+     - A budget per bench is in the README, with no time-out above 30 minutes. The whole ``.ci/run`` on a clean clone of commit 46ea6a6, with the model, logic and flow benches and three planted faults, took 29 minutes 15 seconds on 8 cores, 178 CPU minutes in the filter's benches, against 88 minutes and 595 CPU minutes. osc_250k keeps the controller, since its transient without it stopped on a too-small timestep in three of seven runs (design notes).
    * - RW-8
      - medium
      - ``make test`` stops on a Debian Python without pytest, because ``pip install`` is refused in an externally managed environment.
@@ -313,4 +313,4 @@ The drawn and extracted cell was measured in a whole ``signoff run`` on a clean 
      - 45 minutes hold about 305 CPU minutes at the measured 85% use of 8 cores. Halving osc_250k leaves about 485, the saturating kicks and the test-mode common mode on the oscillating filter add 100 to 150, and osc_250k's time-out of 90 minutes lets one stalled run break the budget alone.
      - CI held to 60 minutes (about 400 CPU minutes) by a budget per bench in the README, trims narrowed from a per-corner table of ``vtune``, no time-out above 30 minutes, and the 30-minute aim recorded as missed.
      - the timed ``.ci/run``
-     - Trims start from a table of ``vtune`` per corner and narrow from a 10% bracket, and no time-out is above 30 minutes. The whole ``.ci/run`` on a clean clone of commit b045544 took 23 minutes 50 seconds on 8 cores, within the specification's 30-minute aim, with 60 CPU minutes kept for the model, logic and flow benches.
+     - Trims start from a table of ``vtune`` per corner and narrow from a 10% bracket, and no time-out is above 30 minutes. The whole ``.ci/run`` on a clean clone of commit 46ea6a6, with the model, logic and flow benches in it, took 29 minutes 15 seconds on 8 cores, within the specification's 30-minute aim by 45 seconds.

@@ -2,7 +2,7 @@
 
 A fully differential second-order Butterworth Gm-C low-pass filter for IHP SG13G2, built from sg13_lv devices on the 1.2 V core rail. It is the anti-aliasing filter in front of a telemetry ADC. The cutoff is tuned from 250 kHz to 1 MHz by the pin `vtune`, which is the only trim. Four body-driven PMOS triode transconductors carry the signal on their n-wells, with the gate at a fixed bias and the drain-source voltage set by `vtune`. A test mode turns the biquad into an oscillator whose period a SystemVerilog controller counts against bounds on pins.
 
-Each transconductor cancels the common mode of its own inputs: a replica pair with its wells on the inputs drives a fast diode whose mirrors sit beside a slow large sink, and the cell's CMFB current enters the same diode. The rail `vs` sits below `vdd` by a load replica's saturation voltage plus the signal swing, the feedback cell's drain reference is a tap of the input cell's ladder, and in test mode an amplitude loop on node B sets the damping cell's VSD. The transconductor is drawn and every row of the filter runs on four extracted cells. Every testbench takes its operating points from a start-up transient and checks that both nodes sit at `vs` before it measures. The response, tuning range, CMFB margins, start-up and the test-mode oscillation at both settings are met at every corner; THD at the slow corners, noise, power, the drain loop, the test-mode well bias at 1 MHz and some common-mode rows are not, and every open item is in `signoff/pending` with its latest figure.
+Each transconductor cancels the common mode of its own inputs: a replica pair with its wells on the inputs drives a fast diode whose mirrors sit beside a slow large sink, and the cell's CMFB current enters the same diode. The rail `vs` sits below `vdd` by a load replica's saturation voltage plus the signal swing, the feedback cell's drain reference is a tap of the input cell's ladder, and in test mode an amplitude loop on node B sets the damping cell's VSD. The transconductor is drawn and every row of the filter runs on four extracted cells. Every testbench takes its operating points from a start-up transient and checks that both nodes sit at `vs` before it measures. The response, tuning range, CMFB margins, start-up and the test-mode oscillation at both settings are met at every corner, the real-number model meets the transistors' fc within 1.7% at tt, and the controller's logic bench, reset test and routed flow are clean; THD at the slow corners, noise, power, the drain loop, the test-mode well bias at 1 MHz and some common-mode rows are not, and every open item is in `signoff/pending` with its latest figure.
 
 ## Block diagram
 
@@ -42,7 +42,7 @@ vtune --> tune --> vd, vg, ifold per cell      iref --> bias --> every block    
 
 ## Results
 
-The extracted column is from the whole `.ci/run` on a clean clone of commit b045544 with an empty HOME, on four extracted cells. It is the worst of the five corners unless a corner is named; figures named at other corners come from the same run. The schematic column is from single `signoff sim signoff/gmc_filter.toml BENCH --corner C --schematic` runs made before the cell was drawn, with benches that did not yet check the working point. `signoff/pending` lists every row that is still open, with its figure.
+The extracted column is from the whole `.ci/run` on a clean clone of commit 46ea6a6 with an empty HOME, on four extracted cells. It is the worst of the five corners unless a corner is named; figures named at other corners come from the same run. The schematic column is from single `signoff sim signoff/gmc_filter.toml BENCH --corner C --schematic` runs made before the cell was drawn, with benches that did not yet check the working point. `signoff/pending` lists every row that is still open, with its figure.
 
 | Row | Limit | Extracted layout | Schematic | Status |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ The extracted column is from the whole `.ci/run` on a clean clone of commit b045
 | Passband gain at fc/5, 500 kHz setting | -0.5 dB to 0.5 dB | -0.07 dB (ss_cold) | -0.08 dB (ff_hot) | met |
 | Q at the 500 kHz setting, tt | 0.65 to 0.76 | 0.725 | 0.711 | met |
 | fc at vtune = 0.02 V | at most 250 kHz | 48 kHz (ff_cold) | 48 kHz (ff_cold) | met |
-| fc at vtune = 0.40 V | at least 1000 kHz | 1247 kHz (ss_hot); 2231 kHz at ss_cold | 1250 kHz (ss_hot) | met |
+| fc at vtune = 0.40 V | at least 1000 kHz | 1247 kHz (ss_hot); 2233 kHz at ss_cold | 1250 kHz (ss_hot) | met |
 | Integrated noise, 1 MHz setting, tt | at most 250 uVrms | 321 uVrms | 319 uVrms | open |
 | Supply power, 1 MHz setting, tt | at most 600 uW | 681 uW | 674 uW | open |
 | CMFB phase margin, node A | at least 55 deg | 62.9 deg (ff_cold) | 70.9 deg (ff_cold) | met |
@@ -65,8 +65,8 @@ The extracted column is from the whole `.ci/run` on a clean clone of commit b045
 | Test-mode oscillation, 250 kHz setting | within 10% of fc | 2.36% (ff_hot) | 4.97% (ff_hot) | met |
 | Test-mode oscillation, 1 MHz setting | within 10% of fc | 6.57% (ff_hot) | 3.58% (ff_cold) | met |
 | Test-mode oscillation, 250 kHz, six mismatch samples | within 10% of fc | 11.3% (ff_cold, sample 3); 2.4% to 6.0% in the others | 14.2% (ff_cold, sample 6) | open |
-| Model fc | see `signoff/pending` | not built | not built | open |
-| Test-mode controller: logic bench, reset test, flow | see [Test-mode controller](#test-mode-controller) | | | met |
+| Model fc against the transistors, tt | within 5% | 1.73% (-1.73% at vtune = 0.10 V, -0.74% at 0.22 V), model against the extracted cell | not run | met |
+| Test-mode controller: logic bench, reset test, flow | see [Test-mode controller](#test-mode-controller) | 0 failures, 0 unknowns, 0 violations, 9.72 ns setup and 0.096 ns hold slack | | met |
 
 Rows of the project's own:
 
@@ -81,7 +81,7 @@ Rows of the project's own:
 | Peak forward bias of the wells in test mode, 250 kHz | at most 200 mV | 131 mV (ss_cold) | 126 mV (1 MHz, ff_cold) | met |
 | Peak forward bias of the wells in test mode, 1 MHz | at most 200 mV | 206 mV (ss_cold), in the amplitude loop's first overshoot | 126 mV (ff_cold) | open |
 | Common mode over differential transconductance of one cell, DC | at most 0.08 | 0.103 (ss_hot, vtune = 0.40 V) | 0.105 (ss_hot) | open |
-| The same up to 12 MHz | at most 0.2 | 13 to 30 at every corner | above 10 at vtune = 0.02 V, where g is near 1 uS | open |
+| The same up to 12 MHz | at most 0.2 | 13 to 30 at every corner (30.2 at ss_hot) | above 10 at vtune = 0.02 V, where g is near 1 uS | open |
 
 The dc bench prints the drain-end overdrive of every triode device at both ends of the range and at the three THD settings. In the same whole run on the extracted cell, at ss_cold it is -2.2 mV at the 250 kHz setting and 0.4 mV at 500 kHz, and at ss_hot -10.3 mV and -1.7 mV, so the common-gate holder runs in weak inversion there, which is what the THD rows at the slow corners miss by.
 
@@ -166,27 +166,29 @@ make test        # the tests of the measurement code
 
 ### CI budget
 
-A whole `.ci/run` must finish within 60 minutes on 8 cores, about 400 CPU minutes, and the specification aims at 30 minutes. The whole `.ci/run` on a clean clone of commit b045544, with an empty HOME and `../shared` beside it, took 23 minutes 50 seconds on 8 cores and passed (`gm_cell`: SIGNOFF PASS; `gmc_filter`: SIGNOFF OPEN, every failure on the pending list; `make latched` printed the offsets and no `fc_high_khz`; 224 tests passed). The filter's benches took 175 CPU minutes. The table gives each bench's runs in that whole run and its slowest run, read from the start and end times of each run folder, with eight runs sharing the cores. The run is within the specification's 30-minute aim, with room left for the benches still to come. Each time-out (`minutes` in the configuration) is about four times a single run on the extracted cell (at ss_hot, or at the corner in the table for vsd_step, the test-mode benches and the decks range, vs_step, startup and dc, at ff_cold for vti_step, and three times for osc_250k so as to stay under 30 minutes), at least three times the slowest run below, and never above 30 minutes. The decks' time-outs come from single `signoff sim` runs of the decks while other benches shared the cores (range 1.0 minutes at ss_cold, vti_step 0.2 at ff_cold, vs_step 1.8 at ff_cold, startup 0.7 at ss_cold, dc 0.7 at ff_cold, wall time); the slowest runs in the table are the command benches they replace, which ran the same analyses.
+A whole `.ci/run` must finish within 60 minutes on 8 cores, about 400 CPU minutes, and the specification aims at 30 minutes. The whole `.ci/run` on a clean clone of commit 46ea6a6, with an empty HOME and `../shared` beside it, took 29 minutes 15 seconds on 8 cores and passed (`gm_cell`: SIGNOFF PASS; `gmc_filter`: SIGNOFF OPEN, every failure on the pending list, its three planted faults caught; `make latched` printed the offsets and no `fc_high_khz`; 341 tests passed). It is within the specification's 30-minute aim by 45 seconds, so the next bench that is added will take the run past it unless others are made shorter. The filter's benches took 178 CPU minutes and its planted faults 4.2 minutes of wall time. The table gives each bench's runs in that whole run and its slowest run, read from the first and last times of the files in each run folder, with eight runs sharing the cores. Each time-out (`minutes` in the configuration) is about four times a single run on the extracted cell, three times for osc_250k so as to stay under 30 minutes, at least three times the slowest run below, and never above 30 minutes.
 
-| Bench | Runs | Slowest run, CPU minutes (corner) | CPU minutes in all | Time-out, minutes |
+| Bench | Runs | Slowest run, minutes (corner) | Minutes in all | Time-out, minutes |
 |---|---|---|---|---|
-| thd_250k | 5 | 0.8 (ff_cold) | 3.5 | 4 |
-| thd_500k | 5 and 6 samples | 0.8 (ff_cold) | 7.7 | 4 |
-| thd_1m | 5 | 0.9 (ss_cold) | 3.8 | 4 |
-| thd_cm | 5 | 1.2 (ff_cold) | 5.5 | 5 |
-| range | 5 | 0.8 (ss_cold) | 3.1 | 4 |
-| response, noise, power | 1 each | 0.7 (power, tt) | 1.7 | 3 |
-| cmfb | 5 | 1.8 (ss_cold) | 7.8 | 6 |
-| cm_kick | 5 | 1.1 (ff_cold) | 4.9 | 4 |
-| cell | 5 | 0.7 (ss_cold) | 3.1 | 3 |
-| vti_step | 5 | 0.2 (tt) | 1.0 | 1 |
-| vs_step | 5 | 1.5 (ff_cold) | 7.2 | 7 |
-| startup | 5 | 0.9 (ss_cold) | 4.4 | 3 |
-| vsd_step | 5 | 1.4 (ss_cold) | 6.1 | 5 |
-| dc | 5 | 0.8 (ff_cold) | 3.3 | 3 |
-| osc_250k | 5 and 6 samples | 8.6 (ff_cold, sample 3) | 85.1 | 29 |
-| osc_1m | 5 | 6.0 (ff_cold) | 26.8 | 24 |
-| room for the model, logic and flow benches | | | 60 | |
+| thd_250k | 5 | 0.7 (ss_cold) | 3.1 | 4 |
+| thd_500k | 5 and 6 samples | 0.9 (tt, sample 3) | 7.7 | 4 |
+| thd_1m | 5 | 0.7 (ff_cold) | 3.2 | 4 |
+| thd_cm | 5 | 1.2 (ff_cold) | 5.8 | 5 |
+| range | 5 | 0.9 (ff_cold) | 4.0 | 4 |
+| response, noise, power | 1 each | 0.8 (power, tt) | 2.1 | 3 |
+| cmfb | 5 | 1.9 (ss_cold) | 8.3 | 6 |
+| cm_kick | 5 | 1.1 (ss_cold) | 5.1 | 4 |
+| cell | 5 | 0.7 (ss_cold) | 2.9 | 3 |
+| vti_step | 5 | 0.2 (ss_cold) | 0.9 | 1 |
+| vs_step | 5 | 1.4 (tt) | 6.7 | 7 |
+| startup | 5 | 0.9 (ff_cold) | 3.9 | 3 |
+| vsd_step | 5 | 1.3 (ff_cold) | 6.1 | 5 |
+| dc | 5 | 0.8 (ff_cold) | 3.7 | 3 |
+| osc_250k | 5 and 6 samples | 9.2 (ff_cold, sample 3) | 85.9 | 29 |
+| osc_1m | 5 | 6.2 (ff_cold) | 25.7 | 24 |
+| model | 1 | 1.2 (tt) | 1.2 | 4 |
+| logic | 1 | 0.3 | 0.3 | 10 |
+| flow | 1 (2 cores) | 1.5 | 1.5 | 10 |
 
 The drawn cell's configuration, the build, `make latched` and the tests took about 2 minutes of the wall time.
 

@@ -23,7 +23,7 @@ def m1_units(cells):
     """ngspice's names of the units of the cell's triode device M1 (xm1p), matched by their nets."""
     schematic = (ROOT / "spice" / "gm_cell.spice").read_text()
     mapping = netlist.device_map(schematic, cells, "gm_cell")
-    return [f"n.xcell.{unit.lower()}.nsg13_lv_pmos" for unit in netlist.units(mapping, "xm1p")]
+    return [f"n.xcell.{unit}.nsg13_lv_pmos" for unit in netlist.units(mapping, "xm1p")]
 
 
 def figures(runs, units, temperature):

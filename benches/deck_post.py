@@ -21,10 +21,6 @@ FIGURE = re.compile(r"^([a-z_]\w*) = (\S+)$")
 REFUSAL = re.compile(r"^(.+?) not printed: (.*)$")
 
 
-def refuse(figure, reason):
-    print(f"{figure} not printed: {reason}", flush=True)
-
-
 def run_log(folder):
     path = Path(folder) / "run.log"
     if not path.is_file():
@@ -114,16 +110,8 @@ def range_settings(figures):
     return settings
 
 
-def report(figures):
-    for name, value in figures.items():
-        if isinstance(value, str):
-            refuse(name, value)
-        else:
-            emit(name, value)
-
-
 def range_post(folder, lines):
-    report(range_settings(printed_figures(lines)))
+    deck.report(range_settings(printed_figures(lines)).items())
 
 
 def start_ups_only(folder, lines):
@@ -172,7 +160,7 @@ def vs_step_post(folder, lines):
     # the deck refuses every step where either end of the range is away from its working point
     if "overshoot_pct" in refusals(lines):
         return
-    report(vs_step_figures(case_records(folder, lines, "vs_step", VS_CASES, ["v(xf.vs)"])))
+    deck.report(vs_step_figures(case_records(folder, lines, "vs_step", VS_CASES, ["v(xf.vs)"])).items())
 
 
 # the nets of every loop, as benches/startup.sp writes them, and the time of each start's last record
@@ -240,12 +228,12 @@ def startup_figures(reference, records, level):
 def startup_post(folder, lines):
     refused = refusals(lines)
     if "figures of the reference case" in refused:
-        refuse("settle_us", f"no reference: {refused['figures of the reference case']}")
+        deck.report([("settle_us", f"no reference: {refused['figures of the reference case']}")])
         return
     reference = read_record(Path(folder) / "startup_reference.txt", STARTUP_COLUMNS, rows=1)
     records = case_records(folder, lines, "startup", STARTS, ["v(vdd)", "v(en)", *STARTUP_COLUMNS])
     figures, notes = startup_figures(reference, records, float(os.environ["SIGNOFF_VDD"]))
-    report(figures)
+    deck.report(figures.items())
     for note in notes:
         print(note)
 
@@ -280,12 +268,6 @@ def shown_devices(path):
     if not devices:
         raise ValueError(f"{path.name} shows no device")
     return devices
-
-
-def cell_devices(schematic, extracted):
-    """{device of the simulated gm_cell: schematic device}, matched by their nets, names in lower case."""
-    mapping = netlist.device_map(schematic, extracted, "gm_cell")
-    return {key.lower(): value for key, value in mapping.items()}
 
 
 def unit_values(devices, mapping, instance, device, model, parameter):
@@ -340,14 +322,14 @@ def dc_device_figures(devices, mapping, case, end):
 def dc_post(folder, lines):
     refused = refusals(lines)
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    mapping = cell_devices((ROOT / "spice" / "gm_cell.spice").read_text(), cells)
+    mapping = netlist.device_map((ROOT / "spice" / "gm_cell.spice").read_text(), cells, "gm_cell")
     for case, end in DC_CASES.items():
         path = Path(folder) / f"dc_devices_{case}.txt"
         reason = refused.get(f"figures of the {case} case")
         if path.is_file():
-            report(dc_device_figures(shown_devices(path), mapping, case, end))
+            deck.report(dc_device_figures(shown_devices(path), mapping, case, end).items())
         elif reason is not None:
-            refuse(f"overdrive_{case}_min_mv", reason)
+            deck.report([(f"overdrive_{case}_min_mv", reason)])
         else:
             raise ValueError(f"{path.name} is missing and the deck gave no reason")
 

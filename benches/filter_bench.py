@@ -273,8 +273,7 @@ def cell_devices():
     """
     if not _cell_devices:
         schematic = (ROOT / "spice" / "gm_cell.spice").read_text()
-        mapping = netlist.device_map(schematic, Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "gm_cell")
-        _cell_devices.append({key.lower(): value for key, value in mapping.items()})
+        _cell_devices.append(netlist.device_map(schematic, Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "gm_cell"))
     return _cell_devices[0]
 
 

@@ -108,6 +108,8 @@ def _mos_signature(words):
 def device_map(schematic, extracted, name):
     """{extracted device: schematic device} of the transistors of .subckt name, matched by their nets.
 
+    The extracted devices' names are in lower case, as ngspice gives them.
+
     The extracted subcircuit must keep the schematic's net names, as the LVS match gives them.
     Parallel units of one schematic device all map to it; a device whose nets match no
     schematic device (a shorted dummy) maps to None. Two schematic devices on the same nets
@@ -128,7 +130,7 @@ def device_map(schematic, extracted, name):
     for line in subckt_body(extracted, name)[1]:
         words = _words(line)
         if len(words) > 5 and words[0][0].lower() == "x" and words[5].lower() in MOS_MODELS:
-            mapping[words[0]] = signatures.get(_mos_signature(words))
+            mapping[words[0].lower()] = signatures.get(_mos_signature(words))
     missing = sorted(set(signatures.values()) - set(mapping.values()))
     if missing:
         raise ValueError(f"no extracted device of {name} matches {', '.join(missing)}")

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import deck_post  # noqa: E402
+from measure import netlist  # noqa: E402
 
 def test_printed_figures():
     lines = ["fc_20mv_khz = 2.5635620000e+01", "fc_20mv_hz          =  2.563562e+04",
@@ -231,7 +232,7 @@ UNITS = {"x14": triode(0.36, 0.04, 0.3), "x3": triode(0.36, 0.045, 0.3), "x7": t
 def test_dc_devices_known_answer(tmp_path):
     path = tmp_path / "dc_devices_1m.txt"
     path.write_text(show_text(UNITS))
-    mapping = deck_post.cell_devices(SCHEMATIC, EXTRACTED)
+    mapping = netlist.device_map(SCHEMATIC, EXTRACTED, "gm_cell")
     assert mapping == {"x14": "xm1p", "x3": "xm1p", "x7": "xm1n", "x31": "xas2", "x2": "xal3"}
     figures = deck_post.dc_device_figures(deck_post.shown_devices(path), mapping, "1m", end=True)
     # the least of the two units of xm1p: 0.36 - 0.045 - 0.3
@@ -245,7 +246,7 @@ def test_dc_devices_known_answer(tmp_path):
 
 
 def test_dc_devices_worst_unit_in_either_order(tmp_path):
-    mapping = deck_post.cell_devices(SCHEMATIC, EXTRACTED)
+    mapping = netlist.device_map(SCHEMATIC, EXTRACTED, "gm_cell")
     for low, high in (("x14", "x3"), ("x3", "x14")):
         units = dict(UNITS)
         units[low] = triode(0.36, 0.05, 0.3)
@@ -258,7 +259,7 @@ def test_dc_devices_worst_unit_in_either_order(tmp_path):
 
 
 def test_dc_devices_missing_or_garbled(tmp_path):
-    mapping = deck_post.cell_devices(SCHEMATIC, EXTRACTED)
+    mapping = netlist.device_map(SCHEMATIC, EXTRACTED, "gm_cell")
     units = dict(UNITS)
     units["x7"] = ("pmos", {"vgs": 0.36, "vds": 0.04})
     path = tmp_path / "dc_devices_low.txt"

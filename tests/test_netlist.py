@@ -97,9 +97,9 @@ C0 out vss 2f
 
 def test_device_map_by_nets():
     mapping = device_map(SCHEMATIC, EXTRACTED, "amp")
-    assert mapping == {"X0": "xtail", "X1": "xtail", "X2": "xin", "X3": "xload", "X4": None}
-    assert units(mapping, "xtail") == ["X0", "X1"]
-    assert units(mapping, "xin") == ["X2"]
+    assert mapping == {"x0": "xtail", "x1": "xtail", "x2": "xin", "x3": "xload", "x4": None}
+    assert units(mapping, "xtail") == ["x0", "x1"]
+    assert units(mapping, "xin") == ["x2"]
 
 
 def test_device_map_of_the_schematic_is_identity():

@@ -163,9 +163,8 @@ def cell_block():
 
     # odd part of the output current against the differential well voltage, at one setting
     hold(block, COMPRESSION_VTUNE)
-    block.run("op")
     currents = {}
-    for v in (0.0, *DRIVES, *(-d for d in DRIVES)):
+    for v in (*DRIVES, *(-d for d in DRIVES)):
         block.spice.command(f"alter vwp dc={v / 2!r}")
         block.spice.command(f"alter vwn dc={-v / 2!r}")
         block.run("op")

@@ -28,9 +28,14 @@ NOISE_LENGTH_NS = 4.0e6
 NOISE_BAND = (1e3, 2e6)
 
 
-def compile_bench(folder, bench):
+def compile_bench(folder, bench, parameters=None):
     image = folder / f"{bench}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model" / "gmc_filter_model.sv"),
+    defines = []
+    if parameters:
+        include = folder / f"{bench}.svh"
+        include.write_text(parameters)
+        defines = [f"-DMODEL_PARAMETERS=\"{include}\""]
+    subprocess.run(["iverilog", "-g2012", *defines, "-o", str(image), str(ROOT / "model" / "gmc_filter_model.sv"),
                     str(ROOT / "benches" / "model" / f"{bench}.sv")], check=True)
     return image
 
@@ -44,7 +49,7 @@ def run(image, *arguments):
 
 def linearity(folder):
     fc_image = compile_bench(folder, "model_fc_tb")
-    thd_image = compile_bench(folder, "model_thd_tb")
+    thd_image = compile_bench(folder, "model_record_tb")
     rows = []
     for name, vt in SETTINGS:
         fc = model.read_figure(run(fc_image, f"+vtune={vt!r}"), "fc_hz")
@@ -61,11 +66,12 @@ def linearity(folder):
 
 
 def noise(folder):
-    image = compile_bench(folder, "model_noise_tb")
+    image = compile_bench(folder, "model_record_tb", "defparam dut.NOISE = 1'b1;\n")
     record = folder / "noise.txt"
-    run(image, f"+vtune={NOISE_VTUNE!r}", f"+sample={NOISE_SAMPLE_NS!r}", f"+length={NOISE_LENGTH_NS!r}",
-        f"+out={record}")
-    value = np.loadtxt(record)
+    sample = NOISE_SAMPLE_NS * 1e-9
+    run(image, f"+vtune={NOISE_VTUNE!r}", "+amplitude=0.0", f"+frequency={1 / (512 * sample)!r}",
+        f"+periods={round(NOISE_LENGTH_NS * 1e-9 / (512 * sample))}", f"+out={record}")
+    value = np.loadtxt(record, usecols=1)
     # one-sided density from a Hann-windowed periodogram, averaged over eight segments
     segments = np.array_split(value - value.mean(), 8)
     rate = 1e9 / NOISE_SAMPLE_NS

@@ -6,7 +6,7 @@ Fully differential second-order Butterworth Gm-C low-pass filter for IHP SG13G2,
 
 ``gmc_filter`` is the anti-aliasing filter in front of a telemetry ADC. It runs from the 1.2 V core rail with sg13_lv devices, and its cutoff is set by the one pin ``vtune``. Four pseudo-differential transconductors carry the signal on the n-wells of PMOS triode devices, whose gates sit at a fixed bias and whose drain-source voltage (VSD) follows ``vtune``, so their transconductance follows it too. A test mode turns the biquad into an oscillator near its natural frequency, and the controller ``osc_check`` counts its period against bounds on pins, so production test needs no analog instrument. A real-number SystemVerilog model carries the filter into chip simulations.
 
-Every figure below comes from one sign-off run of the whole filter on four extracted transconductors and the schematics of the other blocks, named in the table's first line, except where a figure names another source. Every operating point in that run comes from a start-up transient from zero, and every testbench checks that both nodes sit at ``vs`` before it measures.
+Every figure below comes from the whole ``.ci/run`` on a clean clone of commit 46ea6a6, which simulated the whole filter with four extracted transconductors and the schematics of the other blocks, except where a figure names another source. Every operating point in that run comes from a start-up transient from zero, and every testbench checks that both nodes sit at ``vs`` before it measures.
 
 Pins
 ----
@@ -132,7 +132,7 @@ At 16 MHz the count over 32 periods is 32 x 16 MHz / f, about 2048 at 250 kHz an
 Model
 -----
 
-``model/gmc_filter_model.sv`` has the ports of the filter with real-valued analog pins (``inp``, ``inn``, ``vtune``, ``outp``, ``outn``) and logic ``en``, ``test`` and ``osc_out``. Its defaults are the model bench's fit at tt. For another corner, the model bench prints every parameter as ``p_NAME``, and each can be set by its parameter. The model's output noise is a stated figure (``NOISE_VRMS``), injected as white current noise when ``NOISE`` is set. Records too long for CI, THD against input amplitude at the three settings and the output noise spectrum, are made on the model by ``make model-records``:
+``model/gmc_filter_model.sv`` has the ports of the filter with real-valued analog pins (``inp``, ``inn``, ``vtune``, ``outp``, ``outn``) and logic ``en``, ``test`` and ``osc_out``. Its defaults are the model bench's fit at tt. For another corner, the model bench prints every parameter as ``p_NAME``, and each can be set by its parameter. The model's output noise is a stated figure (``NOISE_VRMS``), injected as white current noise when ``NOISE`` is set. Records too long for CI, THD against input amplitude at the three settings and the output noise spectrum, are made on the model at its typical defaults by ``make model-records``:
 
 .. include:: model_records.rst
 

@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
-// a sine of +amplitude (V peak to peak, differential) at +frequency into the model at +vtune;
-// writes time and the differential output over the last +periods to +out
-module model_thd_tb;
+// a sine of +amplitude (V peak to peak, differential, 0 for none) at +frequency into the model at
+// +vtune; writes time and the differential output over the last +periods to +out, 512 samples a period
+module model_record_tb;
 
     localparam real PI = 3.14159265358979;
     localparam int STEPS = 512;

@@ -202,6 +202,7 @@ The drawn cell's configuration, the build, `make latched` and the tests took abo
 | flow | the OpenROAD flow of the controller: configuration, SDC, tracks, routing layers, timing script and driver |
 | layout | the layout script of `gm_cell`, its picture and the finger merge of its extraction |
 | rtl | the test-mode controller |
+| model | the real-number model of the filter |
 | signoff | the configuration, the locked limits and the list of open items |
-| doc | design review and design notes |
-| tests | tests of the measurement code |
+| doc | datasheet with its generator, table and plots, the model's records, design review and design notes |
+| tests | tests of the measurement code, the model and the datasheet's tables, with planted faults under `faults/` and test inputs under `cases/` |

@@ -91,6 +91,12 @@ Trims from a table
 Test-mode frequency from the waveform
    osc_250k was run in the shared library without the controller, halted every two periods after the probe and stopped once eight periods had settled (12 to 14 periods, about 2 CPU minutes a run against 8 with the controller). Its figure agreed with the count at ff_cold (1.066% against 1.086%, sample 1 3.620% against 3.544%, sample 2 2.322% against 2.353%), but sample 4 stopped on a too-small timestep at a resume 34 periods in, and run as one transient to 60 periods five of seven ff_cold runs stopped the same way ("trouble with node vdd", 64 us to 139 us), three of seven with ``rshunt`` and the tighter tolerances in the deck. Sample 4's amplitude moves by 25% over eight periods and never settles within 60. osc_250k therefore keeps the controller's transient in the ngspice program, as osc_1m does, and prints the waveform's frequency beside the count (single ``signoff sim`` runs on the extracted cell).
 
+Plain decks
+   The benches without a trim became plain ngspice decks. ``source`` of a control file replaced the loaded circuit unless the file starts with ``*ng_script``, so the working-point check carries that line. The test-mode start-up of vsd_step stopped once on a too-small timestep at ``vtune`` = 0.087799 V at tt and ran at 0.0878 V and eight other values from 0.0872 V to 0.0880 V, so the deck rounds its setting to 0.1 mV; the extracted filter already oscillates by 18 mV at the end of that start-up, so the cause is likely that oscillation (single ``signoff sim`` runs at tt). The cell deck reads gcm_hf as 22.63 at tt against 22.39 from the command bench, because the bench left a 1 MOhm and 1 pF load on the cell that the deck does not have; with them added back the deck gives 22.39. The range deck reads fc 0.1% higher than the command bench, since ``meas`` interpolates linearly in frequency.
+
+Layout build in a copy
+   A planted fault's copy rebuilt the layout with ``make layout``, whose finger merge ran under the tests' virtual environment, which a copy does not have. The merge needs only ``python3``, and runs under it now.
+
 The real-number model
 ---------------------
 
@@ -106,12 +112,6 @@ Planted fault on the model
 
 Amplitude loop of the model
    A loop that only integrated the peak detector's error hunted between 0.06 V and 0.16 V of node B's peak with any time constants from 2 us to 20 us, since the oscillation's own growth is a second integrator. A proportional term of unit gain settles it within 0.092 V to 0.108 V, with the period steady to 0.1% (3871 ns to 3872 ns at the 250 kHz setting, 1042 ns to 1044 ns at 1 MHz).
-
-Plain decks
-   The benches without a trim became plain ngspice decks. ``source`` of a control file replaced the loaded circuit unless the file starts with ``*ng_script``, so the working-point check carries that line. The test-mode start-up of vsd_step stopped once on a too-small timestep at ``vtune`` = 0.087799 V at tt and ran at 0.0878 V and eight other values from 0.0872 V to 0.0880 V, so the deck rounds its setting to 0.1 mV; the extracted filter already oscillates by 18 mV at the end of that start-up, so the cause is likely that oscillation (single ``signoff sim`` runs at tt). The cell deck reads gcm_hf as 22.63 at tt against 22.39 from the command bench, because the bench left a 1 MOhm and 1 pF load on the cell that the deck does not have; with them added back the deck gives 22.39. The range deck reads fc 0.1% higher than the command bench, since ``meas`` interpolates linearly in frequency.
-
-Layout build in a copy
-   A planted fault's copy rebuilt the layout with ``make layout``, whose finger merge ran under the tests' virtual environment, which a copy does not have. The merge needs only ``python3``, and runs under it now.
 
 Open rows
 ---------

@@ -1,6 +1,6 @@
 # gmc-filter
 
-A fully differential second-order Butterworth Gm-C low-pass filter for IHP SG13G2, built from sg13_lv devices on the 1.2 V core rail. It is the anti-aliasing filter in front of a telemetry ADC. The cutoff is tuned from 250 kHz to 1 MHz by the pin `vtune`, which is the only trim. Four body-driven PMOS triode transconductors carry the signal on their n-wells, with the gate at a fixed bias and the drain-source voltage set by `vtune`. A test mode turns the biquad into an oscillator whose period a SystemVerilog controller counts against bounds on pins.
+A fully differential second-order Butterworth Gm-C low-pass filter for IHP SG13G2, built from sg13_lv devices on the 1.2 V core rail. It is the anti-aliasing filter in front of a telemetry ADC. The cutoff is tuned from 250 kHz to 1 MHz by the pin `vtune`, the filter's only tuning input. fc at a fixed `vtune` moves with temperature and supply, so `vtune` must be set for the conditions in use, for example by a tuning loop, not once at test. Four body-driven PMOS triode transconductors carry the signal on their n-wells, with the gate at a fixed bias and the drain-source voltage set by `vtune`. A test mode turns the biquad into an oscillator whose period a SystemVerilog controller counts against bounds on pins.
 
 Each transconductor cancels the common mode of its own inputs: a replica pair with its wells on the inputs drives a fast diode whose mirrors sit beside a slow large sink, and the cell's CMFB current enters the same diode. The rail `vs` sits below `vdd` by a load replica's saturation voltage plus the signal swing, the feedback cell's drain reference is a tap of the input cell's ladder, and in test mode an amplitude loop on node B sets the damping cell's VSD. The transconductor is drawn and every row of the filter runs on four extracted cells. Every testbench takes its operating points from a start-up transient and checks that both nodes sit at `vs` before it measures. The response, tuning range, CMFB margins, start-up and the test-mode oscillation at both settings are met at every corner, the real-number model meets the transistors' fc within 1.7% at tt, and the controller's logic bench, reset test and routed flow are clean; THD at the slow corners, noise, power, the drain loop, the test-mode well bias at 1 MHz and some common-mode rows are not, and every open item is in `signoff/pending` with its latest figure.
 
@@ -36,7 +36,7 @@ vtune --> tune --> vd, vg, ifold per cell      iref --> bias --> every block    
 | outp, outn | output | to the ADC, 1 pF load per side |
 | vcm | output | common-mode level for the driver (the `vs` rail through 0.5 kOhm) |
 | iref | input | 10 uA reference current |
-| vtune | input | 0 V to 0.40 V, fc rises with it |
+| vtune | input | 0.02 V to 0.40 V, fc rises with it |
 | en, test | input | 1.2 V logic |
 | osc_out | output | comparator output in test mode |
 

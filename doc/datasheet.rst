@@ -66,7 +66,7 @@ Operating conditions
    * - Corners of the sign-off run
      - tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -40 C) and ff_hot (1.08 V, 105 C), with slow passives at ss and fast ones at ff
 
-The filter has no tuning input other than ``vtune``. fc at a fixed ``vtune`` moves with temperature and supply, so ``vtune`` must be set for the conditions in use, for example by a tuning loop, not once at test.
+fc at a fixed ``vtune`` moves with temperature and supply, so ``vtune`` must be set for the conditions in use, for example by a tuning loop, not once at test.
 
 ``vtune`` holds VSD between its limits for any voltage from 0 V to ``vdd``, and the filter recovers from such an excursion (row tune_recovery). Below 0.02 V the CMFB phase margin at ff_cold is under the specification's 55 deg.
 

@@ -279,4 +279,4 @@ The crossings pair slow transistors with fast passives and the other way round, 
      - test mode
      - fails osc_well_forward_1m at the 1 MHz setting. The amplitude loop does not hold node B, and the wells are forward biased beyond 0.2 V. The oscillation stays within the 10% of the test-mode row.
 
-The cell runs were repeated on the redesigned cell and the filter runs on the load-replica ``vs_reg``. The range covers 250 kHz to 1 MHz at every crossing. Two findings are not rows yet: gcm at DC exceeds the cell_gcm_dc row at VSD = 0.12 V at the ss crossings, and node A moves 57 mV to 113 mV from ``vs`` at the top of the range at the hot crossings, because each node-A cell carries an eighth of the cmfb gain. The test-mode case is one run of the whole filter outside the sign-off, with ``test`` driven from a kit buffer and ``osc_out`` loaded by one, at the 1 MHz setting and that crossing only. It fails, and it stays open under osc_well_forward_1m. The THD, loop, start-up and block benches were not run at the crossings, nor the test mode at the 250 kHz setting or at the other crossings.
+The cell runs were repeated on the redesigned cell and the filter runs on the load-replica ``vs_reg``. The range covers 250 kHz to 1 MHz at every crossing. Two findings are not rows yet: gcm at DC exceeds the cell_gcm_dc row at VSD = 0.12 V at the ss crossings, and node A moves 57 mV to 113 mV from ``vs`` at the top of the range at the hot crossings, because each node-A cell carries an eighth of the cmfb gain. The test-mode case is one run of the whole filter outside the sign-off, with ``test`` driven from a kit buffer and ``osc_out`` loaded by one, at the 1 MHz setting and that crossing only (run not recorded, and whether its cells were the schematic or the extracted layout is not known). The THD, loop, start-up and block benches were not run at the crossings, nor the test mode at the 250 kHz setting or at the other crossings.

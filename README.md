@@ -166,7 +166,7 @@ make test        # the tests of the measurement code
 
 ### CI budget
 
-A whole `.ci/run` must finish within 60 minutes on 8 cores, about 400 CPU minutes, and the specification aims at 30 minutes. The whole `.ci/run` on a clean clone of commit 46ea6a6, with an empty HOME and `../shared` beside it, took 29 minutes 15 seconds on 8 cores and passed (`gm_cell`: SIGNOFF PASS; `gmc_filter`: SIGNOFF OPEN, every failure on the pending list, its three planted faults caught; `make latched` printed the offsets and no `fc_high_khz`; 341 tests passed). It is within the specification's 30-minute aim by 45 seconds, so the next bench that is added will take the run past it unless others are made shorter. The filter's benches took 178 CPU minutes and its planted faults 4.2 minutes of wall time. The table gives each bench's runs in that whole run and its slowest run, read from the first and last times of the files in each run folder, with eight runs sharing the cores. Each time-out (`minutes` in the configuration) is about four times a single run on the extracted cell, three times for osc_250k so as to stay under 30 minutes, at least three times the slowest run below, and never above 30 minutes.
+A whole `.ci/run` must finish within 60 minutes on 8 cores, about 400 CPU minutes, and the specification aims at 30 minutes. The whole `.ci/run` on a clean clone of commit 46ea6a6, with an empty HOME and `../shared` beside it, took 29 minutes 15 seconds on 8 cores and passed (`gm_cell`: SIGNOFF PASS; `gmc_filter`: SIGNOFF OPEN, every failure on the pending list, its three planted faults caught; `make latched` printed the offsets and no `fc_high_khz`; 341 tests passed). It is within the specification's 30-minute aim by 45 seconds, so the next bench that is added will take the run past it unless others are made shorter. The filter's benches took 178 CPU minutes and its planted faults 4.2 minutes of wall time. The table gives each bench's runs in that whole run and its slowest run, read from the first and last times of the files in each run folder, with eight runs sharing the cores. Each time-out (`minutes` in the configuration) is about four times a single run on the extracted cell, three times for osc_250k so as to stay under 30 minutes, at least three times the slowest run below, and never above 30 minutes. The whole `.ci/run` of commit 4099f4f, which changed only documents, run the same way on 8 cores of a 2.0 GHz Xeon, passed with the same verdicts and figures but took 70 minutes 20 seconds (456 CPU minutes), over the 60-minute limit. Its slowest osc_250k run (ff_cold, sample 3) took 20.6 minutes, so the 29-minute time-out is less than 1.5 times it there. On such a machine no bench fits the budget until others are made shorter.
 
 | Bench | Runs | Slowest run, minutes (corner) | Minutes in all | Time-out, minutes |
 |---|---|---|---|---|
